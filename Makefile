@@ -1,0 +1,28 @@
+# hamlet-fold build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := hf_core hf_squarer hf_tspc hf_phase_driver hf_gm hf_load hf_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlists block clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell with its own .subckt line, ports in symbol order
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $< >build/netlist/$*.xschem.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
+
+# Run one block testbench at one corner: make block BENCH=benches/blocks/tspc_speed.spice CORNER=slow
+block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/$(cell).spice))
+	tclsh scripts/blocksim.tcl $(CORNER) $(BENCH)
+
+clean:
+	rm -rf build
