@@ -1,0 +1,30 @@
+Squarer supply current at 4.2 GHz
+.param flo6=4.2e9
+
+* supplies, pd low from the start
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd 0 0
+
+* LO source, 0 dBm available into 50 ohm
+vlo src 0 sin(0 0.632 {flo6})
+rlo src lo_in 50
+
+* clock generator load, estimated
+xsq lo_in pd clk vdd vss hf_squarer
+xload clk 0 cparasitic C=90f
+
+.option method=gear reltol=1e-4
+.save v(clk) i(vdd)
+
+.control
+set num_threads=1
+tran 1p 8n
+echo "squarer_power: transient done"
+
+* average over 21 LO periods (5 ns)
+meas tran idd avg i(vdd) from=3n to=8n
+let current_ma = -idd*1e3
+print current_ma
+.endc
+.end

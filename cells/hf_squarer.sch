@@ -1,0 +1,116 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=lo_in}
+C {ipin.sym} -400 -260 0 0 {name=p2 lab=pd}
+C {opin.sym} -400 -220 0 0 {name=p3 lab=clk}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=lo_in}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=in}
+T {150 fF, about 7x the gate load of MP1 and MN1, so most of the LO reaches in} -20 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RF w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=fb}
+C {lab_pin.sym} 260 30 0 0 {name=l4 lab=in}
+T {about 10 kohm; with the switch in series the input high-pass stays below 100 MHz} 240 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=out1}
+C {lab_pin.sym} 500 0 0 0 {name=l6 lab=pdb}
+C {lab_pin.sym} 540 30 0 0 {name=l7 lab=fb}
+C {lab_pin.sym} 540 0 0 0 {name=l8 lab=vss}
+T {feedback switch; keep it small, because its mid-rail resistance and nonlinearity set the clk duty together with the inverter ratio (with a 4u pair clk peaked at 0.38 V at ss, -40 C)} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=out1}
+C {lab_pin.sym} 760 0 0 0 {name=l10 lab=pd}
+C {lab_pin.sym} 800 30 0 0 {name=l11 lab=fb}
+C {lab_pin.sym} 800 0 0 0 {name=l12 lab=vdd}
+T {feedback switch, PMOS half} 760 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=pdb}
+C {lab_pin.sym} 1060 30 0 0 {name=l15 lab=in}
+C {lab_pin.sym} 1060 0 0 0 {name=l16 lab=vdd}
+T {clamps in high in power-down, so MN1 holds out1 low; small, because every fF on in moves the clk duty at ss, -40 C} 1020 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=pdb}
+C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=fb}
+C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=vdd}
+T {holds fb at vdd in power-down. The LO still lifts in up to 0.44 V above vdd, so without it MTP conducts; the cell drew 1.09 uA at ff, 85 C, against 148 nA with it} 1280 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MH l=0.13u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} -20 260 0 0 {name=l22 lab=pd}
+C {lab_pin.sym} 20 290 0 0 {name=l23 lab=hv}
+C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vdd}
+T {power gate of the first inverter; 8x MP1 keeps the trip point and the duty} -20 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MP1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 230 0 0 {name=l25 lab=hv}
+C {lab_pin.sym} 240 260 0 0 {name=l26 lab=in}
+C {lab_pin.sym} 280 290 0 0 {name=l27 lab=out1}
+C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
+T {self-biased inverter; P/N = 10/6 centres the clk duty at ss, tt and ff} 240 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 230 0 0 {name=l29 lab=out1}
+C {lab_pin.sym} 500 260 0 0 {name=l30 lab=in}
+C {lab_pin.sym} 540 290 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
+T {self-biased inverter} 500 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 760 260 0 0 {name=l34 lab=out1}
+C {lab_pin.sym} 800 290 0 0 {name=l35 lab=out2}
+C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
+T {fanout about 1.1 from the first inverter; a 3u/6u first stage let the clk duty drift at ss, -40 C} 760 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=out2}
+C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=out1}
+C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
+T {second stage} 1020 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=out2}
+C {lab_pin.sym} 1320 290 0 0 {name=l43 lab=clk}
+C {lab_pin.sym} 1320 260 0 0 {name=l44 lab=vdd}
+T {drives 90 fF of clock load full swing at 4.8 GHz, ss, 1.08 V, -40 C} 1280 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l45 lab=clk}
+C {lab_pin.sym} -20 520 0 0 {name=l46 lab=out2}
+C {lab_pin.sym} 20 550 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 20 520 0 0 {name=l48 lab=vss}
+T {clock driver} -20 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MPPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 240 520 0 0 {name=l50 lab=pd}
+C {lab_pin.sym} 280 550 0 0 {name=l51 lab=pdb}
+C {lab_pin.sym} 280 520 0 0 {name=l52 lab=vdd}
+T {pd inverter} 240 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MNPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l53 lab=pdb}
+C {lab_pin.sym} 500 520 0 0 {name=l54 lab=pd}
+C {lab_pin.sym} 540 550 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 540 520 0 0 {name=l56 lab=vss}
+T {pd inverter} 500 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=CWIN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 490 0 0 {name=l57 lab=in}
+C {lab_pin.sym} 780 550 0 0 {name=l58 lab=vss}
+T {input node route} 760 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=CWO1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 490 0 0 {name=l59 lab=out1}
+C {lab_pin.sym} 1040 550 0 0 {name=l60 lab=vss}
+T {first stage output route} 1020 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=CWO2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 0 {name=l61 lab=out2}
+C {lab_pin.sym} 1300 550 0 0 {name=l62 lab=vss}
+T {second stage output route} 1280 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CWCLK model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l63 lab=clk}
+C {lab_pin.sym} 0 810 0 0 {name=l64 lab=vss}
+T {clk inside the cell; the clock tree is outside} -20 825 0 0 0.12 0.12 {}
+T {Junction areas are left at zero, so the kit's sg13_lv subcircuit computes them from w and ng.} -400 1080 0 0 0.15 0.15 {}
+T {In power-down MH cuts the first inverter, MCL pins in high, MFB pins fb high and the switch opens the loop, so clk rests low with the LO still applied.} -400 1110 0 0 0.15 0.15 {}
+T {Internal nets in and out1 are probed by name in the loop-gain testbench.} -400 1140 0 0 0.15 0.15 {}
