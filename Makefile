@@ -8,9 +8,11 @@ CELLS := hf_core hf_squarer hf_tspc hf_phase_driver hf_gm hf_load hf_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists block clean
+.PHONY: all netlists block test clean
 
-all: netlists
+all: netlists sequencer
+
+include rtl/sequencer.mk
 
 netlists: $(NETLISTS)
 
@@ -23,6 +25,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # Run one block testbench at one corner: make block BENCH=benches/blocks/tspc_speed.spice CORNER=slow
 block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/$(cell).spice))
 	tclsh scripts/blocksim.tcl $(CORNER) $(BENCH)
+
+# Run every project test
+test: netlists sequencer
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

@@ -48,7 +48,16 @@ puts $out ".temp $temp\n.param vdd=$vdd"
 foreach netlist [lsort [glob -nocomplain $root/build/netlist/*.spice]] {
     puts $out ".include $netlist"
 }
-puts $out [regsub {^[^\n]*\n} $body ""]
+# Resolve includes that are relative to the deck's own folder
+set lines {}
+foreach line [split [regsub {^[^\n]*\n} $body ""] "\n"] {
+    if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"
+            && [file exists [file join [file dirname $deck] $path]]} {
+        set line ".include [file normalize [file join [file dirname $deck] $path]]"
+    }
+    lappend lines $line
+}
+puts $out [join $lines "\n"]
 close $out
 
 # Run ngspice in the run folder

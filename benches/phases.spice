@@ -1,0 +1,66 @@
+Phase gap after self-correction from 000000
+.include ../spice/hamlet_fold_analog.spice
+.include ../spice/hf_clockgen.spice
+
+.param flo=7e8
+.param tsettle=4n
+.param tstop={tsettle + 3/flo}
+.csparam flo=flo
+.csparam tstop=tstop
+.csparam tsettle=tsettle
+.csparam vdd=vdd
+
+* Supply and controls from kit cells; the counter reset stays released throughout
+vdd vdd 0 {vdd}
+xpd pd vdd 0 sg13g2_tielo
+xbias_en bias_en vdd 0 sg13g2_tiehi
+xpre_en pre_en vdd 0 sg13g2_tielo
+xrelease cnt_rst_n vdd 0 sg13g2_tiehi
+
+* RF port terminated, no tone
+rrf rf_in 0 50
+
+* LO, 0 dBm available from 50 ohm at 6 f_LO
+vlo lo_source 0 sin(0 0.6325 {6*flo})
+rlo lo_source lo_in 50
+
+* Bias reference, pushed into the pin from the radio's own supply
+iref 0 ibias dc 50u
+rref ibias 0 10meg
+cref ibias 0 0.2p
+
+* Next stage
+cout_p out_p 0 0.3p
+cout_n out_n 0 0.3p
+rout out_p out_n 20k
+
+xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
+
+* Counter from 000000
+.ic v(xdut.xclockgen.q1)=0 v(xdut.xclockgen.qb1)={vdd}
+.ic v(xdut.xclockgen.q2)=0 v(xdut.xclockgen.qb2)={vdd}
+.ic v(xdut.xclockgen.q3)=0 v(xdut.xclockgen.qb3)={vdd}
+.ic v(xdut.xclockgen.q4)=0 v(xdut.xclockgen.qb4)={vdd}
+.ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
+.ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6)
+tran 1p $&tstop 0 2.5p
+linearize
+let ph1 = v(xdut.xcore.ph1)
+let ph2 = v(xdut.xcore.ph2)
+let ph3 = v(xdut.xcore.ph3)
+let ph4 = v(xdut.xcore.ph4)
+let ph5 = v(xdut.xcore.ph5)
+let ph6 = v(xdut.xcore.ph6)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata phases.txt ph1 ph2 ph3 ph4 ph5 ph6
+echo "vdd $&vdd" > params.txt
+echo "tsettle $&tsettle" >> params.txt
+.endc
+.end

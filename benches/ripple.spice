@@ -1,0 +1,59 @@
+Supply ripple at the output
+.include ../spice/hamlet_fold_analog.spice
+.include ../spice/hf_clockgen.spice
+
+* 20 mV pp square ripple at 100 MHz with 200 ps edges, on or off by the parameter ripple
+.param flo=7e8
+.param ripple=0
+.param trelease=3n tstart=15n tstop=35n
+.csparam tstop=tstop
+.csparam tstart=tstart
+
+vdd vdd 0 pulse({vdd - 0.01*ripple} {vdd + 0.01*ripple} {tstart} 200p 200p 4.8n 10n)
+xpd pd vdd 0 sg13g2_tielo
+xbias_en bias_en vdd 0 sg13g2_tiehi
+xpre_en pre_en vdd 0 sg13g2_tielo
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
+
+* RF port terminated, no tone
+rrf rf_in 0 50
+
+* LO, 0 dBm available from 50 ohm at 6 f_LO
+vlo lo_source 0 sin(0 0.6325 {6*flo})
+rlo lo_source lo_in 50
+
+* Bias reference, pushed into the pin from the radio's own supply
+iref 0 ibias dc 50u
+rref ibias 0 10meg
+cref ibias 0 0.2p
+
+* Next stage
+cout_p out_p 0 0.3p
+cout_n out_n 0 0.3p
+rout out_p out_n 20k
+
+xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(out_p) v(out_n)
+
+* Run without ripple, then with it
+tran 2p $&tstop 0 5p
+linearize v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+wrdata quiet.txt vout
+alterparam ripple=1
+reset
+tran 2p $&tstop 0 5p
+linearize v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+wrdata rippled.txt vout
+echo "tstart $&tstart" > params.txt
+.endc
+.end

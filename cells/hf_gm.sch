@@ -1,0 +1,52 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p1 lab=inp}
+C {iopin.sym} -600 -570 0 0 {name=p2 lab=inn}
+C {iopin.sym} -600 -540 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -600 -510 0 0 {name=p4 lab=outp}
+C {iopin.sym} -600 -480 0 0 {name=p5 lab=outn}
+C {iopin.sym} -600 -450 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -600 -420 0 0 {name=p7 lab=vss}
+T {Junction areas: the kit's sg13_lv subcircuit computes as, ad, ps and pd from w and ng when they are left at zero.} -600 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=tail}
+C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=pbias}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
+T {12 fingers of the bias unit (2u/0.5u at 50 uA) give the 0.6 mA tail} 40 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 0 0 0 {name=M1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -130 -30 0 0 {name=l5 lab=tail}
+C {lab_pin.sym} -130 30 0 0 {name=l6 lab=outn}
+C {lab_pin.sym} -170 0 0 0 {name=l7 lab=inp}
+C {lab_pin.sym} -130 0 0 0 {name=l8 lab=tail}
+T {120 um, L min: gm/Id near 15 at 0.3 mA keeps the pair in moderate inversion with its gate at 0 V; n-well on the common source} -110 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M2 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -30 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 170 30 0 0 {name=l10 lab=outp}
+C {lab_pin.sym} 130 0 0 0 {name=l11 lab=inn}
+C {lab_pin.sym} 170 0 0 0 {name=l12 lab=tail}
+T {matched to M1} 190 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 400 -170 0 0 {name=l14 lab=vss}
+T {tail node} 420 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CWI1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l15 lab=inp}
+C {lab_pin.sym} 400 30 0 0 {name=l16 lab=vss}
+T {input route from the path capacitor} 420 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 550 0 0 0 {name=CWI2 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 550 -30 0 0 {name=l17 lab=inn}
+C {lab_pin.sym} 550 30 0 0 {name=l18 lab=vss}
+T {matched to CWI1} 570 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CWO1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l19 lab=outp}
+C {lab_pin.sym} 700 30 0 0 {name=l20 lab=vss}
+T {drain to the shared load} 720 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 850 0 0 0 {name=CWO2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 850 -30 0 0 {name=l21 lab=outn}
+C {lab_pin.sym} 850 30 0 0 {name=l22 lab=vss}
+T {matched to CWO1} 870 -10 0 0 0.15 0.15 {}

@@ -1,0 +1,270 @@
+#!/usr/bin/env tclsh
+# Bench measurements
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Stop with a message that names the input
+proc measure::fail {message} {
+    return -code error -errorcode MEASURE "measure: $message"
+}
+
+# Read a wrdata table written with wr_singlescale and wr_vecnames
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        fail "no data file $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] "\n"]
+    close $in
+    if {[llength $lines] < 3} {
+        fail "$path holds no samples"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        fail "$path does not start with a time column"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            fail "$path line $row has [llength $values] values, not [llength $names]"
+        }
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                fail "$path line $row: '$value' is not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+# Read 'name value' lines that a deck echoes
+proc measure::read_params {path} {
+    if {![file readable $path]} {
+        fail "no parameter file $path"
+    }
+    set in [open $path]
+    set params [dict create]
+    foreach line [split [read $in] "\n"] {
+        if {[string trim $line] eq ""} continue
+        lassign [regexp -all -inline {\S+} $line] name value
+        if {![string is double -strict $value]} {
+            close $in
+            fail "$path: '$line' is no 'name number' pair"
+        }
+        dict set params $name $value
+    }
+    close $in
+    return $params
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        fail "no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Interpolate a sampled waveform at time t
+proc measure::value_at {times values t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail "time $t lies outside the data"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Amplitude of one frequency bin over a window of whole periods
+proc measure::amplitude {times values frequency start stop} {
+    variable pi
+    set periods [expr {($stop - $start) * $frequency}]
+    if {$stop <= $start || abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
+        fail "window $start to $stop holds $periods periods of $frequency Hz, not a whole number"
+    }
+    set omega [expr {2.0 * $pi * $frequency}]
+    set points [list [list $start [value_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [value_at $times $values $stop]]
+    set real 0.0
+    set imaginary 0.0
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1
+        set step [expr {$t1 - $t0}]
+        set real [expr {$real + 0.5 * $step * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
+        set imaginary [expr {$imaginary + 0.5 * $step * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / ($stop - $start)}]
+}
+
+# Times at which a waveform crosses a level in one direction
+proc measure::crossings {times values level direction} {
+    set found {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set up [expr {$previous_v < $level && $v >= $level}]
+        set down [expr {$previous_v > $level && $v <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# Smallest gap from the fall of one phase to the rise of the following phase
+proc measure::phase_gap {times phases level start} {
+    set count [llength $phases]
+    if {$count < 2} {
+        fail "a gap needs at least two phases"
+    }
+    set end [lindex $times end]
+    set worst ""
+    for {set n 0} {$n < $count} {incr n} {
+        set next [expr {($n + 1) % $count + 1}]
+        set falls [crossings $times [lindex $phases $n] $level fall]
+        set rises [crossings $times [lindex $phases [expr {$next - 1}]] $level rise]
+        if {[llength $falls] < 2} {
+            fail "phase [expr {$n + 1}] falls fewer than twice"
+        }
+        if {[llength $rises] == 0} {
+            fail "phase $next never rises"
+        }
+
+        # Pair each fall with the rise of the handover, which lies within a quarter period of it
+        set period [expr {([lindex $falls end] - [lindex $falls 0]) / ([llength $falls] - 1)}]
+        foreach fall $falls {
+            if {$fall < $start} continue
+            set nearest ""
+            foreach rise $rises {
+                if {$nearest eq "" || abs($rise - $fall) < abs($nearest - $fall)} {
+                    set nearest $rise
+                }
+            }
+            if {abs($nearest - $fall) > $period / 4} {
+                if {$end - $fall < $period / 4} continue
+                fail "phase $next does not rise within a quarter period of the fall of phase [expr {$n + 1}] at $fall s"
+            }
+            set gap [expr {$nearest - $fall}]
+            if {$worst eq "" || $gap < $worst} {
+                set worst $gap
+            }
+        }
+    }
+    if {$worst eq ""} {
+        fail "no phase falls after $start s"
+    }
+    return $worst
+}
+
+# Peak-to-peak of the difference of two runs, on the first run's time points
+proc measure::difference_pp {times_a values_a times_b values_b start stop} {
+    set low ""
+    set high ""
+    foreach t $times_a v $values_a {
+        if {$t < $start || $t > $stop} continue
+        set difference [expr {$v - [value_at $times_b $values_b $t]}]
+        if {$low eq "" || $difference < $low} {set low $difference}
+        if {$high eq "" || $difference > $high} {set high $difference}
+    }
+    if {$low eq ""} {
+        fail "no sample between $start and $stop"
+    }
+    return [expr {$high - $low}]
+}
+
+proc measure::db {ratio} {
+    if {$ratio <= 0} {
+        fail "ratio $ratio has no decibel value"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}
+
+# Conversion gain: IF output over RF port voltage, one IF period ending at the last sample
+proc measure::conversion {folder} {
+    set params [read_params $folder/params.txt]
+    set table [read_table $folder/conversion.txt]
+    set flo [dict get $params flo]
+    set fif [expr {$flo / 20.0}]
+    set frf [expr {15.0 * $flo + $fif}]
+    set times [column $table time]
+    set stop [lindex $times end]
+    set start [expr {$stop - 1.0 / $fif}]
+    set port [amplitude $times [column $table v(rf_in)] $frf $start $stop]
+    set output [amplitude $times [column $table vout] $fif $start $stop]
+    puts [format "rf_port_mv = %.6g" [expr {1e3 * $port}]]
+    puts [format "if_out_mv = %.6g" [expr {1e3 * $output}]]
+    puts [format "gain_db = %.4f" [db [expr {$output / $port}]]]
+}
+
+# Phase gap at 0.3 vdd after the counter has settled
+proc measure::phases {folder} {
+    set params [read_params $folder/params.txt]
+    set table [read_table $folder/phases.txt]
+    set phases {}
+    for {set n 1} {$n <= 6} {incr n} {
+        lappend phases [column $table ph$n]
+    }
+    set gap [phase_gap [column $table time] $phases [expr {0.3 * [dict get $params vdd]}] [dict get $params tsettle]]
+    puts [format "gap_ps = %.3f" [expr {1e12 * $gap}]]
+}
+
+# Supply ripple at the output: difference of the runs with and without ripple
+proc measure::ripple {folder} {
+    set params [read_params $folder/params.txt]
+    set quiet [read_table $folder/quiet.txt]
+    set rippled [read_table $folder/rippled.txt]
+    set pp [difference_pp [column $rippled time] [column $rippled vout] [column $quiet time] [column $quiet vout] \
+        [dict get $params tstart] [lindex [column $rippled time] end]]
+    puts [format "ripple_uv = %.4g" [expr {1e6 * $pp}]]
+    puts [format "rejection_db = %.3f" [db [expr {0.02 / $pp}]]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
+    if {$command ni {conversion phases ripple}} {
+        puts stderr "usage: measure.tcl conversion|phases|ripple ?FOLDER?"
+        exit 2
+    }
+    puts "measure: $command in $folder"
+    if {[catch {measure::$command $folder} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

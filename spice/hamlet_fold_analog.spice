@@ -1,0 +1,33 @@
+* hamlet_fold analog top
+
+.subckt hamlet_fold_analog rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd vss
+
+* Input match, tapped coil then L-match into the switch node
+* Coils are lumped with a series resistor for Q = 15 at 10.5 GHz; they stay outside the drawn core.
+Ltap_low rf_in tap_low 3.0n
+Rtap_low tap_low vss 13.2
+Ltap_high match_top tap_high 0.67n
+Rtap_high tap_high rf_in 2.95
+Ktap Ltap_low Ltap_high 0.43
+Xcmatch match_top sw cap_cmim w=13.9e-6 l=13.9e-6 m=1
+Lshunt sw shunt_low 1.75n
+Rshunt shunt_low vss 7.7
+Xcw_match match_top vss cparasitic C=10f
+
+* Switches, path capacitors and last phase buffers
+Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd vss hf_core
+
+* Clock path
+Xsquarer lo_in pd clk vdd vss hf_squarer
+Xclockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vss hf_clockgen
+
+* Path differences: path n against path n+3
+Xgm_a bb1 bb4 pbias out_p out_n vdd vss hf_gm
+Xgm_b bb3 bb6 pbias out_p out_n vdd vss hf_gm
+Xgm_c bb5 bb2 pbias out_p out_n vdd vss hf_gm
+Xload out_p out_n vss hf_load
+
+* Tail bias
+Xbias ibias bias_en pbias vdd vss hf_bias
+
+.ends hamlet_fold_analog
