@@ -22,12 +22,12 @@ C {lab_pin.sym} 220 30 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 T {1:1 copy of the 50 uA reference into the PMOS diode} 240 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MP1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 220 -170 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 180 -200 0 0 {name=l11 lab=pbias}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
-T {bias unit: each tail is 12 of these, 0.6 mA} 240 -220 0 0 0.15 0.15 {}
+T {bias unit: each tail is 12 of these, 0.6 mA; 4 um keeps pbias high enough that the tails stay saturated} 240 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} -180 130 0 0 {name=l14 lab=vss}

@@ -12,12 +12,12 @@ C {iopin.sym} -600 -480 0 0 {name=p5 lab=outn}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -420 0 0 {name=p7 lab=vss}
 T {Junction areas: the kit's sg13_lv subcircuit computes as, ad, ps and pd from w and ng when they are left at zero.} -600 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=0.5u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=0.5u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {12 fingers of the bias unit (2u/0.5u at 50 uA) give the 0.6 mA tail} 40 -220 0 0 0.15 0.15 {}
+T {12 fingers of the bias unit (4u/0.5u at 50 uA) give the 0.6 mA tail with about 0.2 V of headroom to spare at the slow corner} 40 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 0 0 0 {name=M1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -130 30 0 0 {name=l6 lab=outn}

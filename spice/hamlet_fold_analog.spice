@@ -4,14 +4,14 @@
 
 * Input match, tapped coil then L-match into the switch node
 * Coils are lumped with a series resistor for Q = 15 at 10.5 GHz; they stay outside the drawn core.
-Ltap_low rf_in tap_low 3.0n
-Rtap_low tap_low vss 13.2
-Ltap_high match_top tap_high 0.67n
-Rtap_high tap_high rf_in 2.95
-Ktap Ltap_low Ltap_high 0.43
-Xcmatch match_top sw cap_cmim w=13.9e-6 l=13.9e-6 m=1
-Lshunt sw shunt_low 1.75n
-Rshunt shunt_low vss 7.7
+Ltap_low rf_in tap_low 2.28n
+Rtap_low tap_low vss 10.0
+Ltap_high match_top tap_high 0.91n
+Rtap_high tap_high rf_in 4.0
+Ktap Ltap_low Ltap_high 0.32
+Xcmatch match_top sw cap_cmim w=11.64e-6 l=11.64e-6 m=1
+Lshunt sw shunt_low 0.98n
+Rshunt shunt_low vss 4.3
 Xcw_match match_top vss cparasitic C=10f
 
 * Switches, path capacitors and last phase buffers
