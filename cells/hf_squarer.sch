@@ -59,25 +59,25 @@ C {lab_pin.sym} 500 260 0 0 {name=l30 lab=in}
 C {lab_pin.sym} 540 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
 T {self-biased inverter} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=out1}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=out2}
 C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
 T {fanout about 1.1 from the first inverter; a 3u/6u first stage let the clk duty drift at ss, -40 C} 760 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=out2}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=out1}
 C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
 T {second stage} 1020 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=out2}
 C {lab_pin.sym} 1320 290 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 1320 260 0 0 {name=l44 lab=vdd}
 T {drives 90 fF of clock load full swing at 4.8 GHz, ss, 1.08 V, -40 C} 1280 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 lab=clk}
 C {lab_pin.sym} -20 520 0 0 {name=l46 lab=out2}
 C {lab_pin.sym} 20 550 0 0 {name=l47 lab=vss}
