@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlists block test clean
 
-all: netlists sequencer
+all: netlists sequencer build/powerdown_ic.spice
 
 include rtl/sequencer.mk
 
@@ -21,6 +21,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $< >build/netlist/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
+
+# Start every node of the clock path at mid-rail in the power-down bench
+build/powerdown_ic.spice: scripts/powerdown_ic.tcl spice/hf_clockgen.spice $(NETLISTS)
+	tclsh scripts/powerdown_ic.tcl $@ xdut.xanalog spice/hf_clockgen.spice $(NETLISTS)
 
 # Run one block testbench at one corner: make block BENCH=benches/blocks/tspc_speed.spice CORNER=slow
 block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/$(cell).spice))

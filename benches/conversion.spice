@@ -55,5 +55,6 @@ set wr_vecnames
 option numdgt=10
 wrdata conversion.txt v(rf_in) vout
 echo "flo $&flo" > params.txt
+rusage time
 .endc
 .end

@@ -62,5 +62,6 @@ option numdgt=10
 wrdata phases.txt ph1 ph2 ph3 ph4 ph5 ph6
 echo "vdd $&vdd" > params.txt
 echo "tsettle $&tsettle" >> params.txt
+rusage time
 .endc
 .end

@@ -55,5 +55,6 @@ linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata rippled.txt vout
 echo "tstart $&tstart" > params.txt
+rusage time
 .endc
 .end

@@ -66,6 +66,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata @DATA@ vout
+rusage time
 .endc
 .end
 }]

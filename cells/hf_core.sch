@@ -38,17 +38,17 @@ C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=ph1}
 C {lab_pin.sym} 320 -370 0 0 {name=l11 lab=bb1}
 C {lab_pin.sym} 320 -400 0 0 {name=l12 lab=vss}
 T {16 um, L min: R_on near 35 ohm, so the path RC stays well under the on-time and the cap tracks the RF} 340 -420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C1a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C1a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=bb1}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=vss}
-T {four 0.125 pF units make the 0.5 pF path capacitor, so the array can be drawn in common centroid; 0.5 pF rather than 1 pF because a smaller path RC tracks the 15th harmonic better} 620 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 750 -400 0 0 {name=C1b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+T {four 0.1 pF units make the 0.4 pF path capacitor, so the array can be drawn in common centroid; with the 0.2 pF of transconductor gate the path sees about 0.6 pF, and a path RC this small tracks the 15th harmonic well} 620 -410 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 750 -400 0 0 {name=C1b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -430 0 0 {name=l15 lab=bb1}
 C {lab_pin.sym} 750 -370 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C1c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C1c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 0 {name=l17 lab=bb1}
 C {lab_pin.sym} 900 -370 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 -400 0 0 {name=C1d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -400 0 0 {name=C1d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -430 0 0 {name=l19 lab=bb1}
 C {lab_pin.sym} 1050 -370 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=CWP1 model=cparasitic C=6f spiceprefix=X}
@@ -77,16 +77,16 @@ C {lab_pin.sym} 280 -100 0 0 {name=l34 lab=ph2}
 C {lab_pin.sym} 320 -70 0 0 {name=l35 lab=bb2}
 C {lab_pin.sym} 320 -100 0 0 {name=l36 lab=vss}
 T {matched to MS1} 340 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C2a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C2a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l37 lab=bb2}
 C {lab_pin.sym} 600 -70 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=C2b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=C2b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -130 0 0 {name=l39 lab=bb2}
 C {lab_pin.sym} 750 -70 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C2c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C2c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 0 {name=l41 lab=bb2}
 C {lab_pin.sym} 900 -70 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=C2d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=C2d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -130 0 0 {name=l43 lab=bb2}
 C {lab_pin.sym} 1050 -70 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=CWP2 model=cparasitic C=6f spiceprefix=X}
@@ -113,16 +113,16 @@ C {lab_pin.sym} 280 200 0 0 {name=l58 lab=ph3}
 C {lab_pin.sym} 320 230 0 0 {name=l59 lab=bb3}
 C {lab_pin.sym} 320 200 0 0 {name=l60 lab=vss}
 T {matched to MS1} 340 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C3a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C3a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l61 lab=bb3}
 C {lab_pin.sym} 600 230 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 200 0 0 {name=C3b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 200 0 0 {name=C3b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 170 0 0 {name=l63 lab=bb3}
 C {lab_pin.sym} 750 230 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C3c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C3c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l65 lab=bb3}
 C {lab_pin.sym} 900 230 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=C3d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=C3d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 170 0 0 {name=l67 lab=bb3}
 C {lab_pin.sym} 1050 230 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=CWP3 model=cparasitic C=6f spiceprefix=X}
@@ -149,16 +149,16 @@ C {lab_pin.sym} 280 500 0 0 {name=l82 lab=ph4}
 C {lab_pin.sym} 320 530 0 0 {name=l83 lab=bb4}
 C {lab_pin.sym} 320 500 0 0 {name=l84 lab=vss}
 T {matched to MS1} 340 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C4a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C4a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 0 {name=l85 lab=bb4}
 C {lab_pin.sym} 600 530 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=C4b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=C4b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 470 0 0 {name=l87 lab=bb4}
 C {lab_pin.sym} 750 530 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C4c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C4c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=l89 lab=bb4}
 C {lab_pin.sym} 900 530 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C4d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C4d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 470 0 0 {name=l91 lab=bb4}
 C {lab_pin.sym} 1050 530 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=CWP4 model=cparasitic C=6f spiceprefix=X}
@@ -185,16 +185,16 @@ C {lab_pin.sym} 280 800 0 0 {name=l106 lab=ph5}
 C {lab_pin.sym} 320 830 0 0 {name=l107 lab=bb5}
 C {lab_pin.sym} 320 800 0 0 {name=l108 lab=vss}
 T {matched to MS1} 340 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C5a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=C5a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l109 lab=bb5}
 C {lab_pin.sym} 600 830 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 800 0 0 {name=C5b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 800 0 0 {name=C5b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 770 0 0 {name=l111 lab=bb5}
 C {lab_pin.sym} 750 830 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=C5c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=C5c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 0 {name=l113 lab=bb5}
 C {lab_pin.sym} 900 830 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 800 0 0 {name=C5d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 800 0 0 {name=C5d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 770 0 0 {name=l115 lab=bb5}
 C {lab_pin.sym} 1050 830 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=CWP5 model=cparasitic C=6f spiceprefix=X}
@@ -221,16 +221,16 @@ C {lab_pin.sym} 280 1100 0 0 {name=l130 lab=ph6}
 C {lab_pin.sym} 320 1130 0 0 {name=l131 lab=bb6}
 C {lab_pin.sym} 320 1100 0 0 {name=l132 lab=vss}
 T {matched to MS1} 340 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=C6a model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=C6a model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1070 0 0 {name=l133 lab=bb6}
 C {lab_pin.sym} 600 1130 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 1100 0 0 {name=C6b model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1100 0 0 {name=C6b model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1070 0 0 {name=l135 lab=bb6}
 C {lab_pin.sym} 750 1130 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=C6c model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=C6c model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1070 0 0 {name=l137 lab=bb6}
 C {lab_pin.sym} 900 1130 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 1100 0 0 {name=C6d model=cap_cmim w=9.13e-6 l=9.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 1100 0 0 {name=C6d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1070 0 0 {name=l139 lab=bb6}
 C {lab_pin.sym} 1050 1130 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=CWP6 model=cparasitic C=6f spiceprefix=X}

@@ -18,17 +18,17 @@ C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
 T {12 fingers of the bias unit (4u/0.5u at 50 uA) give the 0.6 mA tail with about 0.2 V of headroom to spare at the slow corner} 40 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 0 0 0 {name=M1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 0 0 0 {name=M1 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -130 30 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} -170 0 0 0 {name=l7 lab=inp}
-C {lab_pin.sym} -130 0 0 0 {name=l8 lab=tail}
-T {120 um, L min: gm/Id near 15 at 0.3 mA keeps the pair in moderate inversion with its gate at 0 V; n-well on the common source} -110 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M2 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -130 0 0 0 {name=l8 lab=vdd}
+T {200 um, L min: gm/Id near 17 at 0.3 mA keeps the pair in moderate inversion with its gate at 0 V; its gate capacitance is part of the path capacitor; n-well on vdd, so body effect lifts the common source and the pair stays saturated at the fast corner and 85 C} -110 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M2 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 170 30 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 130 0 0 0 {name=l11 lab=inn}
-C {lab_pin.sym} 170 0 0 0 {name=l12 lab=tail}
+C {lab_pin.sym} 170 0 0 0 {name=l12 lab=vdd}
 T {matched to M1} 190 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l13 lab=tail}

@@ -1,0 +1,47 @@
+Power-down supply current
+.include ../spice/hamlet_fold_analog.spice
+.include ../spice/hf_clockgen.spice
+.include ../spice/hf_sequencer.spice
+.include ../spice/hamlet_fold.spice
+
+* Average over whole LO periods from 20 ns
+.param flo=7e8
+.param tstart=20n
+.param tstop={tstart + 42/(6*flo)}
+.csparam tstart=tstart
+.csparam tstop=tstop
+.csparam vdd=vdd
+
+vdd vdd 0 {vdd}
+xpd pd vdd 0 sg13g2_tiehi
+
+* RF port terminated, LO applied, bias reference off as pd asks
+rrf rf_in 0 50
+vlo lo_source 0 sin(0 0.6325 {6*flo})
+rlo lo_source lo_in 50
+rref ibias 0 10meg
+cref ibias 0 0.2p
+
+* Next stage
+cout_p out_p 0 0.3p
+cout_n out_n 0 0.3p
+rout out_p out_n 20k
+
+xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
+
+* Every node of the clock path starts at mid-rail, so one that pd leaves floating shows as crowbar current
+.include ../build/powerdown_ic.spice
+.ic v(xdut.xanalog.clk)={vdd/2}
+
+* Trapezoidal integration, so the LO's displacement current averages to zero over whole periods
+.options method=trap reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save i(vdd)
+tran 1p $&tstop 0 2p
+meas tran idd avg i(vdd) from=$&tstart to=$&tstop
+let idd_ua = -1e6*idd
+print idd_ua
+rusage time
+.endc
+.end
