@@ -8,7 +8,7 @@ CELLS := hf_core hf_squarer hf_tspc hf_phase_driver hf_gm hf_load hf_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists block test clean
+.PHONY: all netlists block test conversion clean
 
 all: netlists sequencer build/powerdown_ic.spice
 
@@ -29,6 +29,10 @@ build/powerdown_ic.spice: scripts/powerdown_ic.tcl spice/hf_clockgen.spice $(NET
 # Run one block testbench at one corner: make block BENCH=benches/blocks/tspc_speed.spice CORNER=slow
 block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/$(cell).spice))
 	tclsh scripts/blocksim.tcl $(CORNER) $(BENCH)
+
+# Run the conversion bench at the typical corner
+conversion: all
+	signoff sim signoff/hamlet_fold.toml conversion --corner tt
 
 # Run every project test
 test: netlists sequencer

@@ -39,7 +39,7 @@ rout out_p out_n 20k
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(rf_in) v(out_p) v(out_n) i(vdd)

@@ -44,7 +44,7 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 .ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
 .ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6)

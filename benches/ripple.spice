@@ -3,13 +3,14 @@ Supply ripple at the output
 .include ../spice/hf_clockgen.spice
 
 * 20 mV pp square ripple at 100 MHz with 200 ps edges, on or off by the parameter ripple
+* The supply is the same in both runs until tstart, so the counter starts on the same clk edge in both.
 .param flo=7e8
 .param ripple=0
 .param trelease=3n tstart=15n tstop=35n
 .csparam tstop=tstop
 .csparam tstart=tstart
 
-vdd vdd 0 pulse({vdd - 0.01*ripple} {vdd + 0.01*ripple} {tstart} 200p 200p 4.8n 10n)
+vdd vdd 0 pulse({vdd} {vdd + 0.02*ripple} {tstart} 200p 200p 4.8n 10n)
 xpd pd vdd 0 sg13g2_tielo
 xbias_en bias_en vdd 0 sg13g2_tiehi
 xpre_en pre_en vdd 0 sg13g2_tielo
@@ -35,7 +36,7 @@ rout out_p out_n 20k
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

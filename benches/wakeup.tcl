@@ -55,7 +55,7 @@ proc includes {} {
 
 proc control {stop step maxstep data} {
     return [string map [list @STOP@ $stop @STEP@ $step @MAX@ $maxstep @DATA@ $data] {
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(out_p) v(out_n)
@@ -112,7 +112,8 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 puts $deck [control $settle_stop 1p 2.5p settled.txt]
 close $deck
 
-# Run both
+# Run both in the run folder, where their data files land
+cd $folder
 foreach run {settled wake} {
     puts "wakeup: running $run"
     if {[catch {exec ngspice -b $folder/$run.sp >& $folder/$run.log} message options]} {

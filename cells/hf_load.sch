@@ -18,7 +18,7 @@ T {matched to RP} 320 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 0 230 0 0 {name=l6 lab=vss}
-T {1.0 pF: with 0.3 pF of next stage the output pole sits near 400 MHz} 20 190 0 0 0.15 0.15 {}
+T {1.0 pF to vss: common-mode filtering of the clock feedthrough} 20 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 300 230 0 0 {name=l8 lab=vss}
@@ -31,3 +31,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CWN model=cparasitic C=15f spicepref
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=vss}
 T {matched to CWP} 920 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CD model=cap_cmim w=41.6e-6 l=41.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 0 0 {name=l13 lab=outp}
+C {lab_pin.sym} 600 230 0 0 {name=l14 lab=outn}
+T {2.6 pF across the outputs counts twice for differential signals: the differential pole sits near 90 MHz, which takes the 3 f_LO clock feedthrough down by about 24 dB and costs 0.6 dB at a 35 MHz IF} 620 190 0 0 0.15 0.15 {}

@@ -1,0 +1,60 @@
+Conversion gain and active power, 1 ps step
+.include ../../spice/hamlet_fold_analog.spice
+.include ../../spice/hf_clockgen.spice
+
+* Frequency plan: one IF period holds 20 LO periods and 301 RF periods
+.param flo=7e8
+.param fif={flo/20} frf={15*flo + flo/20}
+.param trelease=3n tsettle=12n
+.param tstop={trelease + tsettle + 20/flo}
+.csparam flo=flo
+.csparam tstop=tstop
+.csparam vdd=vdd
+
+* Supply and controls from kit cells
+vdd vdd 0 {vdd}
+xpd pd vdd 0 sg13g2_tielo
+xbias_en bias_en vdd 0 sg13g2_tiehi
+xpre_en pre_en vdd 0 sg13g2_tielo
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
+
+* RF port, -40 dBm available from 50 ohm
+vrf rf_source 0 sin(0 6.325m {frf})
+rrf rf_source rf_in 50
+
+* LO, 0 dBm available from 50 ohm at 6 f_LO
+vlo lo_source 0 sin(0 0.6325 {6*flo})
+rlo lo_source lo_in 50
+
+* Bias reference, pushed into the pin from the radio's own supply
+iref 0 ibias dc 50u
+rref ibias 0 10meg
+cref ibias 0 0.2p
+
+* Next stage
+cout_p out_p 0 0.3p
+cout_n out_n 0 0.3p
+rout out_p out_n 20k
+
+xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(rf_in) v(out_p) v(out_n) i(vdd)
+tran 1p $&tstop 0 1p
+let tstart = tstop - 20/flo
+meas tran idd avg i(vdd) from=$&tstart to=$&tstop
+let power_mw = -1e3*idd*vdd
+print power_mw
+linearize v(rf_in) v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata conversion.txt v(rf_in) vout
+echo "flo $&flo" > params.txt
+rusage time
+.endc
+.end

@@ -1,0 +1,14 @@
+# Ring counter at the slow corner: attempts
+
+The rows conversion_gain, phase_gap, supply_ripple and wakeup are not met at the slow corner (ss, 1.08 V, -40 C) because the six-stage TSPC ring does not divide by 6 there with clk at 4.2 GHz (f_LO 0.7 GHz) from the squarer. The ring divides correctly at tt and at the fast corner. At slow it divides correctly with clk at 1.8 GHz (f_LO 0.3 GHz), and fails from 3.6 GHz up, so the flip-flop is too slow by a factor of about 1.5 at that corner. The rows stay pending. They are not marked out of reach, because the analysis points to a flip-flop and counter redesign that has not been tried yet.
+
+Every run below is a block testbench with the LO from its 50 ohm source through the real squarer. The figure is each q's period and high time in clk periods (one-hot divide by 6 shows 6.00 and about 0.93).
+
+| Attempt | What was changed | Figure | Run |
+|---|---|---|---|
+| 1 | First cut: 16-MOS hf_tspc (second-stage NMOS 2x, reset on n1 and qb), ring correction NOR(Q1..Q5) in two gate levels | fails at tt 4.2 GHz; correction moved to registers (corr1 to corr3), then tt one-hot with an ideal clock, slow fails at 4.8 and 4.2 GHz | benches/blocks/clockgen_run.spice at tt and slow, ideal and kit-inverter clocks |
+| 2 | Squarer output stages from 12u/6u and 24u/12u to 16u/8u and 48u/24u; then inside hf_tspc: n1 and qb stacks at 2u and 2.4u, MP4 3u, MP3 up to 3.5u, output inverter up to 4u/2.4u; squarer last stages up to 72u/36u | tt one-hot with the stronger squarer (q period 6.00, high 0.93), clk edges at slow 60 ps; every flip-flop sizing failed at slow (q1 period 2.96 or 2.00, q4 to q6 never rise), and the larger ones made adjacent phases overlap at tt (high 1.13) | benches/blocks/clockgen_in_top.spice and benches/blocks/clockgen_squarer.spice at tt and slow, 4.2 GHz |
+| 3 | q1n and q2n correction inverters and the q3 to q6 dummy loads from 4u/2.4u to 1u/0.6u, n1 stack at 2u, output inverter 3u/2.4u | slow still fails (q1 period 3.43, q5 and q6 never rise); tt then fails too (every q toggles, period 2.00), a hold race of the faster q into the next stage's first stage | benches/blocks/clockgen_squarer.spice at slow and tt, 4.2 GHz, on a scratch copy |
+| reference | committed design, clk at 1.8 GHz | slow one-hot, q period 6.00, high 0.97 | benches/blocks/clockgen_squarer.spice at slow with flo 0.3 GHz |
+
+The directions left are a flip-flop whose reset and enable devices sit outside the data stacks, a lighter q load, a clk duty closer to 50% at slow, and a divider that needs fewer gate delays per clk period (for example a Johnson counter of three flip-flops with the phases decoded, which halves the clock load).
