@@ -31,7 +31,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CWN model=cparasitic C=15f spicepref
 C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=outn}
 C {lab_pin.sym} 900 30 0 0 {name=l12 lab=vss}
 T {matched to CWP} 920 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CD model=cap_cmim w=41.6e-6 l=41.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CD model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 600 230 0 0 {name=l14 lab=outn}
-T {2.6 pF across the outputs counts twice for differential signals: the differential pole sits near 90 MHz, which takes the 3 f_LO clock feedthrough down by about 24 dB and costs 0.6 dB at a 35 MHz IF} 620 190 0 0 0.15 0.15 {}
+T {5.4 pF across the outputs counts twice for differential signals: with 280 ohm per side the differential pole sits near 50 MHz, which holds the 3 f_LO clock feedthrough and the response to supply edges below the ripple limit and costs about 1.7 dB at a 35 MHz IF} 620 190 0 0 0.15 0.15 {}
