@@ -112,15 +112,17 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 puts $deck [control $settle_stop 1p 2.5p settled.txt]
 close $deck
 
-# Run both in the run folder, where their data files land
+# Run both at once in the run folder, where their data files land
 cd $folder
+puts "wakeup: running settled and wake"
+set settled_run [open "|ngspice -b settled.sp >& settled.log" w]
+set wake_status [catch {exec ngspice -b wake.sp >& wake.log} wake_message wake_options]
+set settled_status [catch {close $settled_run} settled_message settled_options]
 foreach run {settled wake} {
-    puts "wakeup: running $run"
-    if {[catch {exec ngspice -b $folder/$run.sp >& $folder/$run.log} message options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "NONE"} {
-            puts stderr "wakeup: ngspice failed on $run ($message), see $folder/$run.log"
-            exit 1
-        }
+    set status [set ${run}_status]
+    if {$status && [lindex [dict get [set ${run}_options] -errorcode] 0] ne "NONE"} {
+        puts stderr "wakeup: ngspice failed on $run ([set ${run}_message]), see $folder/$run.log"
+        exit 1
     }
     set log [open $folder/$run.log]
     set text [read $log]

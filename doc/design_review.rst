@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification, and were checked against the design as it stands now.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - A runt clk pulse or an LO gap turns 100000 into 110000 or 000000, and a plain ring keeps that state for ever. In steady-state benches a ring held out of reset by a tie cell has no reason to leave its symmetric start.
      - serious
      - The ring corrects itself through stage 1, which takes NOR(Q1..Q5). The steady-state benches release cnt_rst_n through a kit buffer from a bench edge after clk starts.
-     - The phases bench starts the counter from 000000 with the reset released (phase_gap row at every corner). The wakeup bench starts from 110000. The recovery runs from 111111 and 110000 are block testbenches of the clock generator.
+     - The phases bench starts the counter from 000000 with the reset released (phase_gap row at every corner). The wakeup bench starts from 110000. The recovery runs from 000000, 111111 and 110000 are a block testbench of the clock generator (benches/blocks/clockgen_recovery.spice), run at the fast corner. At the slow corner the ring does not run at 4.2 GHz, so phase_gap is open there.
    * - R5
      - A supply ramp with pd low leaves the sequencer's flops in a random state. A state with seq_clk stopped and ready high but bias_en low, or cnt_rst_n low, never leaves.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
    * - R7
      - The output common mode 3 I_d R_L caps the transconductor gain. At the fast corner and 85 C the gain of a pair falls near 0.7, so the plan's +3.5 dB holds only at 27 C.
      - minor
-     - The gain per corner is carried in the gain table, and the margin comes from the passive side. The path capacitor went from 1 pF to 0.5 pF and the switch from 12 um to 16 um, which raised the passive gain by about 8 dB. R_L was left alone.
-     - The conversion_gain row at both temperature ends. The README's gain table has typical figures for now.
+     - The gain per corner is carried in the README's results table, and the margin comes from the passive side. The path capacitor went from 1 pF to 0.4 pF and the switch from 12 um to 16 um, which raised the signal on each path capacitor from 0.58 mV to 1.71 mV for a 6.3 mV source. The pair was still pushed towards triode at the fast corner and 85 C, so its n-well moved to vdd. R_L was left alone.
+     - The conversion_gain row at both temperature ends and every corner: 4.96 dB at tt and 85 C, 7.63 dB at fast and 85 C. The slow corner is open because the ring counter does not run there.
    * - C1
      - The plan did not say when the external bias reference must be valid after pd falls. A reference that settles in 200 ns leaves the tails off when ready rises, while a bench that steps the reference with pd passes.
      - serious

@@ -1,9 +1,8 @@
 * hamlet_fold analog top
 
-.subckt hamlet_fold_analog rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd vss
-
 * Input match, tapped coil then L-match into the switch node
 * Coils are lumped with a series resistor for Q = 15 at 10.5 GHz; they stay outside the drawn core.
+.subckt hf_match rf_in sw vss
 Ltap_low rf_in tap_low 2.28n
 Rtap_low tap_low vss 10.0
 Ltap_high match_top tap_high 0.91n
@@ -13,6 +12,12 @@ Xcmatch match_top sw cap_cmim w=11.64e-6 l=11.64e-6 m=1
 Lshunt sw shunt_low 0.98n
 Rshunt shunt_low vss 4.3
 Xcw_match match_top vss cparasitic C=10f
+.ends hf_match
+
+.subckt hamlet_fold_analog rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd vss
+
+* Input match
+Xmatch rf_in sw vss hf_match
 
 * Switches, path capacitors and last phase buffers
 Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd vss hf_core

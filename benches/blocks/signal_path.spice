@@ -1,0 +1,53 @@
+Signal path with bench phase sources
+.include ../../spice/hamlet_fold_analog.spice
+
+* Frequency plan as in the conversion bench
+.param flo=7e8 tlo={1/flo}
+.param fif={flo/20} frf={15*flo + flo/20}
+.param tstop={15n + 20/flo}
+.csparam flo=flo
+.csparam tstop=tstop
+vdd vdd 0 {vdd}
+
+* Phases from the bench: phb low for T_LO/6 less 35 ps, 15 ps edges
+vp1 phb1 0 pulse({vdd} 0 {0*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+vp2 phb2 0 pulse({vdd} 0 {1*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+vp3 phb3 0 pulse({vdd} 0 {2*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+vp4 phb4 0 pulse({vdd} 0 {3*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+vp5 phb5 0 pulse({vdd} 0 {4*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+vp6 phb6 0 pulse({vdd} 0 {5*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+
+* RF port, -40 dBm available from 50 ohm
+vrf rf_source 0 sin(0 6.325m {frf})
+rrf rf_source rf_in 50
+
+Xmatch rf_in sw 0 hf_match
+Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+Xgm_a bb1 bb4 pbias out_p out_n vdd 0 hf_gm
+Xgm_b bb3 bb6 pbias out_p out_n vdd 0 hf_gm
+Xgm_c bb5 bb2 pbias out_p out_n vdd 0 hf_gm
+Xload out_p out_n 0 hf_load
+iref 0 ibias dc 50u
+xbias ibias vdd pbias vdd 0 hf_bias
+
+* Next stage
+cout_p out_p 0 0.3p
+cout_n out_n 0 0.3p
+rout out_p out_n 20k
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(rf_in) v(out_p) v(out_n) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6)
+echo "signal_path: transient"
+tran 1p $&tstop 0 2.5p
+linearize
+let vout = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata conversion.txt v(rf_in) vout
+wrdata paths.txt v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6)
+echo "flo $&flo" > params.txt
+.endc
+.end

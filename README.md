@@ -14,7 +14,25 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It is a mixer-first
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: the sign-off run of 2026-12-19, `signoff run signoff/hamlet_fold.toml` on commit "Differential load capacitor to 5.4 pF for supply ripple". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The pending list says why each miss stands.
+
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.80 / 6.99 / -0.07 dB | | | no, at 0.8 GHz |
+| conversion_gain, -40 C / 85 C | at least 3 dB | 8.76 / 4.96 dB | 19.26 / 0.60 dB | 11.11 / 7.63 dB | no, at slow |
+| active_power | at most 15 mW | 6.33 mW | | | yes |
+| phase_gap | at least 0 ps | 39.4 ps | no figure | 23.4 ps | no, at slow |
+| supply_ripple | at least 30 dB | 31.2 dB | -8.5 dB | 36.6 dB | no, at slow |
+| wakeup | at most 1 dB | 0.023 dB | 18.6 dB | 0.047 dB | no, at slow |
+| powerdown_current | at most 2 uA | | | 1.04 uA | yes |
+| squarer_loop | at least 45 deg | 74.3 deg | 82.1 deg | 76.5 deg | yes |
+| harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
+| stretch rows (mismatch figures, input_match, noise_figure) | | | | | not built |
+
+The slow-corner figures are those of a receiver whose ring counter does not divide by 6: at the slow corner the six-stage TSPC ring runs up to a clk between 1.8 and 3.6 GHz, below the 4.2 GHz that f_LO 0.7 GHz needs, and at tt it runs at 4.2 GHz but not at 4.8 GHz. The attempts so far are recorded in doc/attempts.
+
+The gain per corner at f_LO 0.7 GHz, with the transconductors' share split out in block runs, is the table that the review asked for (finding R7). Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, on the circuit as it stood before the pair's n-well moved to vdd) gave a transconductor gain of 1.06 at tt and 27 C and 0.54 at the fast corner and 85 C. The whole-circuit figures above already include that change.
+
 
 ## Ports
 
@@ -54,4 +72,19 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review, layout plan, CPU budget, design notes |
 
-CPU_TABLE
+## Simulation cost
+
+The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Both runs were made with a 2.6 pF differential load capacitor, before it went to 5.4 pF. doc/cpu.md has the table per bench.
+
+| Bench | Runs | CPU |
+|---|---|---|
+| conversion | 9 | 52.7 min |
+| wakeup | 3, each a 105 ns whole-macro run and a 44 ns analog-top run | 80.2 min |
+| ripple | 3, each two 35 ns runs | 12.4 min |
+| powerdown | 1 | 6.9 min |
+| phases | 3 | 3.4 min |
+| squarer_loop | 3 | under 1 s each |
+| whole sign-off run | 22 | 155.6 min of ngspice, 34.4 min wall on 8 cores |
+
+The wake-up runs set the floor. The whole sign-off run above took 34.4 minutes of wall time, over the 30-minute aim. Since then the wake-up bench runs its two simulations side by side, which takes about 6 minutes off that floor. The wall time of the CI run is recorded in doc/cpu.md.
+

@@ -12,3 +12,15 @@ Every run below is a block testbench with the LO from its 50 ohm source through 
 | reference | committed design, clk at 1.8 GHz | slow one-hot, q period 6.00, high 0.97 | benches/blocks/clockgen_squarer.spice at slow with flo 0.3 GHz |
 
 The directions left are a flip-flop whose reset and enable devices sit outside the data stacks, a lighter q load, a clk duty closer to 50% at slow, and a divider that needs fewer gate delays per clk period (for example a Johnson counter of three flip-flops with the phases decoded, which halves the clock load).
+
+## The same limit at tt with f_LO 0.8 GHz
+
+band_gain is not met at f_LO 0.8 GHz (clk 4.8 GHz) at tt for the same reason: the ring's clk-to-q is about 130 ps at tt (measured at 4.2 GHz in benches/blocks/clockgen_in_top.spice, q rising, from clk at vdd/2 to q at vdd/2), which leaves too little of the 208 ps period for the next stage to capture. At 4.8 GHz the ring holds several tokens and the conversion gain falls to -0.07 dB. The attempts below ran benches/blocks/clockgen_in_top_08.spice (tt, 4.8 GHz) and benches/blocks/clockgen_in_top.spice (tt and fast, 4.2 GHz) on scratch copies of the clock generator.
+
+| Attempt | What was changed | Figure | Run |
+|---|---|---|---|
+| 4 | Second and third flip-flop stages scaled together (MN2 and MN3 3.6u, MP3 2u, MN4 and MN5 2u, MP4 3u, output inverter 3u/2u, n1 stack 1.6u), correction inverters and dummies 1u/0.6u | fast 4.2 GHz one-hot (high 1.03); tt 4.2 and 4.8 GHz fail (period 2.00). A logic model of the correction reaches one-hot from all 512 states, so the failure is timing: the smaller q1n inverter misses its one-cycle path into the correction registers | clockgen_in_top at fast and tt, clockgen_in_top_08 at tt |
+| 5 | A second inverter on each qb (phase tap) drives the phase driver and the correction, so q drives only the next stage; q1n back to 4u/2.4u; flip-flop sizes as committed | fast 4.2 GHz one-hot; tt 4.2 and 4.8 GHz fail (period 2.00) | same |
+| 6 | Attempts 4 and 5 together | fast and tt 4.2 GHz one-hot (high 1.03 and 1.06); tt 4.8 GHz fails (period 2.00) | same |
+
+None of these is committed. Attempt 6 is the nearest: it holds at tt and fast at 4.2 GHz but still misses 4.8 GHz, and its high time above one clk period makes adjacent phases overlap before the phase drivers.
