@@ -14,7 +14,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It is a mixer-first
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: the sign-off run of 2026-12-19, `signoff run signoff/hamlet_fold.toml` on commit "Differential load capacitor to 5.4 pF for supply ripple". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The pending list says why each miss stands.
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: the sign-off run of 2026-12-19, `signoff run signoff/hamlet_fold.toml` on commit "Differential load capacitor to 5.4 pF for supply ripple". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The clean-clone CI run of commit b755930 printed the same figures. The pending list says why each miss stands.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -86,5 +86,5 @@ The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at
 | squarer_loop | 3 | under 1 s each |
 | whole sign-off run | 22 | 155.6 min of ngspice, 34.4 min wall on 8 cores |
 
-The wake-up runs set the floor. The whole sign-off run above took 34.4 minutes of wall time, over the 30-minute aim. Since then the wake-up bench runs its two simulations side by side, which takes about 6 minutes off that floor. The wall time of the CI run is recorded in doc/cpu.md.
+The wake-up runs set the floor. The whole sign-off run above took 34.4 minutes of wall time, over the 30-minute aim. Since then the wake-up bench runs its two simulations side by side, which takes about 6 minutes off that floor. The CI run on a clean clone took 32 minutes of wall time (1924 s), as doc/cpu.md records.
 

@@ -36,4 +36,4 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 
 ## CI
 
-CI_WALL
+`.ci/run` on a clean clone of commit b755930 (2026-12-19, 21:38) took 1924 s of wall time in all, including the build, the tests and the whole sign-off run, and ended with SIGNOFF OPEN and exit 0. It printed the same figures as the sign-off run above. For its first quarter hour other block simulations shared the machine, so its wake-up runs took 1326 to 1426 s of CPU each instead of 1163 to 1284 s. The 32 minutes are over the 30-minute aim, and the wake-up runs are the floor.

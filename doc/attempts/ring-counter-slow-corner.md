@@ -24,3 +24,8 @@ band_gain is not met at f_LO 0.8 GHz (clk 4.8 GHz) at tt for the same reason: th
 | 6 | Attempts 4 and 5 together | fast and tt 4.2 GHz one-hot (high 1.03 and 1.06); tt 4.8 GHz fails (period 2.00) | same |
 
 None of these is committed. Attempt 6 is the nearest: it holds at tt and fast at 4.2 GHz but still misses 4.8 GHz, and its high time above one clk period makes adjacent phases overlap before the phase drivers.
+| 7 | The always-on devices of the n1 stack (MNE and MNR1) widened to 3.6u, which does not load d | tt and fast 4.2 GHz one-hot; the next stage's n1 now falls 163 ps after the edge instead of 205 ps (benches/blocks/clockgen_in_top.spice with n1, n2 and qb probed); tt 4.8 GHz still fails | same |
+| 8 | Attempt 7, with the correction inverters fed from qb through a small inverter and the q3 to q6 dummies moved onto qb, so each q drives only the next stage and its phase driver | tt and fast 4.2 GHz one-hot; at tt 4.8 GHz the ring itself now shifts (n1 of stage 2 falls 34 ps before the next edge), but q1n falls 190 ps after the edge and the correction registers miss it, so corr3 never moves | same, with corr3 and q1n probed at 4.8 GHz |
+| 9 | Attempt 8 with that small inverter at 2u/1.2u | tt and fast 4.2 GHz one-hot; tt 4.8 GHz fails (q4 to q6 lose the token) | same |
+
+Attempts 7 and 8 show where the time goes at tt: about 51 ps from clk to qb, 70 to 78 ps from qb to q and 41 to 75 ps from q to the next stage's n1, against a 208 ps period. The ring loop can be made to fit at 4.8 GHz at tt. The registered correction, which has the same one-period budget plus two inverters, then becomes the limit.
