@@ -24,7 +24,7 @@ Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd vss hf_core
 
 * Clock path
 Xsquarer lo_in pd clk vdd vss hf_squarer
-Xclockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vss hf_clockgen
+Xclockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vdd vss hf_clockgen
 
 * Path differences: path n against path n+3
 Xgm_a bb1 bb4 pbias out_p out_n vdd vss hf_gm

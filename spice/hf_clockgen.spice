@@ -1,6 +1,6 @@
 * hf_clockgen six-phase clock generator
 
-.subckt hf_clockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vss
+.subckt hf_clockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd_drv vdd vss
 
 * power-down decode
 * minimum size: pdb only drives two NAND inputs
@@ -89,12 +89,12 @@ XMsb2p seq_clk seqx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMsb2n seq_clk seqx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * phase drivers
-xdrv1 q1 pd phb1 vdd vss hf_phase_driver
-xdrv2 q2 pd phb2 vdd vss hf_phase_driver
-xdrv3 q3 pd phb3 vdd vss hf_phase_driver
-xdrv4 q4 pd phb4 vdd vss hf_phase_driver
-xdrv5 q5 pd phb5 vdd vss hf_phase_driver
-xdrv6 q6 pd phb6 vdd vss hf_phase_driver
+xdrv1 q1 pd phb1 vdd_drv vss hf_phase_driver
+xdrv2 q2 pd phb2 vdd_drv vss hf_phase_driver
+xdrv3 q3 pd phb3 vdd_drv vss hf_phase_driver
+xdrv4 q4 pd phb4 vdd_drv vss hf_phase_driver
+xdrv5 q5 pd phb5 vdd_drv vss hf_phase_driver
+xdrv6 q6 pd phb6 vdd_drv vss hf_phase_driver
 
 * wire loads
 Xcclk clk vss cparasitic C=10f

@@ -15,7 +15,7 @@ vrel relin 0 0
 xrel cnt_rst_n relin vddb 0 sg13g2_buf_1
 vpd pd 0 {vdd}
 vpre pre_en 0 {vdd}
-xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vddcg 0 hf_clockgen
+xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vddcg vddcg 0 hf_clockgen
 
 * every flip-flop node at mid-rail
 .ic v(xcg.xsync1.n1)={vdd/2} v(xcg.xsync1.n2)={vdd/2} v(xcg.xsync1.x0)={vdd/2}

@@ -22,7 +22,7 @@ xrel cnt_rst_n relin vddb 0 sg13g2_buf_1
 
 vpd pd 0 0
 vpre pre_en 0 {vdd}
-xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vddcg 0 hf_clockgen
+xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vddcg vddcg 0 hf_clockgen
 
 * one-hot count of the ring outputs
 bcount count 0 v=u(v(xcg.q1)-vdd/2)+u(v(xcg.q2)-vdd/2)+u(v(xcg.q3)-vdd/2)+u(v(xcg.q4)-vdd/2)+u(v(xcg.q5)-vdd/2)+u(v(xcg.q6)-vdd/2)

@@ -15,7 +15,7 @@ vlo lo_source 0 sin(0 0.6325 {6*flo})
 rlo lo_source lo_in 50
 
 xsq lo_in pd clk vdd 0 hf_squarer
-xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd 0 hf_clockgen
+xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vdd 0 hf_clockgen
 
 * last phase buffers and switch gates, as placed in the core
 .subckt phase_load phb vdd vss
