@@ -1,21 +1,22 @@
-Phase gap after self-correction from 000000
+Phase gap after release, ring started from 000000
 .include ../spice/hamlet_fold_analog.spice
 .include ../spice/hf_clockgen.spice
 
 .param flo=7e8
-.param tsettle=4n
+.param trelease=2.5n tsettle=5n
 .param tstop={tsettle + 3/flo}
 .csparam flo=flo
 .csparam tstop=tstop
 .csparam tsettle=tsettle
 .csparam vdd=vdd
 
-* Supply and controls from kit cells; the counter reset stays released throughout
+* Supply and controls from kit cells; the counter reset is released after clk starts
 vdd vdd 0 {vdd}
 xpd pd vdd 0 sg13g2_tielo
 xbias_en bias_en vdd 0 sg13g2_tiehi
 xpre_en pre_en vdd 0 sg13g2_tielo
-xrelease cnt_rst_n vdd 0 sg13g2_tiehi
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
 
 * RF port terminated, no tone
 rrf rf_in 0 50
@@ -36,7 +37,7 @@ rout out_p out_n 20k
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 
-* Counter from 000000
+* Counter from 000000; the hold sets 100000 before the release
 .ic v(xdut.xclockgen.q1)=0 v(xdut.xclockgen.qb1)={vdd}
 .ic v(xdut.xclockgen.q2)=0 v(xdut.xclockgen.qb2)={vdd}
 .ic v(xdut.xclockgen.q3)=0 v(xdut.xclockgen.qb3)={vdd}

@@ -1,17 +1,24 @@
 #!/usr/bin/env tclsh
 # Block testbench runner
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: blocksim.tcl tt|slow|fast DECK"
+if {[llength $argv] < 2} {
+    puts stderr "usage: blocksim.tcl CORNER DECK ?NAME=VALUE ...?"
     exit 2
 }
-lassign $argv corner deck
+set overrides [lassign $argv corner deck]
 
-# Corner table, as in the specification's limits
+# Corner table: the specification's three, then the crossings its ranges allow
 array set table {
-    tt   {tt   1.2  27  typ typ typ}
-    slow {ss   1.08 -40 wcs wcs wcs}
-    fast {ff   1.32 85  bcs bcs bcs}
+    tt        {tt 1.2  27  typ typ typ}
+    slow      {ss 1.08 -40 wcs wcs wcs}
+    fast      {ff 1.32 85  bcs bcs bcs}
+    slow_hot  {ss 1.08 85  wcs wcs wcs}
+    fast_low  {ff 1.08 85  bcs bcs bcs}
+    fast_cold {ff 1.32 -40 bcs bcs bcs}
+    slow_bcs  {ss 1.08 -40 bcs bcs bcs}
+    fast_wcs  {ff 1.32 85  wcs wcs wcs}
+    sf_cold   {sf 1.08 -40 typ typ typ}
+    fs_cold   {fs 1.08 -40 typ typ typ}
 }
 if {![info exists table($corner)]} {
     puts stderr "blocksim: unknown corner $corner"
@@ -25,7 +32,15 @@ lassign $table($corner) process vdd temp res cap hbt
 set root [file normalize [file dirname [info script]]/..]
 set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 set name [file rootname [file tail $deck]]
-set folder $root/build/blocksim/${name}_$corner
+set suffix ""
+foreach override $overrides {
+    if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $override -> key value]} {
+        puts stderr "blocksim: '$override' is not NAME=VALUE"
+        exit 2
+    }
+    append suffix _$key$value
+}
+set folder $root/build/blocksim/${name}_$corner$suffix
 file mkdir $folder
 
 # Write the start-up file and the deck with its corner header
@@ -39,7 +54,8 @@ set body [read [set in [open $deck]]]
 close $in
 set out [open $folder/run.sp w]
 puts $out "* $name at $corner"
-foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$res CAP cap_$cap HBT hbt_$hbt DIO dio_[expr {$process eq "tt" ? "tt" : $process}]] {
+set diode [expr {$process in {ss ff} ? $process : "tt"}]
+foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$res CAP cap_$cap HBT hbt_$hbt DIO dio_$diode] {
     puts $out ".lib $models/corner$file.lib $section"
 }
 puts $out ".include $models/sg13g2_bondpad.lib"
@@ -48,9 +64,15 @@ puts $out ".temp $temp\n.param vdd=$vdd"
 foreach netlist [lsort [glob -nocomplain $root/build/netlist/*.spice]] {
     puts $out ".include $netlist"
 }
-# Resolve includes that are relative to the deck's own folder
+# Resolve includes that are relative to the deck's own folder, and set overridden parameters
 set lines {}
 foreach line [split [regsub {^[^\n]*\n} $body ""] "\n"] {
+    if {[regexp -nocase {^\.param\s} $line]} {
+        foreach override $overrides {
+            regexp {^([^=]+)=(.*)$} $override -> key value
+            regsub -all "(\\s$key\\s*=\\s*)\\S+" $line "\\1$value" line
+        }
+    }
     if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"
             && [file exists [file join [file dirname $deck] $path]]} {
         set line ".include [file normalize [file join [file dirname $deck] $path]]"

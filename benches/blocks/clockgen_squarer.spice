@@ -1,47 +1,77 @@
-Ring counter on the squarer clock
+Clock generator on the squarer clock, released at an offset
+.include ../../spice/hamlet_fold_analog.spice
 .include ../../spice/hf_clockgen.spice
-.param flo=7e8
-.csparam supply={vdd}
+
+* LO at 6 flo; the release lands offset*T after a whole number of clk periods
+.param flo=7e8 offset=0
+.param tclk={1/(6*flo)}
+.param trelease={3n + offset*tclk}
+.param tstop={trelease + 2.5n + 16*tclk}
+.csparam tstop={tstop}
+.csparam tclk={tclk}
+.csparam vdd={vdd}
+
 vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
 
-* control inputs through kit cells
-xpd pd vdd 0 sg13g2_tielo
-xpre_en pre_en vdd 0 sg13g2_tielo
-vrelease release 0 pwl(0 0 3n 0 3.05n {vdd})
-xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
+* controls through kit cells
+xpd pd vddb 0 sg13g2_tielo
+xpre_en pre_en vddb 0 sg13g2_tiehi
+vrelease release 0 pwl(0 0 {trelease} 0 {trelease+30p} {vdd})
+xrelease cnt_rst_n release vddb 0 sg13g2_buf_1
 
-* LO from a 50 ohm source at 6 flo, 0 dBm available
+* LO from a 50 ohm source, 0 dBm available
 vlo lo_source 0 sin(0 0.6325 {6*flo})
 rlo lo_source lo_in 50
 
+* clock path into the core, switches loaded by the match
 xsq lo_in pd clk vdd 0 hf_squarer
 xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vdd 0 hf_clockgen
+xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+xmatch rf_in sw 0 hf_match
+rrf rf_in 0 50
 
-* last phase buffers and switch gates, as placed in the core
-.subckt phase_load phb vdd vss
-xbp ph phb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xbn ph phb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xsw vss ph vss vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xcw ph vss cparasitic C=6f
-.ends
-xl1 phb1 vdd 0 phase_load
-xl2 phb2 vdd 0 phase_load
-xl3 phb3 vdd 0 phase_load
-xl4 phb4 vdd 0 phase_load
-xl5 phb5 vdd 0 phase_load
-xl6 phb6 vdd 0 phase_load
+* transconductor gates on the paths
+cb1 bb1 0 0.2p
+cb2 bb2 0 0.2p
+cb3 bb3 0 0.2p
+cb4 bb4 0 0.2p
+cb5 bb5 0 0.2p
+cb6 bb6 0 0.2p
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(clk) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6) i(vdd)
-echo "clockgen_squarer: transient to 11 ns"
-tran 1p 11n 0 2.5p
-meas tran clock_path_current avg i(vdd) from=6n to=11n
-let clock_path_power_mw = -clock_path_current*supply*1e3
-print clock_path_power_mw
-linearize
+save v(clk) v(xcg.clk_ring) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6) i(vdd)
+echo "clockgen_squarer: transient to $&tstop s"
+tran 1p $&tstop 0 2.5p
+
+* clk high time over the last eight periods
+let half = vdd/2
+let tw = tstop - 8*tclk
+meas tran clk_up when v(clk)=$&half rise=1 td=$&tw
+meas tran clk_down when v(clk)=$&half fall=1 td=$&clk_up
+let clk_high_pct = 100*(clk_down - clk_up)/tclk
+meas tran ring_up when v(xcg.clk_ring)=$&half rise=1 td=$&tw
+meas tran ring_down when v(xcg.clk_ring)=$&half fall=1 td=$&ring_up
+let ring_high_pct = 100*(ring_down - ring_up)/tclk
+meas tran supply avg i(vdd) from=$&tw to=$&tstop
+let clock_path_power_mw = -supply*vdd*1e3
+print clk_high_pct ring_high_pct clock_path_power_mw
+
+linearize v(clk) v(xcg.clk_ring) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6)
+let clk_ring = v(xcg.clk_ring)
+let q1 = v(xcg.q1)
+let q2 = v(xcg.q2)
+let q3 = v(xcg.q3)
+let q4 = v(xcg.q4)
+let q5 = v(xcg.q5)
+let q6 = v(xcg.q6)
+let clk = v(clk)
 set wr_singlescale
-wrdata ring.txt v(clk) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6)
+set wr_vecnames
+option numdgt=10
+wrdata ring.txt clk_ring q1 q2 q3 q4 q5 q6 clk
+echo "vdd $&vdd" > params.txt
 .endc
 .end
