@@ -208,11 +208,146 @@ proc measure::difference_pp {times_a values_a times_b values_b start stop} {
     return [expr {$high - $low}]
 }
 
+# Change across the window of the line in a least-squares fit of a constant, a line and three harmonics
+# The fit takes the mean of each of the window's LO periods, not the samples: a sine at a high harmonic
+# of the window still leaks into a fitted slope, so the LO feedthrough is averaged out first.
+proc measure::drift {times values frequency start stop blocks} {
+    variable pi
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        fail "window $start to $stop lies outside the data"
+    }
+    set length [expr {$stop - $start}]
+    set width [expr {$length / $blocks}]
+
+    # Mean of each block, by the trapezoid rule with the block edges interpolated
+    set edges {}
+    for {set m 0} {$m <= $blocks} {incr m} {
+        lappend edges [expr {$start + $m * $width}]
+    }
+    set points {}
+    set edge_index 0
+    foreach t $times v $values {
+        while {$edge_index <= $blocks && [lindex $edges $edge_index] <= $t} {
+            set edge [lindex $edges $edge_index]
+            lappend points [list $edge [value_at $times $values $edge] $edge_index]
+            incr edge_index
+        }
+        if {$t > $start && $t < $stop && $t != [lindex $points end 0]} {
+            lappend points [list $t $v -1]
+        }
+    }
+    set means {}
+    set sum 0.0
+    lassign [lindex $points 0] t0 v0
+    foreach point [lrange $points 1 end] {
+        lassign $point t1 v1 edge
+        set sum [expr {$sum + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+        if {$edge >= 0} {
+            lappend means [expr {$sum / $width}]
+            set sum 0.0
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    if {[llength $means] != $blocks} {
+        fail "window $start to $stop gave [llength $means] block means, not $blocks"
+    }
+
+    # Normal equations of the fit over the block centres
+    set size 8
+    set gram [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    set omega [expr {2.0 * $pi * $frequency}]
+    for {set m 0} {$m < $blocks} {incr m} {
+        set offset [expr {($m + 0.5) * $width}]
+        set phase [expr {$omega * $offset}]
+        set basis [list 1.0 [expr {$offset / $length - 0.5}] \
+            [expr {cos($phase)}] [expr {sin($phase)}] \
+            [expr {cos(2.0 * $phase)}] [expr {sin(2.0 * $phase)}] \
+            [expr {cos(3.0 * $phase)}] [expr {sin(3.0 * $phase)}]]
+        for {set i 0} {$i < $size} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * [lindex $means $m]}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset gram $i $j [expr {[lindex $gram $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $gram $row $column]) > abs([lindex $gram $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $gram $pivot $column]) < 1e-9} {
+            fail "$blocks blocks are too few to fit a line and three harmonics"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $gram $pivot]
+            lset gram $pivot [lindex $gram $column]
+            lset gram $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $gram $row $column] / [lindex $gram $column $column]}]
+            for {set j $column} {$j < $size} {incr j} {
+                lset gram $row $j [expr {[lindex $gram $row $j] - $factor * [lindex $gram $column $j]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $gram $row $j] * [lindex $solution $j]}]
+        }
+        lset solution $row [expr {$sum / [lindex $gram $row $row]}]
+    }
+    return [expr {abs([lindex $solution 1])}]
+}
+
+# IF amplitude by one bin, refused unless the window holds the IF tone
+# The bins at 2 IF and 3 IF and the drift across the window must each be 20 dB or more below the IF bin.
+proc measure::if_tone {times values fif start stop name {blocks 20}} {
+    set first [amplitude $times $values $fif $start $stop]
+    set second [amplitude $times $values [expr {2.0 * $fif}] $start $stop]
+    set third [amplitude $times $values [expr {3.0 * $fif}] $start $stop]
+    set drift [drift $times $values $fif $start $stop $blocks]
+    set bins [format "IF %.4g mV, 2 IF %.4g mV, 3 IF %.4g mV, drift %.4g mV" \
+        [expr {1e3 * $first}] [expr {1e3 * $second}] [expr {1e3 * $third}] [expr {1e3 * $drift}]]
+    if {$first <= 0} {
+        fail "$name holds no IF tone between $start and $stop s ($bins)"
+    }
+    set levels [dict create if2 [expr {$second / $first}] if3 [expr {$third / $first}] if_drift [expr {$drift / $first}]]
+    set faults {}
+    dict for {part ratio} $levels {
+        if {$ratio > 0.1} {
+            lappend faults [format "%s at %.1f dB" [string map {if2 "2 IF" if3 "3 IF" if_drift drift} $part] [expr {20.0 * log10($ratio)}]]
+        }
+    }
+    if {[llength $faults]} {
+        fail "$name between $start and $stop s is not the IF tone: [join $faults {, }] from the IF bin, limit -20 dB ($bins)"
+    }
+    return [list $first $levels]
+}
+
 proc measure::db {ratio} {
     if {$ratio <= 0} {
         fail "ratio $ratio has no decibel value"
     }
     return [expr {20.0 * log10($ratio)}]
+}
+
+# Print the tone check's levels below the IF bin
+proc measure::tone_levels {levels {prefix ""}} {
+    dict for {part ratio} $levels {
+        puts [format "%s%s_db = %.2f" $prefix $part [db [expr {max($ratio, 1e-10)}]]]
+    }
 }
 
 # Conversion gain: IF output over RF port voltage, one IF period ending at the last sample
@@ -225,10 +360,13 @@ proc measure::conversion {folder} {
     set times [column $table time]
     set stop [lindex $times end]
     set start [expr {$stop - 1.0 / $fif}]
-    set port [amplitude $times [column $table v(rf_in)] $frf $start $stop]
-    set output [amplitude $times [column $table vout] $fif $start $stop]
+    set port_wave [column $table v(rf_in)]
+    set output_wave [column $table vout]
+    set port [amplitude $times $port_wave $frf $start $stop]
+    lassign [if_tone $times $output_wave $fif $start $stop vout] output levels
     puts [format "rf_port_mv = %.6g" [expr {1e3 * $port}]]
     puts [format "if_out_mv = %.6g" [expr {1e3 * $output}]]
+    tone_levels $levels
     puts [format "gain_db = %.4f" [db [expr {$output / $port}]]]
 }
 

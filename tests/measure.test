@@ -142,6 +142,69 @@ test table-no-time "a table without a time column fails" -body {
     measure::read_table [file join $cases no_time_table.txt]
 } -returnCodes error -match glob -result "*time column*"
 
+# Output of a synthetic run at f_LO 0.7 GHz, 30 ns at 1 ps: the IF tone of 6.3 mV, an offset and LO feedthrough at 3 f_LO
+# Extra terms are added to the tone; the window is the last IF period.
+set fif 35e6
+proc if_run {extra} {
+    set body "expr {0.0063 * sin(2*acos(-1)*35e6*\$t + 1) + 0.0015 + 0.002 * sin(2*acos(-1)*2.1e9*\$t + 0.5) + $extra}"
+    return [sampled 30e-9 1e-12 $body]
+}
+proc if_check {extra} {
+    lassign [if_run $extra] times values
+    set stop [lindex $times end]
+    return [measure::if_tone $times $values 35e6 [expr {$stop - 1 / 35e6}] $stop vout]
+}
+
+test drift-known "drift of a ramp under a tone and LO feedthrough" -body {
+    lassign [if_run {0.004 * $t / (1 / 35e6)}] times values
+    format %.4f [expr {1e3 * [measure::drift $times $values $fif [expr {30e-9 - 1 / $fif}] 30e-9 20]}]
+} -result 4.0000
+
+test drift-falling "a falling ramp gives the same drift" -body {
+    lassign [if_run {-0.004 * $t / (1 / 35e6)}] times values
+    format %.4f [expr {1e3 * [measure::drift $times $values $fif [expr {30e-9 - 1 / $fif}] 30e-9 20]}]
+} -result 4.0000
+
+test drift-outside "a drift window beyond the data fails" -body {
+    lassign [if_run 0] times values
+    measure::drift $times $values $fif 10e-9 [expr {10e-9 + 1 / $fif}] 20
+} -returnCodes error -match glob -result "*outside the data*"
+
+test tone-clean "a clean tone passes with its amplitude" -body {
+    lassign [if_check 0] amplitude levels
+    format "%.4f mV, [dict size $levels] levels under -40 dB: %d" [expr {1e3 * $amplitude}] \
+        [expr {max([dict get $levels if2], [dict get $levels if3], [dict get $levels if_drift]) < 0.01}]
+} -result "6.3000 mV, 3 levels under -40 dB: 1"
+
+test tone-near-limit "harmonics and drift 26 dB down pass" -body {
+    lassign [if_check {0.00032 * sin(2*acos(-1)*70e6*$t) + 0.00032 * cos(2*acos(-1)*105e6*$t) + 0.00032 * $t / (1 / 35e6)}] amplitude levels
+    dict for {part ratio} $levels {
+        lappend parts $part [format %.1f [expr {20 * log10($ratio)}]]
+    }
+    set parts
+} -result {if2 -27.0 if3 -25.1 if_drift -25.8}
+
+test tone-ramp "the tone on a ramp fails" -body {
+    if_check {0.0019 * $t / (1 / 35e6)}
+} -returnCodes error -match glob -result "*vout between * s is not the IF tone: drift at -10.2 dB from the IF bin, limit -20 dB (IF * mV, 2 IF * mV, 3 IF * mV, drift 1.9 mV)"
+
+test tone-second "a strong second harmonic fails" -body {
+    if_check {0.00126 * sin(2*acos(-1)*70e6*$t)}
+} -returnCodes error -match glob -result "*not the IF tone: 2 IF at -14.0 dB from the IF bin*"
+
+test tone-third "a strong third harmonic fails" -body {
+    if_check {0.00126 * sin(2*acos(-1)*105e6*$t + 2)}
+} -returnCodes error -match glob -result "*not the IF tone: 3 IF at -14.0 dB from the IF bin*"
+
+test tone-broken-ring "a drifting output of a ring that lost its token fails" -body {
+    if_check {0.0886 * sin(2*acos(-1)*17.5e6*$t) + 0.0162 * sin(2*acos(-1)*70e6*$t) + 0.0105 * sin(2*acos(-1)*105e6*$t)}
+} -returnCodes error -match glob -result "*not the IF tone: 2 IF at *, 3 IF at *, drift at *"
+
+test tone-silent "an output without a tone fails" -body {
+    lassign [sampled 30e-9 1e-12 {expr {0.0}}] times values
+    measure::if_tone $times $values $fif [expr {30e-9 - 1 / $fif}] 30e-9 vout
+} -returnCodes error -match glob -result "*no IF tone*"
+
 test conversion-known "conversion gain of a synthetic run" -setup {
     set folder [makeDirectory conversion_case]
     set out [open $folder/params.txt w]
@@ -162,7 +225,7 @@ test conversion-known "conversion gain of a synthetic run" -setup {
     measure::conversion $folder
 } -cleanup {
     removeDirectory conversion_case
-} -output "rf_port_mv = 3.16\nif_out_mv = 6.3\ngain_db = 5.9931\n"
+} -match glob -output "rf_port_mv = 3.16\nif_out_mv = 6.3\nif2_db = *\nif3_db = *\nif_drift_db = *\ngain_db = 5.9931\n"
 
 test conversion-no-params "a run without its parameter file fails" -setup {
     set folder [makeDirectory conversion_empty]
@@ -170,6 +233,40 @@ test conversion-no-params "a run without its parameter file fails" -setup {
     measure::conversion $folder
 } -cleanup {
     removeDirectory conversion_empty
+} -returnCodes error -match glob -result "*no parameter file*"
+
+test conversion-ramp "a run whose output drifts gives no gain" -setup {
+    set folder [makeDirectory conversion_ramp]
+    set out [open $folder/params.txt w]
+    puts $out "flo 7E+08"
+    close $out
+    set out [open $folder/conversion.txt w]
+    puts $out " time v(rf_in) vout"
+    set flo 7e8
+    set fif [expr {$flo / 20}]
+    set frf [expr {15 * $flo + $fif}]
+    for {set i 0} {$i <= 40000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        puts $out [format "%.6e %.8e %.8e" $t [expr {0.00316 * sin(2*$pi*$frf*$t)}] \
+            [expr {0.0063 * sin(2*$pi*$fif*$t + 1) + 0.05 * $t / 40e-9}]]
+    }
+    close $out
+} -body {
+    measure::conversion $folder
+} -cleanup {
+    removeDirectory conversion_ramp
+} -returnCodes error -output "" -match glob -result "*not the IF tone: * drift at *"
+
+test conversion-garbled "a run with a garbled output sample fails" -body {
+    measure::conversion [file join $cases conversion_garbled]
+} -returnCodes error -match glob -result "*conversion.txt line 4: '\**' is not a number"
+
+test conversion-no-output "a run without the output column fails" -body {
+    measure::conversion [file join $cases conversion_no_vout]
+} -returnCodes error -match glob -result "*no column vout*"
+
+test conversion-no-data "a run without its data file fails" -body {
+    measure::conversion [file join $cases conversion_missing]
 } -returnCodes error -match glob -result "*no parameter file*"
 
 cleanupTests
