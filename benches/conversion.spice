@@ -1,6 +1,7 @@
 Conversion gain and active power
 .include ../spice/hamlet_fold_analog.spice
 .include ../spice/hf_clockgen.spice
+.include stimulus.spice
 
 * Frequency plan: one IF period holds 20 LO periods and 301 RF periods
 .param flo=7e8
@@ -19,23 +20,17 @@ xpre_en pre_en vdd 0 sg13g2_tielo
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
 xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
 
-* RF port, -40 dBm available from 50 ohm
-vrf rf_source 0 sin(0 6.325m {frf})
-rrf rf_source rf_in 50
+* RF port, -40 dBm available
+xrf rf_in rf_port freq={frf}
 
-* LO, 0 dBm available from 50 ohm at 6 f_LO
-vlo lo_source 0 sin(0 0.6325 {6*flo})
-rlo lo_source lo_in 50
+* LO at 6 f_LO
+xlo lo_in lo_port flo={flo}
 
-* Bias reference, pushed into the pin from the radio's own supply
-iref 0 ibias dc 50u
-rref ibias 0 10meg
-cref ibias 0 0.2p
+* Bias reference
+xref ibias bias_reference
 
 * Next stage
-cout_p out_p 0 0.3p
-cout_n out_n 0 0.3p
-rout out_p out_n 20k
+xnext out_p out_n next_stage
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 

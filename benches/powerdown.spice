@@ -3,6 +3,7 @@ Power-down supply current
 .include ../spice/hf_clockgen.spice
 .include ../spice/hf_sequencer.spice
 .include ../spice/hamlet_fold.spice
+.include stimulus.spice
 
 * Average over whole LO periods from 20 ns
 .param flo=7e8
@@ -16,16 +17,12 @@ vdd vdd 0 {vdd}
 xpd pd vdd 0 sg13g2_tiehi
 
 * RF port terminated, LO applied, bias reference off as pd asks
-rrf rf_in 0 50
-vlo lo_source 0 sin(0 0.6325 {6*flo})
-rlo lo_source lo_in 50
-rref ibias 0 10meg
-cref ibias 0 0.2p
+xrf rf_in rf_port emf=0
+xlo lo_in lo_port flo={flo}
+xref ibias bias_reference current=0 initial=0
 
 * Next stage
-cout_p out_p 0 0.3p
-cout_n out_n 0 0.3p
-rout out_p out_n 20k
+xnext out_p out_n next_stage
 
 xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 

@@ -1,6 +1,7 @@
 Supply ripple at the output
 .include ../spice/hamlet_fold_analog.spice
 .include ../spice/hf_clockgen.spice
+.include stimulus.spice
 
 * 20 mV pp square ripple at 100 MHz with 200 ps edges, on or off by the parameter ripple
 * The supply is the same in both runs until tstart, so the counter starts on the same clk edge in both.
@@ -18,21 +19,16 @@ vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
 xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
 
 * RF port terminated, no tone
-rrf rf_in 0 50
+xrf rf_in rf_port emf=0
 
-* LO, 0 dBm available from 50 ohm at 6 f_LO
-vlo lo_source 0 sin(0 0.6325 {6*flo})
-rlo lo_source lo_in 50
+* LO at 6 f_LO
+xlo lo_in lo_port flo={flo}
 
-* Bias reference, pushed into the pin from the radio's own supply
-iref 0 ibias dc 50u
-rref ibias 0 10meg
-cref ibias 0 0.2p
+* Bias reference
+xref ibias bias_reference
 
 * Next stage
-cout_p out_p 0 0.3p
-cout_n out_n 0 0.3p
-rout out_p out_n 20k
+xnext out_p out_n next_stage
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 
