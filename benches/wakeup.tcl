@@ -23,65 +23,29 @@ set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 # Release pd at 5 ns; the window is the IF period that ends 100 ns later
 set release 5e-9
 set wake_stop [expr {$release + 100e-9}]
-set settle_stop [expr {3e-9 + 12e-9 + 1.0 / $fif}]
-
-# Circuit parts shared by both runs
-set common [string map [list @FRF@ $frf @FLO6@ [expr {6.0 * $flo}]] {
-* RF port, -40 dBm available from 50 ohm
-vrf rf_source 0 sin(0 6.325m @FRF@)
-rrf rf_source rf_in 50
-
-* LO, 0 dBm available from 50 ohm at 6 f_LO
-vlo lo_source 0 sin(0 0.6325 @FLO6@)
-rlo lo_source lo_in 50
-
-* Next stage
-cout_p out_p 0 0.3p
-cout_n out_n 0 0.3p
-rout out_p out_n 20k
-}]
 
 proc includes {} {
-    global header netlist stdcells root
-    return [join [list \
-        ".include $header" \
-        ".include $netlist" \
-        ".include $stdcells" \
-        ".include $root/spice/hf_clockgen.spice" \
-        ".include $root/spice/hamlet_fold_analog.spice" \
-        ".include $root/spice/hf_sequencer.spice" \
-        ".include $root/spice/hamlet_fold.spice"] "\n"]
-}
-
-proc control {stop step maxstep data} {
-    return [string map [list @STOP@ $stop @STEP@ $step @MAX@ $maxstep @DATA@ $data] {
-.options method=gear reltol=1e-4 rshunt=1e12
-.control
-set num_threads=1
-save v(out_p) v(out_n)
-tran @STEP@ @STOP@ 0 @MAX@
-linearize v(out_p) v(out_n)
-let vout = v(out_p) - v(out_n)
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata @DATA@ vout
-rusage time
-.endc
-.end
-}]
+    global header netlist stdcells
+    return [join [list ".include $header" ".include $netlist" ".include $stdcells"] "\n"]
 }
 
 # Write the wake-up run: whole macro, pd falls at 5 ns, bias reference on by 10 ns after that
 set deck [open $folder/wake.sp w]
-puts $deck "* wake-up from power-down\n[includes]\n$common"
-puts $deck [string map [list @R@ $release @R1@ [expr {$release + 50e-12}] @B@ [expr {$release + 10e-9}]] {
+puts $deck "* wake-up from power-down\n[includes]"
+foreach file {spice/hf_clockgen.spice spice/hamlet_fold_analog.spice spice/hf_sequencer.spice spice/hamlet_fold.spice benches/stimulus.spice} {
+    puts $deck ".include $root/$file"
+}
+puts $deck [string map [list @R@ $release @R1@ [expr {$release + 50e-12}] @FRF@ $frf @FLO@ $flo] {
 vdd vdd 0 {vdd}
 vpd pd_source 0 pwl(0 {vdd} @R@ {vdd} @R1@ 0)
 xpd pd pd_source vdd 0 sg13g2_buf_1
-iref 0 ibias pwl(0 0 @R@ 0 @B@ 50u)
-rref ibias 0 10meg
-cref ibias 0 0.2p
+
+* Ports, bias reference held off in power-down, next stage
+xrf rf_in rf_port freq=@FRF@
+xlo lo_in lo_port flo=@FLO@
+xref ibias bias_reference initial=0 delay=@R@ rise=10n
+xnext out_p out_n next_stage
+
 xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 }]
 
@@ -91,26 +55,53 @@ foreach stage {1 2 3 4 5 6} level {1 1 0 0 0 0} {
     set qb [expr {$level ? "0" : "{vdd}"}]
     puts $deck ".ic v(xdut.xanalog.xclockgen.q$stage)=$q v(xdut.xanalog.xclockgen.qb$stage)=$qb"
 }
-puts $deck [control $wake_stop 1p 2.5p wake.txt]
+puts $deck [string map [list @STOP@ $wake_stop] {
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(out_p) v(out_n)
+tran 1p @STOP@ 0 2.5p
+linearize v(out_p) v(out_n)
+let vout = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata wake.txt vout
+rusage time
+.endc
+.end}]
 close $deck
 
-# Write the settled run: analog top, counter released 3 ns after clk starts
-set deck [open $folder/settled.sp w]
-puts $deck "* settled amplitude\n[includes]\n$common"
-puts $deck {
-vdd vdd 0 {vdd}
-xpd pd vdd 0 sg13g2_tielo
-xbias_en bias_en vdd 0 sg13g2_tiehi
-xpre_en pre_en vdd 0 sg13g2_tielo
-vrelease release 0 pwl(0 0 3n 0 3.05n {vdd})
-xrelease cnt_rst_n release vdd 0 sg13g2_buf_1
-iref 0 ibias dc 50u
-rref ibias 0 10meg
-cref ibias 0 0.2p
-xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
+# Write the settled run: the conversion bench itself at the same f_LO, its includes made absolute
+set source $root/benches/conversion.spice
+if {[catch {open $source} in]} {
+    puts stderr "wakeup: cannot read $source"
+    exit 1
 }
-puts $deck [control $settle_stop 1p 2.5p settled.txt]
+set lines [lrange [split [read $in] "\n"] 1 end]
+close $in
+set flo_lines 0
+set deck [open $folder/settled.sp w]
+puts $deck "* settled amplitude, from benches/conversion.spice\n[includes]"
+foreach line $lines {
+    if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+        set path [file normalize [file join [file dirname $source] $path]]
+        if {![file readable $path]} {
+            puts stderr "wakeup: $source includes $path, which is not there"
+            exit 1
+        }
+        set line ".include $path"
+    }
+    if {[regsub {^\.param flo=\S+} $line ".param flo=$flo" line]} {
+        incr flo_lines
+    }
+    puts $deck $line
+}
 close $deck
+if {$flo_lines != 1} {
+    puts stderr "wakeup: $source sets flo on $flo_lines lines, not one"
+    exit 1
+}
 
 # Run both at once in the run folder, where their data files land
 cd $folder
@@ -133,20 +124,24 @@ foreach run {settled wake} {
     }
 }
 
-# Compare the amplitude at the window with the settled one
+# Compare the amplitude at the window with the settled one, each refused unless it is the IF tone
 if {[catch {
-    set table [measure::read_table $folder/settled.txt]
+    set table [measure::read_table $folder/conversion.txt]
     set times [measure::column $table time]
     set stop [lindex $times end]
-    set settled [measure::amplitude $times [measure::column $table vout] $fif [expr {$stop - 1.0 / $fif}] $stop]
+    lassign [measure::if_tone $times [measure::column $table vout] $fif [expr {$stop - 1.0 / $fif}] $stop "settled vout"] \
+        settled settled_levels
     set table [measure::read_table $folder/wake.txt]
     set times [measure::column $table time]
-    set woke [measure::amplitude $times [measure::column $table vout] $fif [expr {$wake_stop - 1.0 / $fif}] $wake_stop]
+    lassign [measure::if_tone $times [measure::column $table vout] $fif [expr {$wake_stop - 1.0 / $fif}] $wake_stop "woken vout"] \
+        woke woke_levels
     set error [expr {abs([measure::db [expr {$woke / $settled}]])}]
 } message]} {
-    puts stderr $message
+    puts stderr "wakeup: $message"
     exit 1
 }
 puts [format "settled_mv = %.5g" [expr {1e3 * $settled}]]
+measure::tone_levels $settled_levels settled_
 puts [format "woke_mv = %.5g" [expr {1e3 * $woke}]]
+measure::tone_levels $woke_levels woke_
 puts [format "error_db = %.4f" $error]
