@@ -6,7 +6,7 @@ Conversion gain and active power
 * Frequency plan: one IF period holds 20 LO periods and 301 RF periods
 .param flo=7e8
 .param fif={flo/20} frf={15*flo + flo/20}
-.param trelease=3n tsettle=12n
+.param trelease=3n tsettle=20n
 .param tstop={trelease + tsettle + 20/flo}
 .csparam flo=flo
 .csparam tstop=tstop
