@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core. Finding D4 comes from the review of the first whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,8 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - serious
      - The window is the IF period that ends 100 ns after release.
      - wakeup row.
+   * - D4
+     - The conversion figure was a single DFT bin over one IF period with no check that the output is a tone. At the slow corner and -40 C a ring that drops its token gave a drifting output whose leakage into the IF bin read 19.26 dB and counted as met. The wake-up figure used the same routine.
+     - serious
+     - The measurement refuses the IF figure, with a message naming the bins, unless the bins at 2 IF and 3 IF and the drift across the window are each at least 20 dB below the IF bin. The README's tone check section defines the drift.
+     - Tests in tests/measure.test: a clean tone passes with its amplitude, and a tone on a ramp, with a strong second or third harmonic, or with a half-IF swing as the broken ring gave, fails. The conversion and wakeup rows use it. At tt and f_LO 0.8 GHz, where the ring does not divide by 6, the conversion figure is now refused.
