@@ -80,7 +80,7 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 | cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_phase_driver, hf_gm, hf_load, hf_bias |
 | spice/ | the levels above: hf_clockgen, hamlet_fold_analog, hamlet_fold, and the generated hf_sequencer |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis rule |
-| benches/ | the sign-off benches, and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
+| benches/ | the sign-off benches, their shared ports, bias reference and next-stage load (stimulus.spice), and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
 | scripts/ | measurements, the block testbench runner, the sequencer's synthesis script |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | doc/ | design review, layout plan, CPU budget, design notes |

@@ -32,6 +32,8 @@ The steady-state benches take a 1 ps output grid and a 2.5 ps maximum step. At t
 | phases | tt / slow / fast | 79 / 62 / 64 s |
 | squarer_loop | tt / slow / fast, .ac | under 1 s |
 
+Since that run the conversion window opens 20 ns after the counter release instead of 12 ns, so every conversion run, and the settled run of the wake-up bench, simulates 51.6 ns instead of 43.6 ns at f_LO 0.7 GHz. That cost has not been timed in a sign-off run yet.
+
 The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on 8 cores (user time 161.6 minutes), over the 30-minute aim. The wake-up bench set that floor, because its two runs went one after the other (about 27 minutes). They now run side by side.
 
 ## CI
