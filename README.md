@@ -36,16 +36,17 @@ The gain per corner at f_LO 0.7 GHz, with the transconductors' share split out i
 
 ### Tone check
 
-The conversion and wake-up figures are the IF bin of a single-bin DFT over one IF period, which holds 20 LO periods. A single bin of an output that is no tone still reads as a plausible amplitude, so scripts/measure.tcl refuses the figure, with a message that names the bins, unless the bins at 2 IF and 3 IF and the drift across the window are each at least 20 dB below the IF bin. The drift is the change across the window of the straight line in a least-squares fit of a constant, a line and the first three IF harmonics to the means of the window's 20 LO periods. The fit takes those means because the LO feedthrough, a sine at a high harmonic of the window, would otherwise leak into the fitted slope. A linear drift 20 dB below the tone moves the IF bin by at most 0.28 dB.
+The conversion and wake-up figures are the IF bin of a single-bin DFT over one IF period, which holds 20 LO periods. A single bin of an output that is no tone still reads as a plausible amplitude, so scripts/measure.tcl refuses the figure, with a message that names the bins, unless the bins at 2 IF and 3 IF and the drift across the window are each at least 20 dB below the IF bin. The drift is the change across the window of the straight line in a least-squares fit of a constant, a line and the first three IF harmonics to the means of the window's 20 LO periods. The fit takes those means because the LO feedthrough, a sine at a high harmonic of the window, would otherwise leak into the fitted slope. A linear drift 20 dB below the tone moves the IF bin by at most 0.27 dB.
 
-| Run (2026-12-20, conversion bench, tt) | IF bin | 2 IF | 3 IF | Drift | Figure |
+| Run (2026-12-20, tt) | IF bin | 2 IF | 3 IF | Drift | Figure |
 |---|---|---|---|---|---|
-| f_LO 0.7 GHz, window 12 ns after release | 6.46 mV | -38.0 dB | -41.2 dB | -20.5 dB | 6.99 dB, passed |
-| f_LO 0.7 GHz, window 20 ns after release | 6.48 mV | -64.0 dB | -61.2 dB | -44.8 dB | 7.02 dB, passed |
-| f_LO 0.6 GHz, window 12 ns after release | 8.43 mV | -42.8 dB | -44.3 dB | -25.3 dB | 9.80 dB, passed |
-| f_LO 0.8 GHz, window 12 ns after release | 3.86 mV | -4.2 dB | -7.8 dB | +11.6 dB | refused |
+| conversion, f_LO 0.7 GHz, window 12 ns after release | 6.46 mV | -38.0 dB | -41.2 dB | -20.5 dB | 6.99 dB, passed |
+| conversion, f_LO 0.7 GHz, window 20 ns after release | 6.48 mV | -64.0 dB | -61.2 dB | -44.8 dB | 7.02 dB, passed |
+| conversion, f_LO 0.6 GHz, window 12 ns after release | 8.43 mV | -42.8 dB | -44.3 dB | -25.3 dB | 9.80 dB, passed |
+| conversion, f_LO 0.8 GHz, window 12 ns after release | 3.86 mV | -4.2 dB | -7.8 dB | +11.6 dB | refused |
+| wakeup, window ending 100 ns after release | 6.48 mV | -76.9 dB | -62.4 dB | -71.7 dB | 0.0087 dB, passed |
 
-The 12 ns rows come from `signoff sim` of the conversion bench, and the 20 ns row from the same deck through `make block`. The 12 ns window opened on the tail of the output's start-up step, so the bench now waits 20 ns (doc/notes has the note). At 0.8 GHz the ring counter does not divide by 6 at tt, and the figure of -0.07 dB in the table above was that of no tone.
+The 12 ns rows and the wake-up row come from `signoff sim` of their benches, and the 20 ns row from the conversion deck through `make block`. The wake-up bench's settled run, which is now the conversion deck itself, gave the same levels as that row. The 12 ns window opened on the tail of the output's start-up step, so the bench now waits 20 ns (doc/notes has the note). At 0.8 GHz the ring counter does not divide by 6 at tt, and the figure of -0.07 dB in the table above was that of no tone.
 
 ## Ports
 
