@@ -8,7 +8,7 @@ CELLS := hf_core hf_squarer hf_tspc hf_tspc_set hf_clock_gate hf_prescaler_gate 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists block test conversion clean
+.PHONY: all netlists block test conversion clock-sweep clock-release clean
 
 all: netlists sequencer build/powerdown_ic.spice
 
@@ -29,6 +29,13 @@ build/powerdown_ic.spice: scripts/powerdown_ic.tcl spice/hf_clockgen.spice $(NET
 # Run one block testbench at one corner: make block BENCH=benches/blocks/tspc_speed.spice CORNER=slow
 block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/$(cell).spice))
 	tclsh scripts/blocksim.tcl $(CORNER) $(BENCH)
+
+# Sweep the clock generator over clk, and release it at eight offsets from a clk edge, at every corner
+clock-sweep: netlists
+	tclsh scripts/clocksweep.tcl frequency
+
+clock-release: netlists
+	tclsh scripts/clocksweep.tcl release
 
 # Run the conversion bench at the typical corner
 conversion: all
