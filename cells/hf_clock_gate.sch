@@ -6,103 +6,132 @@ S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=en}
-C {opin.sym} -400 -220 0 0 {name=p3 lab=gclk}
-C {opin.sym} -400 -180 0 0 {name=p4 lab=en_l}
-C {opin.sym} -400 -140 0 0 {name=p5 lab=en_lb}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=pd}
+C {opin.sym} -400 -180 0 0 {name=p4 lab=gclk}
+C {opin.sym} -400 -140 0 0 {name=p5 lab=clkb}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=clkb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MBP1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=bx}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {latch clock} -20 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=clkb}
+T {clkb = nor(clk, pd): low in power-down, so every stage clocked from it rests with its nodes driven} -20 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MBP2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 30 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {latch clock} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=ML1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l9 lab=l1}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-T {latch, transparent while clk is low} 500 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=ML2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 30 0 0 {name=l13 lab=en_lb}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=l1}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
-T {latch clock device} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=en_lb}
+C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=bx}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
+T {series pull-up, wide so that clkb rises about as fast as it falls} 240 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=clkb}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=clk}
+C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
+T {clkb drives the second stage, the latch and one synchroniser stage} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=clkb}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pd}
+C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
+T {power-down} 760 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=drv}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=clkb}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=l2}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
-T {latch clock device} 1020 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l21 lab=l2}
-C {lab_pin.sym} -20 260 0 0 {name=l22 lab=en}
+C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
+T {second stage; its ratio to MSN trims the gclk high time, 51 % at tt and 4.2 GHz} 1020 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MSN l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 0 {name=l21 lab=drv}
+C {lab_pin.sym} -20 260 0 0 {name=l22 lab=clkb}
 C {lab_pin.sym} 20 290 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vss}
-T {latch} -20 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MEP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 290 0 0 {name=l25 lab=en_l}
+T {second stage} -20 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MHP l=0.13u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 290 0 0 {name=l25 lab=hx}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=en_lb}
 C {lab_pin.sym} 280 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
-T {drives the NAND and the stage resets; settles inside the low phase} 240 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 230 0 0 {name=l29 lab=en_l}
-C {lab_pin.sym} 500 260 0 0 {name=l30 lab=en_lb}
-C {lab_pin.sym} 540 290 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
-T {latched enable} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MNP1 l=0.13u w=13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 290 0 0 {name=l33 lab=gb}
-C {lab_pin.sym} 760 260 0 0 {name=l34 lab=clk}
-C {lab_pin.sym} 800 230 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
-T {NAND pull-up; its width against the series pull-down sets the clk_ring high time, about 53 % at ss and 50 % at tt from a 50 % clk} 760 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MNP2 l=0.13u w=13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 0 {name=l37 lab=gb}
-C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=en_l}
-C {lab_pin.sym} 1060 230 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vdd}
-T {matched to MNP1} 1020 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNN1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l41 lab=gb}
-C {lab_pin.sym} -20 520 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 20 550 0 0 {name=l43 lab=gx}
-C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vss}
-T {NAND pull-down, clk next to gb} -20 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MNN2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 0 {name=l45 lab=gx}
-C {lab_pin.sym} 240 520 0 0 {name=l46 lab=en_l}
-C {lab_pin.sym} 280 550 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 280 520 0 0 {name=l48 lab=vss}
-T {NAND pull-down} 240 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MDP l=0.13u w=30u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 550 0 0 {name=l49 lab=gclk}
-C {lab_pin.sym} 500 520 0 0 {name=l50 lab=gb}
-C {lab_pin.sym} 540 490 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 540 520 0 0 {name=l52 lab=vdd}
-T {drives the clock pins of six flip-flops, about 72 um of gate} 500 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MDN l=0.13u w=22u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 490 0 0 {name=l53 lab=gclk}
-C {lab_pin.sym} 760 520 0 0 {name=l54 lab=gb}
+T {header of the driver; on and static while the ring runs, so gclk keeps the duty of a plain inverter chain} 240 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=50u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 290 0 0 {name=l29 lab=gclk}
+C {lab_pin.sym} 500 260 0 0 {name=l30 lab=drv}
+C {lab_pin.sym} 540 230 0 0 {name=l31 lab=hx}
+C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vdd}
+T {driver for the clock pins of six flip-flops, about 72 um of gate} 500 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=22u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l33 lab=gclk}
+C {lab_pin.sym} 760 260 0 0 {name=l34 lab=drv}
+C {lab_pin.sym} 800 290 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vss}
+T {driver} 760 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MDH l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=gclk}
+C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=en_lb}
+C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
+T {holds gclk low while the gate is closed} 1020 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=ML1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 0 {name=l41 lab=l1}
+C {lab_pin.sym} -20 520 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 20 490 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vdd}
+T {latch, transparent while drv is high and gclk is held low} -20 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=ML2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 550 0 0 {name=l45 lab=en_raw}
+C {lab_pin.sym} 240 520 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 280 490 0 0 {name=l47 lab=l1}
+C {lab_pin.sym} 280 520 0 0 {name=l48 lab=vdd}
+T {latch clock device} 240 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 490 0 0 {name=l49 lab=en_raw}
+C {lab_pin.sym} 500 520 0 0 {name=l50 lab=drv}
+C {lab_pin.sym} 540 550 0 0 {name=l51 lab=l2}
+C {lab_pin.sym} 540 520 0 0 {name=l52 lab=vss}
+T {latch clock device} 500 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 490 0 0 {name=l53 lab=l2}
+C {lab_pin.sym} 760 520 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 800 550 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 800 520 0 0 {name=l56 lab=vss}
-T {clock driver} 760 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=CWGB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 0 {name=l57 lab=gb}
-C {lab_pin.sym} 1040 550 0 0 {name=l58 lab=vss}
-T {NAND to driver route} 1020 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CWEN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l59 lab=en_l}
-C {lab_pin.sym} 0 810 0 0 {name=l60 lab=vss}
-T {enable route} -20 825 0 0 0.12 0.12 {}
-T {Junction areas are left at zero, so the kit sg13_lv subcircuit computes them from w and ng.} -400 1080 0 0 0.15 0.15 {}
-T {en is latched while clk is low and ANDed with clk, so gclk starts and stops only with whole pulses. en_l and en_lb change only while gclk rests low, so the gated stages can use them as their set and reset.} -400 1110 0 0 0.15 0.15 {}
-T {The latch is dynamic in the high phase; in power-down clk rests low and the latch is transparent, so no node floats.} -400 1140 0 0 0.15 0.15 {}
+T {latch} 760 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MEP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 550 0 0 {name=l57 lab=en_l}
+C {lab_pin.sym} 1020 520 0 0 {name=l58 lab=en_raw}
+C {lab_pin.sym} 1060 490 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1060 520 0 0 {name=l60 lab=vdd}
+T {latched enable} 1020 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l61 lab=en_l}
+C {lab_pin.sym} -20 780 0 0 {name=l62 lab=en_raw}
+C {lab_pin.sym} 20 810 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l64 lab=vss}
+T {latched enable} -20 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MFP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 810 0 0 {name=l65 lab=en_lb}
+C {lab_pin.sym} 240 780 0 0 {name=l66 lab=en_l}
+C {lab_pin.sym} 280 750 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 280 780 0 0 {name=l68 lab=vdd}
+T {drives the header gate} 240 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MFN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 0 {name=l69 lab=en_lb}
+C {lab_pin.sym} 500 780 0 0 {name=l70 lab=en_l}
+C {lab_pin.sym} 540 810 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 540 780 0 0 {name=l72 lab=vss}
+T {drives the header gate} 500 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 780 780 0 0 {name=CWCB model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 750 0 0 {name=l73 lab=clkb}
+C {lab_pin.sym} 780 810 0 0 {name=l74 lab=vss}
+T {clkb route} 760 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 780 0 0 {name=CWDRV model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 750 0 0 {name=l75 lab=drv}
+C {lab_pin.sym} 1040 810 0 0 {name=l76 lab=vss}
+T {second stage to driver route} 1020 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CWEN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 0 {name=l77 lab=en_lb}
+C {lab_pin.sym} 0 1070 0 0 {name=l78 lab=vss}
+T {header gate route} -20 1085 0 0 0.12 0.12 {}
+T {Junction areas are left at zero, so the kit sg13_lv subcircuit computes them from w and ng.} -400 1340 0 0 0.15 0.15 {}
+T {gclk is the complement of clk through three inverting stages, so its high time is the clk low time. The squarer clk is high for less than half the period at the slow corner, and the ring wants its high phase at least as long as its low phase there.} -400 1370 0 0 0.15 0.15 {}
+T {The gate switches the header of the last stage, not a logic gate in the clock path, so that gclk keeps the duty of a plain inverter chain at every corner.} -400 1400 0 0 0.15 0.15 {}
+T {en is latched only while drv is high, when the driver output is held low by its NMOS, so the header turns on or off without a runt. The latch is dynamic while drv is low; in power-down clkb rests low and drv high, so the latch is transparent and no node floats.} -400 1430 0 0 0.15 0.15 {}

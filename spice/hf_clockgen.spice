@@ -19,20 +19,22 @@ XMsin srst_n srst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * squarer's start-up cannot set it early. Its reset then agrees with its data.
 xsync1 clk cnt_rst_n sync1 sync1b srst_n vdd vss hf_tspc
 xsync2 clk sync1 rel relb srst_n vdd vss hf_tspc
+xsync3 clkb_ring rel run runb srst_n vdd vss hf_tspc
 
 * ring clock gate
-* ring_run and ring_hold change only while clk_ring rests low, so the ring's set
-* and reset let go on a stopped clock and the first ring edge is a whole pulse.
-xgate_ring clk rel clk_ring ring_run ring_hold vdd vss hf_clock_gate
+* The ring runs on the gated complement of clk. Its set and reset let go on rel,
+* and the gate passes its first whole pulse about one clk period later, once the
+* third synchroniser stage, clocked from the same complement, has set run.
+xgate_ring clk run pd clk_ring clkb_ring vdd vss hf_clock_gate
 
 * ring counter, a plain shift held at 100000
 * No self-correction: a lost or doubled token stays until the next pd cycle.
-xring1 clk_ring q6 q1 qb1 ring_hold vdd vss hf_tspc_set
-xring2 clk_ring q1 q2 qb2 ring_run vdd vss hf_tspc
-xring3 clk_ring q2 q3 qb3 ring_run vdd vss hf_tspc
-xring4 clk_ring q3 q4 qb4 ring_run vdd vss hf_tspc
-xring5 clk_ring q4 q5 qb5 ring_run vdd vss hf_tspc
-xring6 clk_ring q5 q6 qb6 ring_run vdd vss hf_tspc
+xring1 clk_ring q6 q1 qb1 relb vdd vss hf_tspc_set
+xring2 clk_ring q1 q2 qb2 rel vdd vss hf_tspc
+xring3 clk_ring q2 q3 qb3 rel vdd vss hf_tspc
+xring4 clk_ring q3 q4 qb4 rel vdd vss hf_tspc
+xring5 clk_ring q4 q5 qb5 rel vdd vss hf_tspc
+xring6 clk_ring q5 q6 qb6 rel vdd vss hf_tspc
 
 * prescaler clock gate and stop
 * The stages are reset from the latched enable, which falls only while clk_pre
@@ -73,10 +75,10 @@ Xcq3 q3 vss cparasitic C=2f
 Xcq4 q4 vss cparasitic C=2f
 Xcq5 q5 vss cparasitic C=2f
 Xcq6 q6 vss cparasitic C=2f
-Xcrel rel vss cparasitic C=2f
+Xcrel rel vss cparasitic C=5f
+Xcrun run vss cparasitic C=2f
+Xcclkb clkb_ring vss cparasitic C=3f
 Xcsr srst_n vss cparasitic C=1f
 Xcpr pre_rst_n vss cparasitic C=2f
-Xcrun ring_run vss cparasitic C=5f
-Xchold ring_hold vss cparasitic C=2f
 Xcseq seq_clk vss cparasitic C=5f
 .ends

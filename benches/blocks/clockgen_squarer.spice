@@ -39,7 +39,7 @@ cb4 bb4 0 0.2p
 cb5 bb5 0 0.2p
 cb6 bb6 0 0.2p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 itl6=500
 .control
 set num_threads=1
 save v(clk) v(xcg.clk_ring) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6) i(vdd)
