@@ -37,11 +37,21 @@ xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 .options method=trap reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(xdut.xanalog.xsquarer.in)
 tran 1p $&tstop 0 2p
 meas tran idd avg i(vdd) from=$&tstart to=$&tstop
 let idd_ua = -1e6*idd
-print idd_ua
+
+* Squarer input against both rails over the same window, with the LO still coupled in
+meas tran input_peak max v(xdut.xanalog.xsquarer.in) from=$&tstart to=$&tstop
+meas tran input_trough min v(xdut.xanalog.xsquarer.in) from=$&tstart to=$&tstop
+let squarer_input_peak_v = input_peak
+let squarer_input_trough_v = input_trough
+let squarer_input_margin_mv = 1000*(vdd - input_peak)
+if input_trough < vdd - input_peak
+  let squarer_input_margin_mv = 1000*input_trough
+end
+print idd_ua squarer_input_peak_v squarer_input_trough_v squarer_input_margin_mv
 rusage time
 .endc
 .end

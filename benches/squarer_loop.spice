@@ -17,9 +17,16 @@ vpd pd 0 0
 vlo src 0 dc 0 ac 0
 rlo src lo_in 50
 
-* clk loaded by an estimated clock-generator load (nine TSPC clock inputs and route), about 80 fF
+* clk loaded by a stand-in for the rebuilt clock path: one 8u/4u inverter into 10 fF, and 10 fF of route on clk
 xsq lo_in pd clk vdd vss hf_squarer
-xload clk 0 cparasitic C=80f
+xstand clk stand_out vdd vss squarer_stand_in
+xstand_load stand_out vss cparasitic C=10f
+xroute clk vss cparasitic C=10f
+
+.subckt squarer_stand_in a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+.ends
 
 * injection currents, one at a time
 iin 0 xsq.in dc 0 ac 1

@@ -29,60 +29,86 @@ C {lab_pin.sym} 760 0 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 800 30 0 0 {name=l11 lab=fb}
 C {lab_pin.sym} 800 0 0 0 {name=l12 lab=vdd}
 T {feedback switch, PMOS half} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MDU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=pdb}
+C {lab_pin.sym} 1020 0 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l15 lab=in}
 C {lab_pin.sym} 1060 0 0 0 {name=l16 lab=vdd}
-T {clamps in high in power-down, so MN1 holds out1 low; small, because every fF on in moves the clk duty at ss, -40 C} 1020 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=pdb}
-C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=fb}
-C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=vdd}
-T {holds fb at vdd in power-down. The LO still lifts in up to 0.44 V above vdd, so without it MTP conducts; the cell drew 1.09 uA at ff, 85 C, against 148 nA with it} 1280 45 0 0 0.12 0.12 {}
+T {leakage divider, upper half; off at every bias} 1020 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MDL l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=in}
+C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=in}
+C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=in}
+T {lower half, the same device with gate, source and n-well on in, so the two halves leak alike at any corner and meet at mid-rail. 4u so that they, not the gate leakage of MN1 and MTN, set the level at tt and hot; below about 0 C gate leakage wins and in drifts down over milliseconds} 1280 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CXN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 0 {name=l65 lab=in}
+C {lab_pin.sym} 1560 30 0 0 {name=l66 lab=xn}
+T {108 fF, grounded by MXN in power-down; with CXP it cuts the LO swing on in from 1.0 V to about 0.6 V pp} 1540 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MXN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l67 lab=xn}
+C {lab_pin.sym} 1800 0 0 0 {name=l68 lab=pd}
+C {lab_pin.sym} 1840 30 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1840 0 0 0 {name=l70 lab=vss}
+T {about 500 ohm, small against the 310 ohm of CXN at 4.8 GHz only at ff; 2u left 0.8 V pp on in at ss, -40 C. Off while running, so xn floats and CXN adds about 3 fF to in} 1800 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=CXP model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 230 0 0 {name=l71 lab=in}
+C {lab_pin.sym} 1560 290 0 0 {name=l72 lab=xp}
+T {tied to vdd in power-down, the mirror of CXN: when pd rises, xn falls and xp rises by about the same step, so the level on in stays where the self-bias left it} 1540 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 260 0 0 {name=MXP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 230 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1800 260 0 0 {name=l74 lab=pdb}
+C {lab_pin.sym} 1840 290 0 0 {name=l75 lab=xp}
+C {lab_pin.sym} 1840 260 0 0 {name=l76 lab=vdd}
+T {2x MXN for the same resistance} 1800 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 0 {name=l77 lab=out1}
+C {lab_pin.sym} 1540 520 0 0 {name=l78 lab=pd}
+C {lab_pin.sym} 1580 550 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1580 520 0 0 {name=l80 lab=vss}
+T {holds out1 low in power-down when in sits below the threshold of MN1 (cold, LO off), so stage 2 never sees a mid-rail input} 1540 565 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MH l=0.13u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 20 290 0 0 {name=l23 lab=hv}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vdd}
-T {power gate of the first inverter; 8x MP1 keeps the trip point and the duty} -20 305 0 0 0.12 0.12 {}
+T {power gate of the first inverter; at 8x MP1 the duty moves less than 1.5 points over corner and frequency (4x let it fall 3 points at ss, 4.8 GHz). In power-down its leakage, about 0.15 uA at ff, 85 C, flows through MP1 into MN1} -20 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MP1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l25 lab=hv}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 280 290 0 0 {name=l27 lab=out1}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
-T {self-biased inverter; P/N = 10/6 centres the clk duty at ss, tt and ff} 240 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-biased inverter} 240 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l29 lab=out1}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=in}
 C {lab_pin.sym} 540 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
-T {self-biased inverter} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P/N = 10/10 puts the clk high time near 47 % at every corner; each extra um takes off about 0.8 points} 500 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=out1}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=out2}
 C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
-T {fanout about 1.1 from the first inverter; a 3u/6u first stage let the clk duty drift at ss, -40 C} 760 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fanout about 0.9 from the first inverter, so out1 keeps sharp edges at ss, 4.8 GHz} 760 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=out2}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=out1}
 C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
-T {second stage} 1020 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P/N = 2, as in the clock driver, so rise and fall stay matched across corners} 1020 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=out2}
 C {lab_pin.sym} 1320 290 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 1320 260 0 0 {name=l44 lab=vdd}
-T {drives 90 fF of clock load full swing at 4.8 GHz, ss, 1.08 V, -40 C} 1280 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock driver for about 30 fF (two TSPC clock stages, two clock gates, wire); 18u rather than 16u takes the rise-fall skew at ss from 7 to 3 ps} 1280 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 lab=clk}
 C {lab_pin.sym} -20 520 0 0 {name=l46 lab=out2}
 C {lab_pin.sym} 20 550 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 520 0 0 {name=l48 lab=vss}
-T {clock driver} -20 565 0 0 0.12 0.12 {}
+T {clock driver; full swing at ss, 4.8 GHz with twice the load} -20 565 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MPPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 490 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 240 520 0 0 {name=l50 lab=pd}
@@ -95,10 +121,10 @@ C {lab_pin.sym} 500 520 0 0 {name=l54 lab=pd}
 C {lab_pin.sym} 540 550 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 540 520 0 0 {name=l56 lab=vss}
 T {pd inverter} 500 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=CWIN model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=CWIN model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 780 490 0 0 {name=l57 lab=in}
 C {lab_pin.sym} 780 550 0 0 {name=l58 lab=vss}
-T {input node route} 760 565 0 0 0.12 0.12 {}
+T {input node route, to the divider and both power-down capacitors} 760 565 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=CWO1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l59 lab=out1}
 C {lab_pin.sym} 1040 550 0 0 {name=l60 lab=vss}
@@ -112,5 +138,5 @@ C {lab_pin.sym} 0 750 0 0 {name=l63 lab=clk}
 C {lab_pin.sym} 0 810 0 0 {name=l64 lab=vss}
 T {clk inside the cell; the clock tree is outside} -20 825 0 0 0.12 0.12 {}
 T {Junction areas are left at zero, so the kit's sg13_lv subcircuit computes them from w and ng.} -400 1080 0 0 0.15 0.15 {}
-T {In power-down MH cuts the first inverter, MCL pins in high, MFB pins fb high and the switch opens the loop, so clk rests low with the LO still applied.} -400 1110 0 0 0.15 0.15 {}
+T {In power-down MH cuts the first inverter, MPD1 pins out1 low and the switch opens the loop, so clk rests low. The input keeps its mid-rail level, and CXN and CXP load it so the LO swing stays inside the rails.} -400 1110 0 0 0.15 0.15 {}
 T {Internal nets in and out1 are probed by name in the loop-gain testbench.} -400 1140 0 0 0.15 0.15 {}

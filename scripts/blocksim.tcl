@@ -2,7 +2,7 @@
 # Block testbench runner
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: blocksim.tcl tt|slow|fast DECK"
+    puts stderr "usage: blocksim.tcl tt|slow|fast|slow_hot DECK"
     exit 2
 }
 lassign $argv corner deck
@@ -12,6 +12,7 @@ array set table {
     tt   {tt   1.2  27  typ typ typ}
     slow {ss   1.08 -40 wcs wcs wcs}
     fast {ff   1.32 85  bcs bcs bcs}
+    slow_hot {ss 1.08 85  wcs wcs wcs}
 }
 if {![info exists table($corner)]} {
     puts stderr "blocksim: unknown corner $corner"

@@ -10,9 +10,16 @@ vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+30p} 0)
 vlo src 0 sin(0 0.632 {flo6})
 rlo src lo_in 50
 
-* clock generator load, estimated from nine TSPC clock inputs and the clock route
+* stand-in for the rebuilt clock path: one 8u/4u inverter into 10 fF, and 10 fF of route on clk
 xsq lo_in pd clk vdd vss hf_squarer
-xload clk 0 cparasitic C=90f
+xstand clk stand_out vdd vss squarer_stand_in
+xstand_load stand_out vss cparasitic C=10f
+xroute clk vss cparasitic C=10f
+
+.subckt squarer_stand_in a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+.ends
 
 .option method=gear reltol=1e-4
 .save v(clk) v(vdd) i(vdd)
