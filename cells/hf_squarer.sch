@@ -40,17 +40,17 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=in}
-T {lower half, the same device with gate, source and n-well on in, so the two halves leak alike at any corner and meet at mid-rail. 4u so that they, not the gate leakage of MN1 and MTN, set the level at tt and hot; below about 0 C gate leakage wins and in drifts down over milliseconds} 1280 45 0 0 0.12 0.12 {}
+T {lower half, the same device with gate, source and n-well on in, so the two halves leak alike at any corner and meet at mid-rail. 4u so that they, not the gate leakage of MN1 and MTN, set the level at tt and at 85 C; at ss, -40 C gate leakage wins and in settles at 0.06 V} 1280 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CXN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l65 lab=in}
 C {lab_pin.sym} 1560 30 0 0 {name=l66 lab=xn}
-T {108 fF, grounded by MXN in power-down; with CXP it cuts the LO swing on in from 1.0 V to about 0.6 V pp} 1540 45 0 0 0.12 0.12 {}
+T {108 fF, grounded by MXN in power-down; with CXP it cuts the LO swing on in from about 1.0 V to 0.5 to 0.6 V pp} 1540 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MXN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l67 lab=xn}
 C {lab_pin.sym} 1800 0 0 0 {name=l68 lab=pd}
 C {lab_pin.sym} 1840 30 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1840 0 0 0 {name=l70 lab=vss}
-T {about 500 ohm, small against the 310 ohm of CXN at 4.8 GHz only at ff; 2u left 0.8 V pp on in at ss, -40 C. Off while running, so xn floats and CXN adds about 3 fF to in} 1800 45 0 0 0.12 0.12 {}
+T {4u, because at 2u (with 75 fF) the LO still swung 0.8 V pp on in at ss, -40 C. Off while running, so xn floats with in and CXN loads in only through its bottom-plate capacitance} 1800 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=CXP model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 230 0 0 {name=l71 lab=in}
 C {lab_pin.sym} 1560 290 0 0 {name=l72 lab=xp}
@@ -96,13 +96,13 @@ C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=out2}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=out1}
 C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
-T {P/N = 2, as in the clock driver, so rise and fall stay matched across corners} 1020 305 0 0 0.12 0.12 {}
+T {P/N = 2; 10/4 and 6/4 moved the duty by 6 and 13 points between ss and ff} 1020 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=out2}
 C {lab_pin.sym} 1320 290 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 1320 260 0 0 {name=l44 lab=vdd}
-T {clock driver for about 30 fF (two TSPC clock stages, two clock gates, wire); 18u rather than 16u takes the rise-fall skew at ss from 7 to 3 ps} 1280 305 0 0 0.12 0.12 {}
+T {clock driver for about 30 fF (two TSPC clock stages, two clock gates, wire); 18u rather than 16u takes the 10-90 % rise-fall difference at ss from 6 to 3 ps} 1280 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 lab=clk}
 C {lab_pin.sym} -20 520 0 0 {name=l46 lab=out2}
