@@ -40,7 +40,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 1280 0 0 0 {name=l18 lab=in}
 C {lab_pin.sym} 1320 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l20 lab=in}
-T {lower half, the same device with gate, source and n-well on in, so the two halves leak alike at any corner and meet at mid-rail. 4u so that they, not the gate leakage of MN1 and MTN, set the level at tt and at 85 C; at ss, -40 C gate leakage wins and in settles at 0.06 V} 1280 45 0 0 0.12 0.12 {}
+T {lower half, the same device with gate, source and n-well on in, so the two halves leak alike at any corner and meet at mid-rail. 4u, so that they outweigh the gate leakage on in at tt and at 85 C} 1280 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CXN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l65 lab=in}
 C {lab_pin.sym} 1560 30 0 0 {name=l66 lab=xn}
@@ -67,6 +67,12 @@ C {lab_pin.sym} 1540 520 0 0 {name=l78 lab=pd}
 C {lab_pin.sym} 1580 550 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1580 520 0 0 {name=l80 lab=vss}
 T {holds out1 low in power-down when in sits below the threshold of MN1 (cold, LO off), so stage 2 never sees a mid-rail input} 1540 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 520 0 0 {name=MGC l=1.6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 490 0 0 {name=l81 lab=in}
+C {lab_pin.sym} 1800 520 0 0 {name=l82 lab=pd}
+C {lab_pin.sym} 1840 550 0 0 {name=l83 lab=in}
+C {lab_pin.sym} 1840 520 0 0 {name=l84 lab=vss}
+T {gate-leakage pull-up: in power-down its gate at vdd leaks into in about as much as the gates of MN1 and MP1 leak out of it, so in stays near mid-rail at ss, -40 C, where the divider is too weak (0.06 V without it). Long and narrow, so it adds little to in while pd is low} 1800 565 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MH l=0.13u w=80u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=pd}
@@ -79,12 +85,12 @@ C {lab_pin.sym} 240 260 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 280 290 0 0 {name=l27 lab=out1}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
 T {self-biased inverter} 240 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MN1 l=0.13u w=9.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 230 0 0 {name=l29 lab=out1}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=in}
 C {lab_pin.sym} 540 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
-T {P/N = 10/10 puts the clk high time near 47 % at every corner; each extra um takes off about 0.8 points} 500 305 0 0 0.12 0.12 {}
+T {P/N = 10/9.5 puts the clk high time near 47 % at every corner; each extra um takes off about 0.8 points} 500 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MP2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=out1}
@@ -138,5 +144,5 @@ C {lab_pin.sym} 0 750 0 0 {name=l63 lab=clk}
 C {lab_pin.sym} 0 810 0 0 {name=l64 lab=vss}
 T {clk inside the cell; the clock tree is outside} -20 825 0 0 0.12 0.12 {}
 T {Junction areas are left at zero, so the kit's sg13_lv subcircuit computes them from w and ng.} -400 1080 0 0 0.15 0.15 {}
-T {In power-down MH cuts the first inverter, MPD1 pins out1 low and the switch opens the loop, so clk rests low. The input keeps its mid-rail level, and CXN and CXP load it so the LO swing stays inside the rails.} -400 1110 0 0 0.15 0.15 {}
+T {In power-down MH cuts the first inverter, MPD1 pins out1 low and the switch opens the loop, so clk rests low. The input keeps its mid-rail level (MDU, MDL, MGC), and CXN and CXP load it so the LO swing stays inside the rails.} -400 1110 0 0 0.15 0.15 {}
 T {Internal nets in and out1 are probed by name in the loop-gain testbench.} -400 1140 0 0 0.15 0.15 {}

@@ -33,11 +33,11 @@ foreach load 1 2
     alterparam ftag = $tag
     alterparam load = $load
     reset
-    tran 1p 12n
+    tran 1p 13n
     echo "squarer_duty: clk at {$tag} x 100 MHz, load x$load done"
 
     * high time at vdd/2 over eight cycles from 9.5 ns, and the levels at mid-phase
-    meas tran supply avg v(vdd) from=9.5n to=12n
+    meas tran supply avg v(vdd) from=9.5n to=13n
     let half = supply/2
     let tstart = 9.5n
     let high_sum = 0
@@ -52,6 +52,12 @@ foreach load 1 2
       meas tran tr when v(clk)=$&half rise=1 from=$&tstart
       meas tran tf when v(clk)=$&half fall=1 from=$&tr
       meas tran tn when v(clk)=$&half rise=1 from=$&tf
+      if tr < tstart
+        break
+      end
+      if tf <= tr
+        break
+      end
       if tn <= tf
         break
       end
@@ -67,7 +73,7 @@ foreach load 1 2
       end
       let high_sum = high_sum + tf - tr
       let period_sum = period_sum + tn - tr
-      let tstart = tn - 1p
+      let tstart = tf
       let count = count + 1
     end
     if count < 8
@@ -77,7 +83,7 @@ foreach load 1 2
     let duty_pct = 100*high_sum/period_sum
     let high_level_pct = 100*top/supply
     let low_level_pct = 100*bottom/supply
-    meas tran idd avg i(vdd) from=9.5n to=12n
+    meas tran idd avg i(vdd) from=9.5n to=13n
     let power_mw = -idd*supply*1e3
     echo "duty_f{$tag}_load$load = $&duty_pct"
     echo "high_level_f{$tag}_load$load = $&high_level_pct"
