@@ -69,7 +69,7 @@ Input in power-down with the LO at 4.8 GHz. The margin is min(vdd - peak, trough
 
 In every run clk stays below 0.3 mV and out1 below 51 mV in power-down.
 
-The sign-off powerdown bench (whole macro, fast corner, LO at 4.2 GHz, `signoff sim signoff/hamlet_fold.toml powerdown --corner fast`, commit b6398ff) gives powerdown.idd_ua = 0.997 uA, against 1.04 uA in the run of 2026-12-19, and a squarer input from 0.414 V to 0.866 V, so powerdown.squarer_input_margin_mv = 414. The same bench gave 1.086 uA for the cell without MGC and with MN1 at 10u (commit 0c88ef2). The squarer alone draws 158 nA at the fast corner (squarer_pd), which includes the leakage of the 80u MH through MP1 into MN1, against 148 nA for the cell of commit 6b40392.
+The sign-off powerdown bench (whole macro, fast corner, LO at 4.2 GHz, `signoff sim signoff/hamlet_fold.toml powerdown --corner fast`, commit b6398ff) gives powerdown.idd_ua = 0.997 uA, against 1.04 uA in the run of 2026-12-19, and a squarer input from 0.414 V to 0.866 V, so powerdown.squarer_input_margin_mv = 414. The same bench gave 1.086 uA for the cell without MGC and with MN1 at 10u (commit 17d8974). The squarer alone draws 158 nA at the fast corner (squarer_pd), which includes the leakage of the 80u MH through MP1 into MN1, against 148 nA for the cell of commit 6b40392.
 
 ## Open points
 

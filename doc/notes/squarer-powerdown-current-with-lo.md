@@ -17,3 +17,7 @@ MCL carries about 2.5 mA peak of LO current from vdd in power-down. Averaging i(
 ## Runs
 
 `make block BENCH=benches/blocks/squarer_pd.spice CORNER=fast` (pd high, 4.8 GHz LO, every internal node started at vdd/2, average over 24 LO periods from 5 ns). The first cause was found with a scratch copy of the cell that gave each PMOS group its own supply source.
+
+## Later change
+
+MCL and MFB were removed when the input moved to mid-rail in power-down. The note "Squarer clk duty at the slow corner and its input in power-down" describes the circuit that replaced them.
