@@ -73,6 +73,8 @@ The sign-off powerdown bench (whole macro, fast corner, LO at 4.2 GHz, `signoff 
 
 ## Open points
 
+The clock driver is sized for the rebuilt clock path and is too weak for the present one. With hf_clockgen as it stands (about 94 um of clock gate and 10 fF of wire on clk), `make block BENCH=benches/blocks/clockgen_squarer.spice CORNER=tt` at f_LO 0.7 GHz gives clk edges of 75 ps (rise) and 63 ps (fall) from 10 to 90 %, and the ring does not divide: q1 and q2 toggle every 2 clk periods and q3 to q6 never rise. The cell of commit 6b40392 gives 44 ps and 35 ps there, and every q has a period of 6.00 clk periods. The duty is not the cause (47.2 % against 51.9 %). Whole-circuit runs therefore need the rebuilt clock path, or MP3 and MN3 back at 48u and 24u, which would move the duty at the lighter load.
+
 The settled level with the LO off rests on leakage only, and the drift from the entry level to it was not simulated in time (the currents are picoamperes at -40 C and nanoamperes at 85 C, against a few hundred femtofarads). Both ends of that drift lie inside the rails with the LO applied, as the table shows.
 
 xn and xp follow the LO while the clock runs, so at the slow corner xn reaches 0.45 V below vss and xp 0.2 V above vdd, and their levels were still moving 9 ns after pd fell (squarer_pd_entry, slow, waveform). In power-down the switches leave them swinging from -0.13 V to 0.18 V and from 0.88 V to 1.27 V. Their own switch gates see at most about 0.45 V from them, and no other gate connects to them.
