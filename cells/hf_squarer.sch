@@ -44,7 +44,7 @@ T {lower half, the same device with gate, source and n-well on in, so the two ha
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CXN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l65 lab=in}
 C {lab_pin.sym} 1560 30 0 0 {name=l66 lab=xn}
-T {108 fF, grounded by MXN in power-down; with CXP it cuts the LO swing on in from about 1.0 V to 0.5 to 0.6 V pp} 1540 45 0 0 0.12 0.12 {}
+T {108 fF, grounded by MXN in power-down; with CXP it cuts the LO swing on in from about 1.0 V to 0.45 to 0.55 V pp} 1540 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MXN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l67 lab=xn}
 C {lab_pin.sym} 1800 0 0 0 {name=l68 lab=pd}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} 20 290 0 0 {name=l23 lab=hv}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vdd}
-T {power gate of the first inverter; at 8x MP1 the duty moves less than 1.5 points over corner and frequency (4x let it fall 3 points at ss, 4.8 GHz). In power-down its leakage, about 0.15 uA at ff, 85 C, flows through MP1 into MN1} -20 305 0 0 0.12 0.12 {}
+T {power gate of the first inverter; at 8x MP1 the duty moves less than 1.5 points over corner and frequency (4x let it fall 3 points at ss, 4.8 GHz). In power-down it leaks through MP1 into MN1, because in now rests at mid-rail} -20 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MP1 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 230 0 0 {name=l25 lab=hv}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=in}
