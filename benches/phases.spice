@@ -13,7 +13,7 @@ Phase gap after release, ring started from 000000
 
 * Supply and controls from kit cells; the counter reset is released after clk starts
 vdd vdd 0 {vdd}
-xpd pd vdd 0 sg13g2_tielo
+xpd pd vdd pd_release
 xbias_en bias_en vdd 0 sg13g2_tiehi
 xpre_en pre_en vdd 0 sg13g2_tielo
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
@@ -40,6 +40,9 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 .ic v(xdut.xclockgen.q4)=0 v(xdut.xclockgen.qb4)={vdd}
 .ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
 .ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
+
+* Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
+.nodeset v(xdut.xsquarer.in)={vdd/2} v(xdut.xsquarer.fb)={vdd/2}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

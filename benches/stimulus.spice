@@ -26,3 +26,10 @@ cout_p out_p 0 0.3p
 cout_n out_n 0 0.3p
 rout out_p out_n 20k
 .ends next_stage
+
+* Power-down released at t_release through a kit buffer
+* The benches start in power-down, so the operating point is the defined power-down state.
+.subckt pd_release pd vdd t_release=0.5n
+vpd source 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 50p} 0)
+xbuf pd source vdd 0 sg13g2_buf_1
+.ends pd_release

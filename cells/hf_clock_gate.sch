@@ -11,19 +11,19 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=gclk}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=clkb}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MBP1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MBP1 l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=bx}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {clkb = nor(clk, pd): low in power-down, so every stage clocked from it rests with its nodes driven} -20 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MBP2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MBP2 l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l5 lab=clkb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=bx}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
 T {series pull-up, wide so that clkb rises about as fast as it falls} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBN1 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
@@ -35,31 +35,31 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
 T {power-down} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MSP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MSP l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=drv}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=clkb}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
 T {second stage; its ratio to MSN trims the gclk high time, 51 % at tt and 4.2 GHz} 1020 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MSN l=0.13u w=9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MSN l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=drv}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=clkb}
 C {lab_pin.sym} 20 290 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vss}
 T {second stage} -20 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MHP l=0.13u w=100u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MHP l=0.13u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 290 0 0 {name=l25 lab=hx}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=en_lb}
 C {lab_pin.sym} 280 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
 T {header of the driver; on and static while the ring runs, so gclk keeps the duty of a plain inverter chain} 240 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=50u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=60u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l29 lab=gclk}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=drv}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=hx}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vdd}
 T {driver for the clock pins of six flip-flops, about 72 um of gate} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=22u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=gclk}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=drv}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=vss}

@@ -1,6 +1,7 @@
 Clock generator on the squarer clock, released at an offset
 .include ../../spice/hamlet_fold_analog.spice
 .include ../../spice/hf_clockgen.spice
+.include ../stimulus.spice
 
 * LO at 6 flo; the release lands offset*T after a whole number of clk periods
 .param flo=7e8 offset=0
@@ -15,7 +16,7 @@ vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
 * controls through kit cells
-xpd pd vddb 0 sg13g2_tielo
+xpd pd vddb pd_release
 xpre_en pre_en vddb 0 sg13g2_tiehi
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease+30p} {vdd})
 xrelease cnt_rst_n release vddb 0 sg13g2_buf_1
@@ -39,7 +40,10 @@ cb4 bb4 0 0.2p
 cb5 bb5 0 0.2p
 cb6 bb6 0 0.2p
 
-.options method=gear reltol=1e-4 rshunt=1e12 itl1=500 itl6=500
+* Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
+.nodeset v(xsq.in)={vdd/2} v(xsq.fb)={vdd/2}
+
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(clk) v(xcg.clk_ring) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6) i(vdd)

@@ -14,7 +14,7 @@ Conversion gain and active power, 1 ps step
 
 * Supply and controls from kit cells
 vdd vdd 0 {vdd}
-xpd pd vdd 0 sg13g2_tielo
+xpd pd vdd pd_release
 xbias_en bias_en vdd 0 sg13g2_tiehi
 xpre_en pre_en vdd 0 sg13g2_tielo
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
@@ -33,6 +33,9 @@ xref ibias bias_reference
 xnext out_p out_n next_stage
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
+
+* Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
+.nodeset v(xdut.xsquarer.in)={vdd/2} v(xdut.xsquarer.fb)={vdd/2}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

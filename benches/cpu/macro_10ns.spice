@@ -15,6 +15,9 @@ xlo lo_in lo_port flo={flo}
 xnext out_p out_n next_stage
 xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 
+* Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
+.nodeset v(xdut.xanalog.xsquarer.in)={vdd/2} v(xdut.xanalog.xsquarer.fb)={vdd/2}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
