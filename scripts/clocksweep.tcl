@@ -55,7 +55,7 @@ proc start {run} {
     global root bench
     set marker [folder_of $run].done
     file delete $marker
-    exec sh -c "cd $root && tclsh scripts/blocksim.tcl [join $run { }] >/dev/null 2>&1; echo \$? > $marker" &
+    exec sh -c "cd $root && tclsh scripts/blocksim.tcl [lindex $run 0] $bench [join [lrange $run 1 end] { }] >/dev/null 2>&1; echo \$? > $marker" &
     puts "clocksweep: started [join $run { }]"
 }
 while {[llength $pending] || [llength $running]} {
