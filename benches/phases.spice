@@ -4,7 +4,7 @@ Phase gap after release, ring started from 000000
 .include stimulus.spice
 
 .param flo=7e8
-.param trelease=2.5n tsettle=5n
+.param trelease=3n tsettle=9n
 .param tstop={tsettle + 3/flo}
 .csparam flo=flo
 .csparam tstop=tstop

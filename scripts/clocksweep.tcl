@@ -79,7 +79,7 @@ while {[llength $pending] || [llength $running]} {
         if {$status ne "0"} {
             set verdict "FAIL ngspice stopped (see [folder_of $run]/run.log)"
         } elseif {[catch {exec tclsh $root/scripts/ring_check.tcl [folder_of $run]} output]} {
-            set verdict "FAIL [string map {"ring_check: FAIL " ""} $output]"
+            set verdict "FAIL [lindex [split [string map {"ring_check: FAIL " ""} $output] "\n"] 0]"
         } else {
             set verdict "PASS"
         }
