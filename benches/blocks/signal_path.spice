@@ -23,10 +23,10 @@ rrf rf_source rf_in 50
 
 Xmatch rf_in sw 0 hf_match
 Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
-Xgm_a bb1 bb4 pbias out_p out_n vdd 0 hf_gm
-Xgm_b bb3 bb6 pbias out_p out_n vdd 0 hf_gm
-Xgm_c bb5 bb2 pbias out_p out_n vdd 0 hf_gm
-Xload out_p out_n 0 hf_load
+Xgm_a bb1 bb4 pbias drain_p drain_n vdd 0 hf_gm
+Xgm_b bb3 bb6 pbias drain_p drain_n vdd 0 hf_gm
+Xgm_c bb5 bb2 pbias drain_p drain_n vdd 0 hf_gm
+Xload drain_p drain_n out_p out_n 0 hf_load
 iref 0 ibias dc 50u
 xbias ibias vdd pbias vdd 0 hf_bias
 

@@ -64,7 +64,7 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_phase_driver, hf_gm, hf_load, hf_bias |
+| cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_phase_driver, hf_gm, hf_load, hf_bias, hf_supply_filter |
 | spice/ | the levels above: hf_clockgen, hamlet_fold_analog, hamlet_fold, and the generated hf_sequencer |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis rule |
 | benches/ | the sign-off benches, and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
