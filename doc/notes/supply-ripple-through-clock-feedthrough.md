@@ -11,3 +11,5 @@ Three things added up. The 6.1 dB run was a bench fault: the rippled run started
 ## Fix
 
 A 5.4 pF cap_cmim across the outputs, which counts twice for differential signals, moves the differential pole from about 400 MHz to about 50 MHz. At tt the bench then gave 31.2 dB (550 uV pp) and the conversion gain went from 7.85 dB to 6.99 dB (both block runs of the sign-off decks at tt, f_LO 0.7 GHz).
+
+The 5.4 pF capacitor no longer stands: it held the baseband below 100 MHz. The note "Supply ripple through the transconductor well" gives the load and the source fixes that replaced it.
