@@ -29,6 +29,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and from on
 | harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
 | stretch rows (mismatch figures, input_match, noise_figure) | | | | | not built |
 
+The baseband load, the transconductor wells and the supply of the phase drivers and last buffers have changed since that run, and the if_bandwidth row was added. The note "Supply ripple through the transconductor well" in doc/notes gives the single-bench runs made on the changed circuit (for example 35.9 dB of supply ripple rejection and 7.58 dB of conversion gain at tt, and 131 MHz of bandwidth at slow).
+
 The slow-corner figures are those of a receiver whose ring counter does not divide by 6: at the slow corner the six-stage TSPC ring runs up to a clk between 1.8 and 3.6 GHz, below the 4.2 GHz that f_LO 0.7 GHz needs, and at tt it runs at 4.2 GHz but not at 4.8 GHz. The attempts so far are recorded in doc/attempts.
 
 The gain per corner at f_LO 0.7 GHz, with the transconductors' share split out in block runs, is the table that the review asked for (finding R7). Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, on the circuit as it stood before the pair's n-well moved to vdd) gave a transconductor gain of 1.06 at tt and 27 C and 0.54 at the fast corner and 85 C. The whole-circuit figures above already include that change.

@@ -26,7 +26,7 @@ Copies of the ripple deck with the supply split into separate ideal sources, run
 
 The edge bumps dominated. Both come from a common-mode step that reaches the path capacitors while one path tracks and the other five hold. The held paths keep the step until their own phase comes round, and the transconductors see path n against path n+3, so for one LO period the alternating signs do not cancel. The sign depends only on which path tracks at the edge. The rising and falling edges are 3.5 LO periods apart, so they land on paths of opposite sign and the bumps have the same sign.
 
-In the transconductors the step came through the pair's n-well, which was on vdd: the bump went away when only the well was filtered (table below). A supply edge changes the body bias, which moves the common source, and Cgs of the 200 um pair carries that onto the held path capacitors. The common source itself was not probed. In the phase drivers and last buffers, a supply edge changes the switch gate level, so the charge that each path takes at turn-off changes one path after the next.
+In the transconductors the step came through the pair's n-well, which was on vdd: the bump went away when only the well was filtered (table below). A supply edge changes the body bias, which moves the common source, and Cgs of the 200 um pair carries that onto the held path capacitors. A probe of the transconductor-only copy at tt showed it: at the rising edge the common source of gm_a stepped by 4.5 mV (2.6 mV once settled), and the held nodes bb1 and bb4 each took 1.6 mV, which they kept until their own phase came round, bb4 about 0.6 ns before bb1. In the phase drivers and last buffers, a supply edge changes the switch gate level, so the charge that each path takes at turn-off changes one path after the next.
 
 What is left after the fixes is the squarer and clock generator part. While the supply is 20 mV high, the 3 f_LO feedthrough (about 0.5 mV at the output) turns by 7.8 degrees, as a 10 ps shift of every phase would, and a slow offset of about -110 uV follows the supply level. Neither block is filtered, because together they draw several mA.
 
@@ -61,8 +61,9 @@ Every figure below is from `signoff sim signoff/hamlet_fold.toml BENCH --corner 
 | conversion gain, f_LO 0.7 GHz, -40 C / 85 C | 9.32 / 5.56 dB | not run | 11.26 / 7.81 dB | conversion |
 | conversion gain, f_LO 0.6 / 0.8 GHz | 10.14 dB / ring does not divide | | 8.12 / 6.43 dB | conversion |
 | phase_gap | 36.5 ps | not run | 21.0 ps | phases |
+| wakeup | 0.002 dB | not run | 0.006 dB | wakeup |
 | powerdown_current | | | 1.04 uA | powerdown |
 
-Before the change the same benches gave 6.99 dB at tt and 27 C, 8.76 and 4.96 dB at -40 and 85 C, 9.80 dB at f_LO 0.6 GHz, 11.11 and 7.63 dB at the fast corner, a phase gap of 39.4 ps (tt) and 23.4 ps (fast) and 1.04 uA in power-down (the sign-off run of 2026-12-19). The gap is about 3 ps shorter because the phase drivers now run from vdd_clk. The gain rose because the 5.4 pF capacitor cost about 1.7 dB at the 35 MHz IF. At f_LO 0.8 GHz the ring does not divide, so that figure says nothing about the load. The output common mode is unchanged at 245 mV (tt) and 240 mV (fast, 85 C), because R_L and the tail currents are unchanged. vdd_clk sits 32 mV below vdd at tt and 36 mV below at the fast corner (a 14 ns transient of the analog top with the LO running, outside the project).
+Before the change the same benches gave 6.99 dB at tt and 27 C, 8.76 and 4.96 dB at -40 and 85 C, 9.80 dB at f_LO 0.6 GHz, 11.11 and 7.63 dB at the fast corner, a phase gap of 39.4 ps (tt) and 23.4 ps (fast), a wake-up error of 0.023 dB (tt) and 0.047 dB (fast) and 1.04 uA in power-down (the sign-off run of 2026-12-19). The gap is about 3 ps shorter because the phase drivers now run from vdd_clk. The gain rose because the 5.4 pF capacitor cost about 1.7 dB at the 35 MHz IF. At f_LO 0.8 GHz the ring does not divide, so that figure says nothing about the load. The output common mode is unchanged at 245 mV (tt) and 240 mV (fast, 85 C), because R_L and the tail currents are unchanged. vdd_clk sits 32 mV below vdd at tt and 36 mV below at the fast corner (a 14 ns transient of the analog top with the LO running, outside the project).
 
 The slow corner was not run for ripple or conversion because the ring does not divide there at 4.2 GHz.
