@@ -10,7 +10,7 @@ C {iopin.sym} -400 -220 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RF w=6.0e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vdd_clk}
-T {about 100 ohm: the phase drivers and last buffers draw 0.35 mA at tt, so vdd_clk sits about 35 mV below vdd. Only leakage flows in power-down, so the filter draws nothing there} 20 -10 0 0 0.15 0.15 {}
+T {about 100 ohm: the phase drivers and last buffers draw 0.35 mA at tt, so vdd_clk sits 32 mV below vdd (36 mV at the fast corner). Only leakage flows in power-down, so the filter draws nothing there} 20 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF1 model=cap_cmim w=57.74e-6 l=57.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vdd_clk}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=vss}
