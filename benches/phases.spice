@@ -41,6 +41,9 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 .ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
 .ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
 
+* Path capacitors at the switch node's DC, where the running ring holds them
+.ic v(xdut.bb1)=0 v(xdut.bb2)=0 v(xdut.bb3)=0 v(xdut.bb4)=0 v(xdut.bb5)=0 v(xdut.bb6)=0
+
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xdut.xsquarer.in)={vdd/2} v(xdut.xsquarer.fb)={vdd/2}
 

@@ -56,6 +56,9 @@ foreach stage {1 2 3 4 5 6} level {1 1 0 0 0 0} {
     puts $deck ".ic v(xdut.xanalog.xclockgen.q$stage)=$q v(xdut.xanalog.xclockgen.qb$stage)=$qb"
 }
 puts $deck [string map [list @STOP@ $wake_stop] {
+* Path capacitors at the switch node's DC
+.ic v(xdut.xanalog.bb1)=0 v(xdut.xanalog.bb2)=0 v(xdut.xanalog.bb3)=0 v(xdut.xanalog.bb4)=0 v(xdut.xanalog.bb5)=0 v(xdut.xanalog.bb6)=0
+
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xdut.xanalog.xsquarer.in)={vdd/2} v(xdut.xanalog.xsquarer.fb)={vdd/2}
 .options method=gear reltol=1e-4 rshunt=1e12

@@ -21,13 +21,13 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pdb}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=phb}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
 T {holds phb high in power-down} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNQ l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNQ l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=phb}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=ns}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {weak stack on purpose: phb falls late, which is the non-overlap gap. 1.4u gave 18 ps at tt, 13 ps at ff and 51 ps at ss; 2u overlapped} 500 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNP l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak stack on purpose: phb falls late, which is the non-overlap gap. 1.45u gave 11 ps at tt, 9 ps at ff and 67 ps at ss with the lean ring; 1.6u gave 3 ps at tt} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNP l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=ns}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pdb}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}

@@ -15,6 +15,9 @@ xlo lo_in lo_port flo={flo}
 xnext out_p out_n next_stage
 xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 
+* Path capacitors at the switch node's DC
+.ic v(xdut.xanalog.bb1)=0 v(xdut.xanalog.bb2)=0 v(xdut.xanalog.bb3)=0 v(xdut.xanalog.bb4)=0 v(xdut.xanalog.bb5)=0 v(xdut.xanalog.bb6)=0
+
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xdut.xanalog.xsquarer.in)={vdd/2} v(xdut.xanalog.xsquarer.fb)={vdd/2}
 
