@@ -8,7 +8,7 @@ CELLS := hf_core hf_squarer hf_tspc hf_tspc_set hf_clock_gate hf_prescaler_gate 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists block test conversion clock-sweep clock-release clean
+.PHONY: all netlists block test conversion clock-sweep clock-release crossed-corners clean
 
 all: netlists sequencer build/powerdown_ic.spice
 
@@ -32,10 +32,14 @@ block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/
 
 # Sweep the clock generator over clk, and release it at eight offsets from a clk edge, at every corner
 clock-sweep: netlists
-	tclsh scripts/clocksweep.tcl frequency
+	tclsh scripts/sweep.tcl frequency
 
 clock-release: netlists
-	tclsh scripts/clocksweep.tcl release
+	tclsh scripts/sweep.tcl release
+
+# Run each block's shortest testbench at the crossed corners
+crossed-corners: netlists
+	tclsh scripts/sweep.tcl crossed
 
 # Run the conversion bench at the typical corner
 conversion: all

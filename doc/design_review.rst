@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core. Finding D4 comes from the review of the first whole circuit.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
    * - R3
      - With pd high at the fast corner and the clock stopped, TSPC nodes that only clk drives drift to mid-rail within a microsecond and draw crowbar current in the next gate (about 8 uA against a 2 uA limit). A bench that starts every node at a rail never sees it.
      - serious
-     - clk rests low in power-down. Every TSPC stage of the ring, the synchroniser and the prescaler has a pd-driven set or reset on its output and inner nodes, the phase drivers are gated by pd, and the prescaler stops through a forced enable.
-     - The powerdown bench starts every dynamic node of the clock path at vdd/2 by .ic (powerdown_current row). The planted fault that drops pd from one prescaler stage is not built yet and stands in the pending list.
+     - clk rests low in power-down. Every TSPC stage rests with its clock low, where n1 and n2 are driven, and a set or reset device holds qb. The ring's set and reset come from the synchroniser, which pd resets. The prescaler's reset comes from pd and from its gate's latched enable, and the synchroniser's third stage and the latches run from a clock held low by pd. The phase drivers are gated by pd.
+     - The powerdown bench starts every dynamic node of the clock path at vdd/2 by .ic (powerdown_current row). The planted fault tests/faults/prescaler_pd.patch drops the reset of the third prescaler stage and must fail powerdown_current.
    * - R4
      - A runt clk pulse or an LO gap turns 100000 into 110000 or 000000, and a plain ring keeps that state for ever. In steady-state benches a ring held out of reset by a tie cell has no reason to leave its symmetric start.
      - serious
-     - The ring corrects itself through stage 1, which takes NOR(Q1..Q5). The steady-state benches release cnt_rst_n through a kit buffer from a bench edge after clk starts.
-     - The phases bench starts the counter from 000000 with the reset released (phase_gap row at every corner). The wakeup bench starts from 110000. The recovery runs from 000000, 111111 and 110000 are a block testbench of the clock generator (benches/blocks/clockgen_recovery.spice), run at the fast corner. At the slow corner the ring does not run at 4.2 GHz, so phase_gap is open there.
+     - The self-correcting stage was dropped with the lean ring (D1), because at the slow corner the flip-flop alone uses the whole period and any gate in the loop comes off that margin. Recovery from a lost or doubled token is a pd cycle, and the datasheet will ask for pd while the LO is retuned or interrupted (E4). The steady-state benches release cnt_rst_n through a kit buffer from a bench edge after clk starts.
+     - The phases bench sets the counter to 000000 by .ic; the reset in power-down overwrites it with 100000, which is the behaviour under test (D5). The wakeup bench starts from 110000 in the same way. No recovery run exists, because the design claims no recovery.
    * - R5
      - A supply ramp with pd low leaves the sequencer's flops in a random state. A state with seq_clk stopped and ready high but bias_en low, or cnt_rst_n low, never leaves.
      - serious
@@ -62,8 +62,58 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - serious
      - The window is the IF period that ends 100 ns after release.
      - wakeup row.
+   * - D1
+     - The six-stage ring did not divide by 6 with clk at 4.2 GHz at the slow corner nor at 4.8 GHz at tt. Each flip-flop had three NMOS in series in its n1 pull-down, each q carried about 15 um of gate, and the correction added a one-period path through two inverters.
+     - fatal
+     - hf_tspc is the classic nine devices and an output inverter, with one reset device on qb (hf_tspc_set has a set device instead), resized at ss, 4.8 GHz with an ideal clock. The ring is a plain shift held at 100000 while its own clock rests low. Its clock is the gated complement of clk from hf_clock_gate, because the squarer's clk is high for less than half the period at the slow corner. The note "Ring and its clock at the slow corner" records the four failures met on the way.
+     - make clock-sweep (benches/blocks/clockgen_squarer.spice from the real squarer, ring check by scripts/ring_check.tcl) at every locked and crossed corner, recorded in doc/clock-path.md. The ring divides from 3.0 to 6.0 GHz at tt and fast and from 3.0 to 4.4 GHz at slow, so the slow corner misses its 4.62 GHz margin; that miss stands in the pending list. The rows at the slow corner run in CI.
+   * - D2
+     - The 5.4 pF capacitor across the outputs put the differential -3 dB point at 50 to 75 MHz, 5.6 to 6.9 dB down at 100 MHz, while the noise row integrates to 100 MHz.
+     - serious
+     - The load has a second real pole: 280 ohm with 0.2 pF to vss and 0.75 pF across at the drains, then 400 ohm in series with each output and 0.55 pF across the outputs.
+     - if_bandwidth row of the project's own configuration (benches/if_bandwidth.spice, .ac of hf_bias, three hf_gm and hf_load with the next stage), at least 100 MHz at every corner.
+   * - D3
+     - In power-down the squarer input was clamped to vdd while the LO still arrived through the coupling capacitor, so it swung to 1.77 V at the fast corner.
+     - serious
+     - The clamp is gone. In power-down the input is held near mid-rail by a leakage divider, a small NMOS holds it at -40 C, and two switched capacitors cut the LO swing to about 0.5 V pp. A pull-down holds out1 low, so clk stays low.
+     - squarer_input_range row of the project's own configuration, from the powerdown bench: the smaller margin of the input's peak and trough to the rails, at least 0 mV, at the fast corner. The block testbenches squarer_pd and squarer_pd_level cover tt, slow and ss at 85 C.
    * - D4
      - The conversion figure was a single DFT bin over one IF period with no check that the output is a tone. At the slow corner and -40 C a ring that drops its token gave a drifting output whose leakage into the IF bin read 19.26 dB and counted as met. The wake-up figure used the same routine.
      - serious
      - The measurement refuses the IF figure, with a message naming the bins, unless the bins at 2 IF and 3 IF and the drift across the window are each at least 20 dB below the IF bin. The README's tone check section defines the drift.
      - Tests in tests/measure.test: a clean tone passes with its amplitude, and a tone on a ramp, with a strong second or third harmonic, or with a half-IF swing as the broken ring gave, fails. The conversion and wakeup rows use it. At tt and f_LO 0.8 GHz, where the ring does not divide by 6, the conversion figure is now refused.
+   * - D5
+     - The wake-up bench set the counter to 110000 by .ic, but pd's reset clears it at once, so the row starts from the reset state, while the review table said it started from 110000.
+     - minor
+     - The table now says what the bench does: the non-one-hot start is overwritten by the reset in power-down, which is the behaviour under test.
+     - This table (R4).
+   * - D6
+     - The layout plan gave 0.125 pF units where the schematic holds 0.1 pF.
+     - minor
+     - The core will be drawn with what the schematic holds, 24 units of 0.1 pF.
+     - Open until the core is drawn; LVS of hf_core will cover it. The layout stands in the pending list.
+   * - D7
+     - The phase gap was 39 ps at tt and 23 ps at fast, about a sixth of the 238 ps on-time at 0.7 GHz, and every picosecond of it is lost window.
+     - minor
+     - With the lean ring's faster q edges and the phase driver's stack at 1.45u, the gap is 11 ps at tt and 9 ps at fast. It is 67 ps at the slow corner, where the weak stack that makes the gap is slowest.
+     - phase_gap row at every corner. The block runs of the phases deck are recorded in doc/clock-path.md.
+   * - E1
+     - Set and reset devices in parallel fought a running clock: from clk start to the release, about 150 high phases pass with the ring held.
+     - fatal
+     - The ring has its own clock from a gate that rests low until the release, so its set and reset fight nothing. The synchroniser's first stage takes the release as its data, so its reset agrees with its data. The prescaler has its own latch-based gate, and its reset comes from the gate's latched enable, which falls only while the prescaler clock rests low.
+     - The rows that need running phases at every corner, the powerdown row, and make clock-release, which releases the counter at eight offsets from a clk edge at f_LO 0.7 and 0.8 GHz and checks one token.
+   * - E2
+     - rel came from a TSPC stage whose clk-to-q lands near the falling clk edge at the slow corner, so set and reset could let go at different times and leave qb mid-rail.
+     - fatal
+     - The ring's set and reset let go on rel. The gate opens on run, a third synchroniser stage clocked from the gate's own clock, about one period later, and the gate's latch is transparent only while its driver holds the ring clock low. The first ring edge is a whole pulse on a ring whose set and reset let go a period before.
+     - make clock-release, as for E1.
+   * - E3
+     - A single load pole just above the band leaves about 1.6 mV pp of supply ripple, because most of the supply's effect on the 3 f_LO feedthrough is a phase shift of the clock chain.
+     - serious
+     - The biggest source turned out to be the transconductor pairs' n-well, which was on vdd: every supply edge moved the common source through body effect. The n-well now comes from vdd through about 65 kohm with 1 pF to vss. The phase drivers and last buffers run from vdd through a 98 ohm, 20 pF filter (hf_supply_filter). The load has its second pole (D2). Half-size dummy switches were tried and made the ripple worse, so they are not in the design.
+     - supply_ripple row at every corner and if_bandwidth row.
+   * - E4
+     - With no self-correction, an LO gap while pd is low leaves the ring at 000000 or with two tokens, the output is dead and ready stays high.
+     - minor
+     - No checker is built. The datasheet will ask for pd while the LO is retuned or interrupted.
+     - None; the datasheet is not written yet and stands in the pending list.

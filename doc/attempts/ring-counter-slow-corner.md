@@ -29,3 +29,17 @@ None of these is committed. Attempt 6 is the nearest: it holds at tt and fast at
 | 9 | Attempt 8 with that small inverter at 2u/1.2u | tt and fast 4.2 GHz one-hot; tt 4.8 GHz fails (q4 to q6 lose the token) | same |
 
 Attempts 7 and 8 show where the time goes at tt: about 51 ps from clk to qb, 70 to 78 ps from qb to q and 41 to 75 ps from q to the next stage's n1, against a 208 ps period. The ring loop can be made to fit at 4.8 GHz at tt. The registered correction, which has the same one-period budget plus two inverters, then becomes the limit.
+
+## The lean ring at 4.62 GHz at the slow corner
+
+The clock path was rebuilt on 2026-12-20 (lean hf_tspc, plain one-hot shift on a gated clock). It divides at the slow corner from 3.0 to 4.4 GHz of clk from the real squarer, so the rows at f_LO 0.7 GHz run there, but it misses the 4.62 GHz (10 % over 4.2 GHz) that the slow corner needs for margin. Every run below is benches/blocks/clockgen_squarer.spice (real squarer, clock generator, core and match) at slow, judged by scripts/ring_check.tcl. The sizes are the gate's NOR input stage (MBP1 and MBP2, MBN1), its second stage (MSP, MSN) and its driver (MHP, MDP, MDN), in um.
+
+| Attempt | What was changed | Figure | Run |
+|---|---|---|---|
+| 10 | The plan's gate: NAND of clk and the latched enable, 30u/22u driver | ring clock high 29 to 68 % of the period depending on the squarer's duty; the ring loses its token at 4.2 GHz | clockgen_squarer at slow, f_LO 0.7 GHz |
+| 11 | Gated complement of clk through a header-switched driver; NOR 24/24/6, second stage 16/9, driver 100/50/22 | tt and fast divide; at slow the ring clock is high 68 % of the period and falls only to 0.17 V, and the ring loses its token at 4.2 GHz | same, f_LO 0.7 and 0.77 GHz |
+| 12 | NOR 36/36/10, second stage 24/12, driver 120/60/28 (committed) | divides at 4.2 and 4.4 GHz; at 4.62 GHz clkb falls only to 0.16 V, the second stage never rises above 0.68 V and the gate never opens | same, f_LO 0.7, 0.733 and 0.77 GHz |
+| 13 | Attempt 12 with MBN1 at 16 | ring clock high 31 % of the period at 4.2 GHz, token lost; the operating point failed at tt and fast | same, f_LO 0.7 and 0.77 GHz |
+| 14 | Attempt 12 with MBN1 at 16 and MBP1, MBP2 at 44 | divides at 4.2 GHz (ring clock high 38 %); at 4.62 GHz one ring edge, then none | same |
+
+Attempts 12 to 14 are three sizings of one stage, so sizing stopped there. The mechanism is the NOR stage at ss: its two series PMOS devices and its 10u pull-down drive the second stage, the latch and the third synchroniser stage, about 50 um of gate, and at 4.62 GHz neither edge completes inside a half period. The next step is a topology change: the gate's input stage as a plain inverter with the power-down hold moved to the third synchroniser stage, or the gating moved into the squarer's last stage so that the ring clock needs no stage of its own. The miss stands in the pending list.

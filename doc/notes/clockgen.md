@@ -22,3 +22,5 @@ The plain ring of hf_tspc, with no correction, runs at 4.4 GHz at the slow corne
 The clk pin is heavy. Each flip-flop puts 7.8 um of gate on clk, and twelve flip-flops run on clk (about 94 um in all, plus 10 fF of wire). A kit sg13g2_inv_8 cannot give full-swing edges into it at 4.2 GHz at tt, so the squarer's last stage must be sized for this load or the clocked devices must shrink.
 
 The correction registers load q1, so stage 1 carries the q1n inverter. Stages 3 to 6 carry matching dummy loads; the remaining skew has not been measured.
+
+The clock generator described here, and the block testbenches named here other than clockgen_squarer, were replaced by the lean ring on its own gated clock. The note "Ring and its clock at the slow corner" covers the new design.

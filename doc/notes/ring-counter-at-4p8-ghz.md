@@ -11,3 +11,5 @@ The ring's clk-to-q is about 130 ps at tt (q rising, measured at 4.2 GHz in benc
 ## Fix
 
 None yet. Three sizing attempts at 4.8 GHz are recorded in doc/attempts/ring-counter-slow-corner.md, and the row stays in the pending list. The same limit stops the ring at the slow corner at 4.2 GHz.
+
+The clock generator described here, and the block testbenches named here other than clockgen_squarer, were replaced by the lean ring on its own gated clock. The note "Ring and its clock at the slow corner" covers the new design.

@@ -34,3 +34,5 @@ Note that the committed design also fails at slow with clk at 3.6 GHz, where rin
 
 
 Upsizing inside the flip-flop trades one race for another, as the table shows. The remaining options are to take load off q (the q1n and q2n inverters and the matching dummies at 6.4 um each), to move the squarer's clk duty at slow back toward 50% so that the low phase is not the short one, and to take the synchroniser and the prescaler's first stage off the full-size flip-flop so that the clk edges get faster for the same squarer.
+
+The clock generator described here, and the block testbenches named here other than clockgen_squarer, were replaced by the lean ring on its own gated clock. The note "Ring and its clock at the slow corner" covers the new design.
