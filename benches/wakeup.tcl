@@ -61,6 +61,8 @@ puts $deck [string map [list @STOP@ $wake_stop] {
 
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xdut.xanalog.xsquarer.in)={vdd/2} v(xdut.xanalog.xsquarer.fb)={vdd/2}
+* Clock-driver supply and transconductor wells, behind their filters: start them at vdd
+.nodeset v(xdut.xanalog.vdd_clk)={vdd} v(xdut.xanalog.xgm_a.nwell)={vdd} v(xdut.xanalog.xgm_b.nwell)={vdd} v(xdut.xanalog.xgm_c.nwell)={vdd}
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1

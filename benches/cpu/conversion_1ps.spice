@@ -39,6 +39,8 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xdut.xsquarer.in)={vdd/2} v(xdut.xsquarer.fb)={vdd/2}
+* Clock-driver supply and transconductor wells, behind their filters: start them at vdd
+.nodeset v(xdut.vdd_clk)={vdd} v(xdut.xgm_a.nwell)={vdd} v(xdut.xgm_b.nwell)={vdd} v(xdut.xgm_c.nwell)={vdd}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
