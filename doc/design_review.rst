@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - The output common mode 3 I_d R_L caps the transconductor gain. At the fast corner and 85 C the gain of a pair falls near 0.7, so the plan's +3.5 dB holds only at 27 C.
      - minor
      - The gain per corner is carried in the README's results table, and the margin comes from the passive side. The path capacitor went from 1 pF to 0.4 pF and the switch from 12 um to 16 um, which raised the signal on each path capacitor from 0.58 mV to 1.71 mV for a 6.3 mV source. The pair was still pushed towards triode at the fast corner and 85 C, so its n-well moved to vdd. R_L was left alone.
-     - The conversion_gain row at both temperature ends and every corner: 4.96 dB at tt and 85 C, 7.63 dB at fast and 85 C. The slow corner is open because the ring counter does not run there.
+     - The conversion_gain row at both temperature ends and every corner, and the README's gain table with the transconductors' share from block runs with bench phases (1.045 at tt, 0.869 at fast and 85 C, 0.994 at slow and 85 C). The row misses at slow and 85 C (1.65 dB) for the phase gap, not for the transconductors.
    * - C1
      - The plan did not say when the external bias reference must be valid after pd falls. A reference that settles in 200 ns leaves the tails off when ready rises, while a bench that steps the reference with pd passes.
      - serious

@@ -4,37 +4,68 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It is a mixer-first
 
 ```
  rf_in ─[tapped coil]─[L-match]─ sw ─┬─ S1 ─ bb1 ─ C1       bb1 ─(+)gm_a(−)─ bb4 ─┐
- (50 Ω)                              ├─ S2 ─ bb2 ─ C2       bb3 ─(+)gm_b(−)─ bb6 ─┼─ load ─ out_p, out_n
+ (50 Ω)                              ├─ S2 ─ bb2 ─ C2       bb3 ─(+)gm_b(−)─ bb6 ─┼─ load (two poles) ─ out_p, out_n
                                      ├─ ...                 bb5 ─(+)gm_c(−)─ bb2 ─┘
                                      └─ S6 ─ bb6 ─ C6
- lo_in ─ C ─ squarer ─ clk (6 f_LO) ─┬─ TSPC ring ÷6 ─ non-overlap drivers ─ last buffers ─ ph1..ph6
- (50 Ω)     (gated by pd)            └─ TSPC prescaler ÷8 ─ seq_clk ─ sequencer ─ bias_en, cnt_rst_n, ready
+ lo_in ─ C ─ squarer ─ clk (6 f_LO) ─┬─ gate ─ clk_ring ─ one-hot TSPC ring ÷6 ─ phase drivers ─ last buffers ─ ph1..ph6
+ (50 Ω)     (gated by pd)            ├─ synchroniser ─ rel, run (ring release)
+                                     └─ gate ─ TSPC prescaler ÷8 ─ seq_clk ─ sequencer ─ bias_en, cnt_rst_n, ready
  ibias ─ bias mirror (power-down switches) ─ three tail currents
+ vdd ─ RC filter ─ vdd_clk (phase drivers and last buffers)
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: the sign-off run of 2026-12-19, `signoff run signoff/hamlet_fold.toml` on commit "Differential load capacitor to 5.4 pF for supply ripple". The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The clean-clone CI run of commit b755930 printed the same figures. The pending list says why each miss stands.
+Every figure below comes from the schematic (no layout is drawn yet and the model is not built) and from one run: `signoff run signoff/hamlet_fold.toml` of 2026-12-20 on commit 3b41a44 ("Benches: nodesets on the filtered clock-driver supply and the transconductor wells"). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The pending list says why each miss stands.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.80 / 6.99 / -0.07 dB | | | no, at 0.8 GHz |
-| conversion_gain, -40 C / 85 C | at least 3 dB | 8.76 / 4.96 dB | 19.26 / 0.60 dB | 11.11 / 7.63 dB | no, at slow |
-| active_power | at most 15 mW | 6.33 mW | | | yes |
-| phase_gap | at least 0 ps | 39.4 ps | no figure | 23.4 ps | no, at slow |
-| supply_ripple | at least 30 dB | 31.2 dB | -8.5 dB | 36.6 dB | no, at slow |
-| wakeup | at most 1 dB | 0.023 dB | 18.6 dB | 0.047 dB | no, at slow |
-| powerdown_current | at most 2 uA | | | 1.04 uA | yes |
-| squarer_loop | at least 45 deg | 74.3 deg | 82.1 deg | 76.5 deg | yes |
+| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.81 / 8.75 / 6.75 dB | | | yes |
+| conversion_gain, -40 C / 85 C | at least 3 dB | 10.54 / 6.85 dB | 3.82 / 1.65 dB | 11.06 / 7.82 dB | no, at slow and 85 C |
+| active_power | at most 15 mW | 9.20 mW | | | yes |
+| phase_gap | at least 0 ps | 11.0 ps | 67.0 ps | 8.8 ps | yes |
+| supply_ripple | at least 30 dB | 35.7 dB | 29.2 dB | 36.8 dB | no, at slow |
+| wakeup | at most 1 dB | 0.0001 dB | 0.0004 dB | 0.0053 dB | yes |
+| powerdown_current | at most 2 uA | | | 1.64 uA | yes |
+| squarer_loop | at least 45 deg | 80.7 deg | 90.2 deg | 86.1 deg | yes |
+| if_bandwidth (project row) | at least 100 MHz | 151 MHz | 131 MHz | 179 MHz | yes |
+| squarer_input_range (project row) | at least 0 mV | | | 416 mV | yes |
 | harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
 | stretch rows (mismatch figures, input_match, noise_figure) | | | | | not built |
 
-The baseband load, the transconductor wells and the supply of the phase drivers and last buffers have changed since that run, and the if_bandwidth row was added. The note "Supply ripple through the transconductor well" in doc/notes gives the single-bench runs made on the changed circuit (for example 35.9 dB of supply ripple rejection and 7.58 dB of conversion gain at tt, and 131 MHz of bandwidth at slow).
+The planted fault (one prescaler stage without its power-down reset) was caught by powerdown_current in the same run.
 
-The slow-corner figures are those of a receiver whose ring counter does not divide by 6: at the slow corner the six-stage TSPC ring runs up to a clk between 1.8 and 3.6 GHz, below the 4.2 GHz that f_LO 0.7 GHz needs, and at tt it runs at 4.2 GHz but not at 4.8 GHz. The attempts so far are recorded in doc/attempts.
+### Gain per corner
 
-The gain per corner at f_LO 0.7 GHz, with the transconductors' share split out in block runs, is the table that the review asked for (finding R7). Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, on the circuit as it stood before the pair's n-well moved to vdd) gave a transconductor gain of 1.06 at tt and 27 C and 0.54 at the fast corner and 85 C. The whole-circuit figures above already include that change.
+The gain per corner at f_LO 0.7 GHz (finding R7), from the conversion runs of the same sign-off run. The port voltage is the voltage across the matched 50 ohm port.
 
+| Corner, temperature | Port voltage | IF output | Gain | Active power |
+|---|---|---|---|---|
+| tt, -40 C | 2.86 mV | 9.63 mV | 10.54 dB | 9.23 mW |
+| tt, 27 C | 2.90 mV | 7.93 mV | 8.75 dB | 9.20 mW |
+| tt, 85 C | 2.92 mV | 6.43 mV | 6.85 dB | 9.22 mW |
+| slow, -40 C | 3.37 mV | 5.23 mV | 3.82 dB | 6.63 mW |
+| slow, 85 C | 3.31 mV | 4.00 mV | 1.65 dB | 6.62 mW |
+| fast, -40 C | 3.10 mV | 11.08 mV | 11.06 dB | 11.69 mW |
+| fast, 85 C | 3.05 mV | 7.51 mV | 7.82 dB | 11.84 mW |
+
+Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, ideal phases of T_LO/6 less 35 ps with 15 ps edges, so no clock path) split the gain into its passive part, from the port voltage to the IF sum of the three path differences, and the transconductors' part, from that sum to the output. They ran on 2026-12-20 on the circuit of commit 3b41a44 and were read with the project's single-bin DFT over the last IF period.
+
+| Corner, temperature | Passive part | Transconductors | Total with bench phases |
+|---|---|---|---|
+| tt, 27 C | 9.66 dB | 1.045 (0.39 dB) | 10.05 dB |
+| slow, -40 C | 8.60 dB | 1.253 (1.96 dB) | 10.56 dB |
+| slow, 85 C | 7.26 dB | 0.994 (-0.05 dB) | 7.21 dB |
+| fast, 85 C | 9.65 dB | 0.869 (-1.22 dB) | 8.43 dB |
+| fast, -40 C | 10.48 dB | 1.112 (0.92 dB) | 11.40 dB |
+
+The transistor clock path costs about 1.3 dB at tt, 0.6 dB at fast and 85 C, and 6.7 dB at slow and -40 C and 5.6 dB at slow and 85 C against these runs.
+
+At the slow corner the phase gap is 67 ps of the 238 ps window, against 11 ps at tt, and it costs most of the difference; doc/attempts/conversion-gain-slow-hot.md has the runs.
+
+### Clock path
+
+The ring divides by 6 from the real squarer from 3.0 to 6.0 GHz of clk at tt and fast and from 3.0 to 4.4 GHz at slow (`make clock-sweep`), so the rows at f_LO 0.7 GHz run at every corner, but the slow corner has 5 % of margin where 10 % was the aim. doc/clock-path.md has the table at every locked and crossed corner and the release runs.
 
 ### Tone check
 
@@ -48,7 +79,7 @@ The conversion and wake-up figures are the IF bin of a single-bin DFT over one I
 | conversion, f_LO 0.8 GHz, window 12 ns after release | 3.86 mV | -4.2 dB | -7.8 dB | +11.6 dB | refused |
 | wakeup, window ending 100 ns after release | 6.48 mV | -76.9 dB | -62.4 dB | -71.7 dB | 0.0087 dB, passed |
 
-The 12 ns rows and the wake-up row come from `signoff sim` of their benches, and the 20 ns row from the conversion deck through `make block`. The wake-up bench's settled run, which is now the conversion deck itself, gave the same levels as that row. The 12 ns window opened on the tail of the output's start-up step, so the bench now waits 20 ns (doc/notes has the note). At 0.8 GHz the ring counter does not divide by 6 at tt, and the figure of -0.07 dB in the table above was that of no tone.
+The 12 ns rows and the wake-up row come from `signoff sim` of their benches, and the 20 ns row from the conversion deck through `make block`. The wake-up bench's settled run, which is now the conversion deck itself, gave the same levels as that row. The 12 ns window opened on the tail of the output's start-up step, so the bench now waits 20 ns (doc/notes has the note). With the earlier clock path the ring did not divide by 6 at tt and 0.8 GHz, and the figure of -0.07 dB that the sign-off run of 2026-12-19 counted there was that of no tone.
 
 ## Ports
 
@@ -80,27 +111,28 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_phase_driver, hf_gm, hf_load, hf_bias, hf_supply_filter |
+| cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_tspc_set, hf_clock_gate, hf_prescaler_gate, hf_phase_driver, hf_gm, hf_load, hf_bias, hf_supply_filter |
 | spice/ | the levels above: hf_clockgen, hamlet_fold_analog, hamlet_fold, and the generated hf_sequencer |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis rule |
 | benches/ | the sign-off benches, their shared ports, bias reference and next-stage load (stimulus.spice), and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
-| scripts/ | measurements, the block testbench runner, the sequencer's synthesis script |
+| scripts/ | measurements, the ring check, the block testbench runner and its sweeps (`make clock-sweep`, `make clock-release`, `make crossed-corners`), the sequencer's synthesis script |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review, layout plan, CPU budget, design notes |
+| doc/ | design review, clock path, crossed corners, layout plan, CPU budget, design notes, recorded attempts |
 
 ## Simulation cost
 
-The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Both runs were made with a 2.6 pF differential load capacitor, before it went to 5.4 pF. doc/cpu.md has the table per bench.
+The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Those runs were made on the circuit of 2026-12-19 and were not repeated on the rebuilt clock path.
+
+The table gives ngspice's analysis time per bench, summed over its runs, from the sign-off run of 2026-12-20 on commit 3b41a44, which took 19.8 minutes of wall time on 8 cores, inside the 30-minute aim.
 
 | Bench | Runs | CPU |
 |---|---|---|
-| conversion | 9 | 52.7 min |
-| wakeup | 3, each a 105 ns whole-macro run and a 44 ns analog-top run | 80.2 min |
-| ripple | 3, each two 35 ns runs | 12.4 min |
-| powerdown | 1 | 6.9 min |
-| phases | 3 | 3.4 min |
-| squarer_loop | 3 | under 1 s each |
-| whole sign-off run | 22 | 155.6 min of ngspice, 34.4 min wall on 8 cores |
+| conversion | 9 | 25.1 min |
+| wakeup | 3, each a 105 ns whole-macro run and a 52 ns analog-top run side by side | 48.2 min |
+| ripple | 3, each two 35 ns runs | 7.3 min |
+| powerdown | 1, and 1 more for the planted fault | 4.2 min, and 3.7 min of wall time for the fault |
+| phases | 3 | 1.7 min |
+| squarer_loop, if_bandwidth | 3 each, .ac | under 1 s each |
+| whole sign-off run | 26 | 90.8 min of ngspice, 19.8 min wall on 8 cores |
 
-The wake-up runs set the floor. The whole sign-off run above took 34.4 minutes of wall time, over the 30-minute aim. Since then the wake-up bench runs its two simulations side by side, which takes about 6 minutes off that floor. The CI run on a clean clone took 32 minutes of wall time (1924 s), as doc/cpu.md records.
-
+The wake-up runs set the floor. doc/cpu.md keeps the figures of the earlier runs, and the wall time of the last CI run on a clean clone.

@@ -37,3 +37,15 @@ The requirement was at least 4.62 GHz at slow and at least 5.3 GHz at tt and fas
 ## Phase gap
 
 The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from benches/phases.spice run as a block testbench (`make block`) on commit ea3bd17 with the stack at 1.45u: 11.0 ps at tt, 8.8 ps at fast, 8.6 ps at fast_cold and 67.0 ps at slow. With 1.5u the gap was 8.3 ps at tt, 7.0 ps at fast, 59.4 ps at slow and 41.1 ps at slow_hot; with 1.6u it was 3.4 ps at tt.
+
+## Release at every offset
+
+`make clock-release` runs the same testbench with cnt_rst_n released at eight offsets, one eighth of a clk period apart, from a whole number of clk periods after the start. The clk edges sit at a fixed phase of the LO, so the eight offsets cover the whole clk period in steps of 26 to 30 ps and include releases inside the low phase, near the falling edge and just before a rising edge, though not at a chosen distance from one. Each run is judged by the ring check over the last 12 clk_ring edges. Runs of 2026-12-20 on the circuit of commit 3b41a44, at tt, slow and fast:
+
+| Corner | f_LO 0.7 GHz | f_LO 0.8 GHz |
+|---|---|---|
+| tt | one token at all 8 offsets | one token at all 8 offsets |
+| slow | one token at all 8 offsets | no clk_ring edge at any offset: the gate does not open at 4.8 GHz (see Frequency range) |
+| fast | one token at all 8 offsets | one token at all 8 offsets |
+
+The crossed corners were not run with release offsets.
