@@ -61,6 +61,14 @@ Block runs of the signal path with bench phase sources (benches/blocks/signal_pa
 
 The transistor clock path costs about 1.3 dB at tt, 0.6 dB at fast and 85 C, and 6.7 dB at slow and -40 C and 5.6 dB at slow and 85 C against these runs.
 
+The band at every corner, from `signoff sim signoff/hamlet_fold.toml conversion` at slow and at fast on 2026-12-20 on the circuit of commit 3b41a44 (recorded, not judged in CI; band_gain is judged at tt only):
+
+| Corner | f_LO 0.6 GHz | 0.7 GHz | 0.8 GHz |
+|---|---|---|---|
+| tt, 27 C | 9.81 dB | 8.75 dB | 6.75 dB |
+| slow, -40 C | 9.56 dB | 3.82 dB | refused: no IF tone, because the ring does not divide at 4.8 GHz at ss |
+| fast, 85 C | 8.12 dB | 7.82 dB | 6.89 dB |
+
 At the slow corner the phase gap is 67 ps of the 238 ps window, against 11 ps at tt, and it costs most of the difference; doc/attempts/conversion-gain-slow-hot.md has the runs.
 
 ### Clock path
