@@ -43,3 +43,5 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 ## Rebuilt clock path, 2026-12-20
 
 The sign-off run of 2026-12-20 on commit 3b41a44 (lean ring on its gated clock, two-pole load, filtered clock-driver supply) took 19.8 minutes of wall time on 8 cores and 90.8 minutes of ngspice analysis time. Per bench, summed over its runs: conversion 1506 s (9 runs, 130 to 254 s each), wakeup 2889 s (3 runs, each the whole macro to 105 ns beside the analog top to 52 ns), ripple 439 s, powerdown 254 s, phases 103 s, squarer_loop and if_bandwidth under 1 s each. The planted fault reran powerdown at fast in 224 s of wall time. The steady-state runs are shorter than on 2026-12-19 although the conversion window now opens 20 ns after the release; the cost per timepoint was not measured again.
+
+The CI run on a clean clone of commit 7848739 (the same circuit and benches as 3b41a44) took 1457 s of wall time (24.3 minutes), printed the same figures and ended SIGNOFF OPEN with exit 0.
