@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no layout is drawn yet and the mode
 | harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
 | stretch rows (mismatch figures, input_match, noise_figure) | | | | | not built |
 
-The planted fault (one prescaler stage without its power-down reset) was caught by powerdown_current in the same run.
+The planted fault (one prescaler stage without its power-down reset) was caught by powerdown_current in the same run. The CI run on a clean clone of commit 7848739, which carries the same circuit and benches, printed the same figures.
 
 ### Gain per corner
 
