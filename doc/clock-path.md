@@ -32,7 +32,7 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 | sf_cold | sf, 1.08 V, -40 C, typical R and C | 3.0 GHz | 4.8 GHz | 5.0 GHz and up | 14 % |
 | fs_cold | fs, 1.08 V, -40 C, typical R and C | 3.0 GHz | 5.3 GHz | 5.6 GHz and up | 26 % |
 
-The requirement was at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow, slow_hot and slow_bcs do not: they divide at 4.2 GHz, where the rows are taken, with 5 % or no margin. fast_cold fails at 5.0 GHz alone and divides again at 5.3 GHz, which points at the release rather than the ring's speed; it was not probed further. The attempts at the slow corner are in doc/attempts/ring-counter-slow-corner.md.
+The requirement was at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow, slow_hot and slow_bcs do not: they divide at 4.2 GHz, where the rows are taken, with 5 % or no margin. fast_cold fails at 5.0 GHz alone and divides again at 5.3 GHz. A probe of that run (2026-12-20, circuit of commit 3b41a44) shows a release fault, not a speed limit: the first clk_ring interval after the gate opens is 0.14 ns of the 0.2 ns period, so stage 2 takes the token while stage 1 keeps it, and the ring runs 110000 from then on. The gate's latch lets run through too close to the driver's rising edge at that corner and frequency, which is the race of finding E2; it is open and stands in the pending list. The attempts at the slow corner are in doc/attempts/ring-counter-slow-corner.md.
 
 ## Phase gap
 

@@ -33,7 +33,7 @@ Every block works at every crossed corner at f_LO 0.7 GHz, and the squarer loop 
 
 - The ring has no margin over 4.2 GHz at slow_hot and slow_bcs (it fails at 4.4 GHz) and 5 % at slow. This is the miss recorded as clock_margin_slow in the pending list.
 - At ss the squarer's clk high time falls to 32 to 38 % at 4.8 GHz with its stand-in load, which is one reason why the ring gate does not open at 4.8 GHz there.
-- fast_cold divides up to 4.8 GHz and from 5.3 GHz up, but not at 5.0 GHz. It is listed as clock_fast_cold_5ghz in the pending list and was not probed.
+- fast_cold divides up to 4.8 GHz and from 5.3 GHz up, but not at 5.0 GHz, where the first ring clock interval after the gate opens is short and two tokens run (doc/clock-path.md). It is listed as clock_fast_cold_5ghz in the pending list.
 - At fs_cold the ring clock is high only 40.9 % of the period from a clk of 50.8 %, the largest duty change the gate makes at any corner. The ring still divides there up to 5.3 GHz.
 
 The conversion, ripple and wake-up benches were not run at the crossed corners.
