@@ -19,7 +19,7 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 
 `make clock-sweep` runs benches/blocks/clockgen_squarer.spice (LO from 50 ohm, real squarer, clock generator, core and match, path capacitors loaded by 0.2 pF) at each corner and each clk from 3.0 to 6.0 GHz, and judges the last 12 clk_ring edges with scripts/ring_check.tcl. The table gives the clk range over which the ring divides by 6, from runs on commit 2c95be4 of 2026-12-20, which carries the clock path as it stands (the phase driver stack was 1.4u there; it is 1.45u now).
 
-| Corner | Process, supply, temperature, R and C | Divides from | Up to | Fails at | Margin over 4.2 GHz |
+| Corner | Process, supply, temperature, R and C | Divides from (lowest run) | Up to | Fails at | Margin over 4.2 GHz |
 |---|---|---|---|---|---|
 | tt | tt, 1.2 V, 27 C | 3.0 GHz | 6.0 GHz (highest run) | none | at least 43 % |
 | slow | ss, 1.08 V, -40 C, wcs | 3.0 GHz | 4.4 GHz | 4.62 GHz and up | 5 % |
