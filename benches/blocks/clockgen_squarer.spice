@@ -21,9 +21,8 @@ xpre_en pre_en vddb 0 sg13g2_tiehi
 vrelease release 0 pwl(0 0 {trelease} 0 {trelease+30p} {vdd})
 xrelease cnt_rst_n release vddb 0 sg13g2_buf_1
 
-* LO from a 50 ohm source, 0 dBm available
-vlo lo_source 0 sin(0 0.6325 {6*flo})
-rlo lo_source lo_in 50
+* LO at 6 f_LO
+xlo lo_in lo_port flo={flo}
 
 * clock path into the core, switches loaded by the match
 xsq lo_in pd clk vdd 0 hf_squarer
