@@ -9,25 +9,25 @@ C {ipin.sym} -400 -260 0 0 {name=p2 lab=pd}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=phb}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPQ l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPQ l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=phb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {sampling edge: q falling lifts phb through this device alone} -20 45 0 0 0.12 0.12 {}
+T {sampling edge: q falling lifts phb through this device alone. 8u because its rise sets the switch's falling edge: at 3u the slow edge cost 2.9 dB at ss and 85 C} -20 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pdb}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=phb}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
 T {holds phb high in power-down} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNQ l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNQ l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=phb}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=q}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=ns}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {weak stack on purpose: phb falls late, which is the non-overlap gap. 1.45u gave 11 ps at tt, 9 ps at ff and 67 ps at ss with the lean ring; 1.6u gave 3 ps at tt} 500 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNP l=0.13u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack weaker than MPQ on purpose: phb falls late, which is the non-overlap gap. 3.2u with MPQ at 8u gives 16 ps at tt and 9 ps at fast; 3u gave 19 ps at tt} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MNP l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=ns}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=pdb}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
