@@ -9,12 +9,12 @@ C {ipin.sym} -400 -260 0 0 {name=p2 lab=pd}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=phb}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPQ l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPQ l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=q}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=phb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {sampling edge: q falling lifts phb through this device alone. 8u because its rise sets the switch's falling edge: at 3u the slow edge cost 2.9 dB at ss and 85 C} -20 45 0 0 0.12 0.12 {}
+T {sampling edge: q falling lifts phb through this device alone. 8u in one finger because its rise sets the switch's falling edge (two fingers left the operating point of the whole macro at NaN at ss): at 3u the slow edge cost 2.9 dB at ss and 85 C} -20 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pdb}

@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - The output common mode 3 I_d R_L caps the transconductor gain. At the fast corner and 85 C the gain of a pair falls near 0.7, so the plan's +3.5 dB holds only at 27 C.
      - minor
      - The gain per corner is carried in the README's results table, and the margin comes from the passive side. The path capacitor went from 1 pF to 0.4 pF and the switch from 12 um to 16 um, which raised the signal on each path capacitor from 0.58 mV to 1.71 mV for a 6.3 mV source. The pair was still pushed towards triode at the fast corner and 85 C, so its n-well moved to vdd. R_L was left alone.
-     - The conversion_gain row at both temperature ends and every corner, and the README's gain table with the transconductors' share from block runs with bench phases (1.045 at tt, 0.869 at fast and 85 C, 0.994 at slow and 85 C). The row misses at slow and 85 C (1.65 dB) for the phase gap, not for the transconductors.
+     - The conversion_gain row at both temperature ends and every corner, and the README's gain table with the transconductors' share from block runs with bench phases (1.045 at tt, 0.869 at fast and 85 C, 0.994 at slow and 85 C). The row missed at slow and 85 C (1.65 dB) for the phase driver's slow sampling edge, not for the transconductors; with the driver's PMOS at 8u it reads 4.81 dB there (`signoff sim` of conversion at slow, commit f419fb3).
    * - C1
      - The plan did not say when the external bias reference must be valid after pd falls. A reference that settles in 200 ns leaves the tails off when ready rises, while a bench that steps the reference with pd passes.
      - serious
@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
    * - D7
      - The phase gap was 39 ps at tt and 23 ps at fast, about a sixth of the 238 ps on-time at 0.7 GHz, and every picosecond of it is lost window.
      - minor
-     - With the lean ring's faster q edges and the phase driver's stack at 1.45u, the gap is 11 ps at tt and 9 ps at fast. It is 67 ps at the slow corner, where the weak stack that makes the gap is slowest.
+     - With the lean ring's faster q edges the gap is set by the phase driver's stack against its sampling-edge PMOS. At 3.2u and 8u it is 14.3 ps at tt, 8.1 ps at fast and 52.7 ps at slow (`signoff sim` of phases, commit f419fb3). The gap at slow turned out to cost little: the gain loss there came from the slow rise of phb through the former 3u PMOS, which is the switch's falling edge (note "Conversion gain at the slow corner: the sampling edge, not the gap").
      - phase_gap row at every corner. The block runs of the phases deck are recorded in doc/clock-path.md.
    * - E1
      - Set and reset devices in parallel fought a running clock: from clk start to the release, about 150 high phases pass with the ring held.
