@@ -1,0 +1,273 @@
+#!/usr/bin/env tclsh
+# Mismatch sample of the clock path and the paths
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+namespace eval mismatch {
+    variable root6 [expr {sqrt(6.0)}]
+}
+
+proc mismatch::need {name} {
+    if {![info exists ::env($name)]} {
+        measure::fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# Write the run deck: the sample's models and cells, then the bench deck with its includes made absolute
+proc mismatch::write_deck {source deck header netlist overrides} {
+    if {[catch {open $source} in]} {
+        measure::fail "cannot read $source"
+    }
+    set lines [split [read $in] "\n"]
+    close $in
+    set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    set out [open $deck w]
+    puts $out "* [lindex $lines 0]"
+    puts $out ".include $header\n.include $netlist\n.include $stdcells"
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set path [file normalize [file join [file dirname $source] $path]]
+            if {![file readable $path]} {
+                close $out
+                measure::fail "$source includes $path, which is not there"
+            }
+            set line ".include $path"
+        }
+        if {[regexp -nocase {^\.param\s} $line]} {
+            dict for {name value} $overrides {
+                if {[regsub "(\\s$name\\s*=\\s*)\\S+" $line "\\1$value" line]} {
+                    lappend found $name
+                }
+            }
+        }
+        puts $out $line
+    }
+    close $out
+    foreach name [dict keys $overrides] {
+        if {$name ni $found} {
+            measure::fail "$source sets no parameter $name"
+        }
+    }
+}
+
+# Run ngspice in the run folder and refuse a log with an error in it
+proc mismatch::simulate {folder deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b [file tail $deck] >& [file tail $log]} message options]
+            && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
+        measure::fail "ngspice failed ($message), see $folder/[file tail $log]"
+    }
+    set in [open $folder/[file tail $log]]
+    set text [read $in]
+    close $in
+    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|^Undefined parameter.*|.*no such vector.*} \
+            $text line]} {
+        measure::fail "ngspice: [string trim $line] (see $folder/[file tail $log])"
+    }
+}
+
+# Last crossing of a list before time t
+proc mismatch::before {crossings t what} {
+    set found ""
+    foreach crossing $crossings {
+        if {$crossing >= $t} break
+        set found $crossing
+    }
+    if {$found eq ""} {
+        measure::fail "no $what before [format %.4g $t] s"
+    }
+    return $found
+}
+
+proc mismatch::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Path n+3 against path n over the three pairs, scaled so that it has the spread of one path's own error
+proc mismatch::pair_contrast {values} {
+    variable root6
+    lassign $values a1 a2 a3 a4 a5 a6
+    return [expr {($a4 - $a1 + $a5 - $a2 + $a6 - $a3) / $root6}]
+}
+
+# Stage delays of each phase's falling edge over the last whole LO periods
+# Each edge is traced back through the chain: ph falls after phb rises, after q falls, after clk_ring rises.
+proc mismatch::edges {folder} {
+    set params [measure::read_params $folder/params.txt]
+    foreach name {vdd flo tstop periods} {
+        if {![dict exists $params $name]} {
+            measure::fail "$folder/params.txt has no $name"
+        }
+        set $name [dict get $params $name]
+    }
+    set periods [expr {int(round($periods))}]
+    set tlo [expr {1.0 / $flo}]
+    set table [measure::read_table $folder/edges.txt]
+    set time [measure::column $table time]
+    if {[lindex $time end] < $tstop * (1 - 1e-9)} {
+        measure::fail "the transient stopped at [lindex $time end] s, before $tstop s"
+    }
+    set half [expr {$vdd / 2}]
+    set switch [expr {0.3 * $vdd}]
+    set clock [measure::crossings $time [measure::column $table clk_ring] $half rise]
+    set start [expr {$tstop - $periods * $tlo}]
+    set result [dict create]
+    for {set n 1} {$n <= 6} {incr n} {
+        set q_falls [measure::crossings $time [measure::column $table q$n] $half fall]
+        set phb_rises [measure::crossings $time [measure::column $table phb$n] $half rise]
+        set ph [measure::column $table ph$n]
+        set ph_rises [measure::crossings $time $ph $switch rise]
+        set ph_falls {}
+        foreach fall [measure::crossings $time $ph $switch fall] {
+            if {$fall >= $start} {
+                lappend ph_falls $fall
+            }
+        }
+        if {[llength $ph_falls] != $periods} {
+            measure::fail "ph$n falls [llength $ph_falls] times in the last $periods LO periods, not $periods"
+        }
+        foreach name {ff driver buffer total high} {
+            set $name {}
+        }
+        foreach fall $ph_falls {
+            set phb_rise [before $phb_rises $fall "rise of phb$n"]
+            set q_fall [before $q_falls $phb_rise "fall of q$n"]
+            set edge [before $clock $q_fall "rise of clk_ring"]
+            set ph_rise [before $ph_rises $fall "rise of ph$n"]
+            if {$fall - $edge > $tlo / 6 * 2 || $fall - $ph_rise > $tlo / 2} {
+                measure::fail "ph$n fall at [format %.4g $fall] s is not one clk_ring period from its edge"
+            }
+            lappend ff [expr {$q_fall - $edge}]
+            lappend driver [expr {$phb_rise - $q_fall}]
+            lappend buffer [expr {$fall - $phb_rise}]
+            lappend total [expr {$fall - $edge}]
+            lappend high [expr {($fall - $ph_rise) / $tlo}]
+        }
+
+        # Check for one token: phase n falls (n - 1)/6 of a period after phase 1
+        if {$n > 1} {
+            set offset [expr {fmod([lindex $ph_falls 0] - [dict get $result 1 fall] + 2 * $tlo, $tlo)}]
+            if {abs($offset - ($n - 1) * $tlo / 6) > $tlo / 12} {
+                measure::fail "ph$n falls [format %.1f [expr {1e12 * $offset}]] ps after ph1, not [format %.1f [expr {1e12 * ($n - 1) * $tlo / 6}]] ps"
+            }
+        }
+        dict set result $n fall [lindex $ph_falls 0]
+        foreach name {ff driver buffer total high} {
+            dict set result $n $name [mean [set $name]]
+        }
+    }
+    return $result
+}
+
+# Read the transconductances and path capacitances that the deck wrote
+proc mismatch::path_values {folder {release 0.5e-9}} {
+    set values [measure::read_params $folder/values.txt]
+    foreach name {gm_a gm_b gm_c gm_time cap1 cap2 cap3 cap4 cap5 cap6} {
+        if {![dict exists $values $name]} {
+            measure::fail "$folder/values.txt has no $name"
+        }
+        if {[dict get $values $name] <= 0} {
+            measure::fail "$name is [dict get $values $name]"
+        }
+    }
+    if {[dict get $values gm_time] > $release} {
+        measure::fail "the transconductances were read at [dict get $values gm_time] s, after power-down ended"
+    }
+    return $values
+}
+
+# Figures as 'name = number' lines
+proc mismatch::report {edges values} {
+    set lines {}
+
+    # Per phase, for the model
+    set totals {}
+    set highs {}
+    for {set n 1} {$n <= 6} {incr n} {
+        lappend totals [dict get $edges $n total]
+        lappend highs [dict get $edges $n high]
+    }
+    set centre [mean $totals]
+    set duty [mean $highs]
+    for {set n 1} {$n <= 6} {incr n} {
+        lappend lines [format "skew%d_ps = %.4f" $n [expr {1e12 * ([dict get $edges $n total] - $centre)}]]
+    }
+    for {set n 1} {$n <= 6} {incr n} {
+        lappend lines [format "high%d_pct = %.4f" $n [expr {100 * [dict get $edges $n high]}]]
+    }
+    for {set n 1} {$n <= 6} {incr n} {
+        lappend lines [format "cap%d_ff = %.4f" $n [expr {1e15 * [dict get $values cap$n]}]]
+    }
+    foreach name {a b c} {
+        lappend lines [format "gm_%s_ms = %.5f" $name [expr {1e3 * [dict get $values gm_$name]}]]
+    }
+
+    # Falling-edge stage shares
+    foreach name {ff driver buffer} {
+        set delays {}
+        for {set n 1} {$n <= 6} {incr n} {
+            lappend delays [dict get $edges $n $name]
+        }
+        lappend lines [format "%s_ps = %.4f" $name [expr {1e12 * [pair_contrast $delays]}]]
+    }
+
+    # Figures of the rows
+    lappend lines [format "skew_ps = %.4f" [expr {1e12 * [pair_contrast $totals]}]]
+    lappend lines [format "duty_pct = %.4f" [expr {100 * [pair_contrast $highs]}]]
+    set caps {}
+    foreach n {1 2 3 4 5 6} {
+        lappend caps [dict get $values cap$n]
+    }
+    set cap [mean $caps]
+    lappend lines [format "cap_pct = %.5f" [expr {100 * [pair_contrast $caps] * sqrt(2.0) / $cap}]]
+    set gms [list [dict get $values gm_a] [dict get $values gm_b] [dict get $values gm_c]]
+    set gm [mean $gms]
+    lappend lines [format "gm_pct = %.5f" [expr {100 * sqrt(1.5) * ([lindex $gms 0] - $gm) / $gm}]]
+    return $lines
+}
+
+# Stage delays of every phase, for the budget over samples
+proc mismatch::write_stages {folder edges} {
+    set out [open $folder/stages.txt w]
+    puts $out "phase ff_ps driver_ps buffer_ps total_ps high_pct"
+    for {set n 1} {$n <= 6} {incr n} {
+        puts $out [format "%d %.4f %.4f %.4f %.4f %.5f" $n \
+            [expr {1e12 * [dict get $edges $n ff]}] [expr {1e12 * [dict get $edges $n driver]}] \
+            [expr {1e12 * [dict get $edges $n buffer]}] [expr {1e12 * [dict get $edges $n total]}] \
+            [expr {100 * [dict get $edges $n high]}]]
+    }
+    close $out
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        set root [pwd]
+        set folder [file normalize [mismatch::need SIGNOFF_DIR]]
+        set header [mismatch::need SIGNOFF_HEADER]
+        set netlist [mismatch::need SIGNOFF_NETLIST]
+        set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : "none"}]
+        set overrides [dict create]
+        if {[info exists env(SIGNOFF_FLO)]} {
+            dict set overrides flo $env(SIGNOFF_FLO)
+        }
+
+        # Write and run the sample
+        puts "model_mismatch: seed $seed, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}], in $folder"
+        mismatch::write_deck $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
+        cd $folder
+        file delete -force edges.txt values.txt params.txt
+        mismatch::simulate $folder $folder/mismatch.sp
+        puts "model_mismatch: measuring"
+
+        # Measure and print
+        set edges [mismatch::edges $folder]
+        set values [mismatch::path_values $folder]
+        mismatch::write_stages $folder $edges
+        puts [join [mismatch::report $edges $values] "\n"]
+    } message]} {
+        puts stderr "model_mismatch: $message"
+        exit 1
+    }
+}
