@@ -257,7 +257,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "model_mismatch: seed $seed, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}], in $folder"
         mismatch::write_deck $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
         cd $folder
-        file delete -force edges.txt values.txt params.txt
+        file delete -force edges.txt values.txt params.txt stages.txt
         mismatch::simulate $folder $folder/mismatch.sp
         puts "model_mismatch: measuring"
 

@@ -9,7 +9,7 @@ if {[llength $argv] < 1} {
 
 set columns {ff_ps driver_ps buffer_ps total_ps high_pct}
 
-# Read one sample's stage table into {column {phase1 .. phase6}}
+# Read one sample's stage table into {column {phase1 .. phase6}}, with each rising edge from its LO period
 proc read_stages {path} {
     global columns
     set in [open $path]
@@ -26,6 +26,18 @@ proc read_stages {path} {
             }
             dict lappend table $name $value
         }
+    }
+    set params [file join [file dirname $path] params.txt]
+    if {[catch {open $params} in]} {
+        error "no $params beside $path"
+    }
+    if {![regexp -line {^flo\s+(\S+)$} [read $in] -> flo] || ![string is double -strict $flo]} {
+        close $in
+        error "$params gives no flo"
+    }
+    close $in
+    foreach total [dict get $table total_ps] high [dict get $table high_pct] {
+        dict lappend table rise_ps [expr {$total - $high / 100.0 / $flo * 1e12}]
     }
     return $table
 }
@@ -75,8 +87,9 @@ foreach folder $argv {
         exit 1
     }
     puts "mismatch_budget: $folder, [llength $samples] samples"
+    puts "| run | samples | falling edge, ps | rising edge, ps | duty, % | ring flip-flop, ps | phase driver, ps | last buffer, ps |"
     set line [format "| %s | %d |" [file tail [file dirname [file dirname $folder]]] [llength $samples]]
-    foreach name {total_ps high_pct ff_ps driver_ps buffer_ps} {
+    foreach name {total_ps rise_ps high_pct ff_ps driver_ps buffer_ps} {
         append line [format " %.2f |" [pooled_sigma $samples $name]]
     }
     puts $line
