@@ -1,0 +1,17 @@
+# Falling-edge timing over the budget of finding R2
+
+## Cause
+
+Finding R2 of the design review allows a falling-edge timing sigma of 0.85 ps at every corner. The mismatch bench gives 1.94 ps at tt, 5.67 ps at slow and 1.48 ps at fast, pooled over 12 samples of six phases.
+
+At tt and fast the three stages that the falling edge passes share it almost equally: the ring flip-flop 1.13 ps, the phase driver 1.00 ps and the last buffer 0.94 ps at tt. Each is about 1 ps, as a small flip-flop's clk-to-q alone can be. In this kit more than half of its variance comes from each instance's length offset of 2 nm, which is 1.5 % of a 0.13 µm channel at any width, so wider devices alone do not remove it.
+
+At slow the last buffer gives 3.56 ps. The phase driver's late rising edge leaves ph short of full swing in many samples (0.67 V of 1.08 V at worst), so each falling edge starts from a different level and carries the rising edge's mismatch.
+
+## Fix
+
+None yet, because the clock path is being changed on another branch. Sizing one stage cannot meet 0.85 ps at tt, since no stage dominates. The way left open by finding R2 is to retime the falling edges so that one shared clk edge sets them through as few devices as possible. At slow the phase gap must be fixed first.
+
+## Runs
+
+model_mismatch at tt, slow and fast, 12 samples each, commit 39e8ad4, read with scripts/mismatch_budget.tcl. The figures and the split into threshold and length terms are in doc/mismatch.md.
