@@ -100,7 +100,7 @@ In sample 1 at slow the ring lost its token, so that run printed nothing and the
 
 ## Cost
 
-Analysis CPU per sample, from the ngspice logs of the runs above: 22 to 35 s at tt (mean 29 s), 20 to 31 s at slow (mean 25 s), 31 to 45 s at fast (mean 37 s). The 36 samples take 18 CPU minutes, about 3 minutes of wall time on 8 cores. One run is 11.6 ns of the analog top, about 4800 time points.
+Analysis CPU per sample, from the ngspice logs of the runs above: 25 to 38 s at tt (mean 30 s), 23 to 33 s at slow (mean 27 s), 34 to 41 s at fast (mean 37 s). The 36 samples take 19 CPU minutes, about 3 minutes of wall time on 8 cores. With three runs at a time on a shared machine, each corner took 2.0 to 2.6 minutes of wall time. One run is 11.6 ns of the analog top, about 4800 time points.
 
 ## Not done
 
