@@ -44,13 +44,15 @@ signoff's sigma statistic takes one value per sample, so each row figure is a pa
 | cap1_ff to cap6_ff | fF | each path's capacitance |
 | gm_a_ms, gm_b_ms, gm_c_ms | mS | each transconductor's transconductance |
 
+The run takes a 2.5 ps maximum step, as the other steady-state benches do. Sample 1 at tt with a 1 ps step moved every per-phase skew by at most 0.005 ps and skew_ps from −0.934 to −0.938 ps, for twice the CPU (58 s against 30 s).
+
 The per-phase figures are for the model. Each run also leaves stages.txt in its folder with every phase's stage delays, and scripts/mismatch_budget.tcl pools them over the samples: each sample's six values less their mean, each phase's mean over the samples removed, scaled by 6/5 for the mean taken out. The pooled sigma rests on 55 degrees of freedom where the row figure rests on 11, so the budget below uses it.
 
 ## How the kit draws mismatch
 
 The header of a sample loads the kit's mismatch sections (mos_tt_mismatch and the like) and sets `.option seed=N`. Every instance of sg13_lv_nmos and sg13_lv_pmos then draws its own threshold offset and mobility factor, with sigma 3.9 mV and 0.5 % (NMOS) or 2.2 mV and 0.33 % (PMOS) over the square root of W·L·m in µm², and its own width and length offsets of 4 nm and 2 nm, which do not scale with size. Each cap_cmim draws a 1 % area error over the square root of its area in µm², so an 8.16 µm unit has 0.12 % and a pair of four-unit paths differs by 0.09 %. Copies made with m share one draw, and so do all fingers of one instance.
 
-On this machine a scratch deck of two identical NMOS pairs in a subcircuit and two cap_cmim gave four different drain currents and two different capacitances with seed 1, other values with seed 2, and the same values again with seed 1. In the sign-off runs, sample 1 at tt printed the same figures in two separate runs, and every sample differed from the others.
+On this machine a scratch deck of two identical NMOS pairs in a subcircuit and two cap_cmim gave four different drain currents and two different capacitances with seed 1, other values with seed 2, and the same values again with seed 1. Two sign-off runs of the 12 samples at tt, one before and one after the bench was committed, printed the same figures, and every sample differed from the others.
 
 The length offset matters at L = 0.13 µm, where 2 nm is 1.5 % of the channel whatever its width. At tt, 12 scratch samples with only the threshold and mobility terms gave a falling-edge sigma of 1.23 ps (flip-flop 0.83, driver 0.44, buffer 0.52 ps), and 12 with only the width and length terms gave 2.01 ps (0.87, 1.09 and 0.53 ps). Widening a stage therefore leaves the length term as it is. A longer channel, or the stage split into more instances, would shrink it.
 
