@@ -30,7 +30,7 @@ The path capacitance is the charge put in by 205 ps over the path voltage at tha
 
 ## Figures
 
-signoff's sigma statistic takes one value per sample, so each row figure is a pair contrast: the sum over n = 1 to 3 of (x(n+3) − x(n)), divided by √6. With independent phases it has the sigma of one phase's own error, a delay shared by all six phases cancels, and a fixed skew of the nominal circuit only moves its mean. The same form serves the two other rows: capacitor_mismatch takes the sigma of (C(n+3) − C(n))/C itself, and transconductor_mismatch takes gm_a against the mean of the three, scaled by √1.5 to the sigma of one transconductor.
+signoff's sigma statistic takes one value per sample, so skew_ps and duty_pct are pair contrasts: the sum over n = 1 to 3 of (x(n+3) − x(n)), divided by √6. With independent phases such a contrast has the sigma of one phase's own error, a delay shared by all six phases cancels, and a fixed skew of the nominal circuit only moves its mean. cap_pct is the same sum divided by √3, so it has the sigma of (C(n+3) − C(n))/C for one pair, and gm_pct is gm_a against the mean of the three, scaled by √1.5 to the sigma of one transconductor.
 
 | Figure | Unit | Meaning |
 |---|---|---|
