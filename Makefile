@@ -7,8 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := hf_core hf_squarer hf_tspc hf_tspc_set hf_clock_gate hf_prescaler_gate hf_phase_driver hf_gm hf_load hf_bias hf_supply_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists block test conversion clock-sweep clock-release crossed-corners clean
+.PHONY: all netlists block test conversion clock-sweep clock-release crossed-corners layout layout-png clean
 
 all: netlists sequencer build/powerdown_ic.spice
 
@@ -44,6 +45,20 @@ crossed-corners: netlists
 # Run the conversion bench at the typical corner
 conversion: all
 	signoff sim signoff/hamlet_fold.toml conversion --corner tt
+
+# Draw the core with Magic and the kit's device generators
+layout: build/layout/hf_core.gds
+
+build/layout/hf_core.gds: layout/hf_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log || ! test -s $@; then tail -20 build/layout/magic.log; rm -f $@; echo "magic wrote no $@"; exit 1; fi
+	@grep '^hf_core:' build/layout/magic.log
+
+# Picture of the core for the layout document
+layout-png: build/layout/hf_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/hf_core_layout.png
 
 # Run every project test
 test: netlists sequencer
