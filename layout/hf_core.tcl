@@ -163,11 +163,12 @@ foreach {x path} $slots {
 }
 
 # Draw the hub, the rails, the vss plane and their joins across the centre
+# The joins run 2 um clear of the outer phb legs, which they would otherwise load.
 rect metal2 -25.5 -1.0 25.5 1.0
-twin metal3 -30.2 [expr {$vdd_rail - 0.1}] 30.2 [expr {$vdd_rail + 0.5}]
-twin metal3 29.6 [expr {$vdd_rail + 0.5}] 30.2 [expr {-$vdd_rail - 0.5}]
-twin metal5 -30.2 $plane_bottom 30.2 $plane_top
-twin metal5 29.2 $plane_bottom 30.2 [expr {-$plane_bottom}]
+twin metal3 -31.6 [expr {$vdd_rail - 0.1}] 31.6 [expr {$vdd_rail + 0.5}]
+twin metal3 31.0 [expr {$vdd_rail + 0.5}] 31.6 [expr {-$vdd_rail - 0.5}]
+twin metal5 -32.8 $plane_bottom 32.8 $plane_top
+twin metal5 31.8 $plane_bottom 32.8 [expr {-$plane_bottom}]
 
 # Label the remaining ports
 foreach {name layer x y} [list sw metal2 0 0 vdd metal3 0 [expr {$vdd_rail + 0.2}] vss metal5 0 [expr {$plane_bottom + 0.3}]] {
