@@ -8,19 +8,21 @@ drc off
 load hf_core -silent
 
 # Slots left to right, with the path of the half that sits above the centre
-set slots {-25 1  -15 4  -5 2  5 5  15 3  25 6}
-set reach 41.0
-set track_pitch 1.5
+set slots {-17.5 1  -10.5 4  -3.5 2  3.5 5  10.5 3  17.5 6}
+set column_pitch 10.0
+set reach 31.0
+set track_pitch 1.2
 
 # Leg offsets from a slot centre: phase, phase input and baseband
-array set leg {ph 2.0 phb 4.0 bb -1.3}
+array set leg {ph 2.0 phb 3.2 bb -1.3}
 
 # Rails and the capacitor array above the cells
-set vdd_rail [expr {$reach + 13.5}]
-set bb_via [expr {$reach + 15.6}]
-set plane_bottom [expr {$reach + 17.1}]
-set vss_via [expr {$reach + 17.6}]
-set cap_row1 [expr {$reach + 23.1}]
+set fan [expr {$reach + 15.3}]
+set vdd_rail [expr {$reach + 16.3}]
+set bb_via [expr {$reach + 18.4}]
+set plane_bottom [expr {$reach + 19.9}]
+set vss_via [expr {$reach + 20.4}]
+set cap_row1 [expr {$reach + 25.9}]
 set cap_row2 [expr {$cap_row1 + 10.0}]
 set plane_top [expr {$cap_row2 + 5.0}]
 
@@ -73,11 +75,12 @@ set track 0
 foreach {x path} $slots {
     # Place the cell, its twin and the capacitor column of its path
     set y [expr {$reach - abs($x + $leg(ph))}]
+    set column [expr {$x * $column_pitch / 7.0}]
     place $switch $x [expr {$y + 2.75}]
     place $pulldown $x [expr {$y + 7.63}]
     place $pullup $x [expr {$y + 13.22}]
-    place $unit $x $cap_row1
-    place $unit $x $cap_row2
+    place $unit $column $cap_row1
+    place $unit $column $cap_row2
 
     # Tie the switch gates to the buffer output
     local $x $y metal2 -0.51 4.825 2.1 5.115
@@ -91,19 +94,21 @@ foreach {x path} $slots {
     local $x $y metal2 -0.1 5.6 0.1 6.555
     local $x $y metal2 -0.1 8.705 0.1 11.145
     local $x $y metal2 -0.1 15.295 0.1 16.1
-    local $x $y metal2 -0.1 9.6 4.1 9.9
-    local $x $y via2 3.9 9.65 4.1 9.85
+    local $x $y metal2 -0.1 9.6 3.3 9.9
+    local $x $y via2 3.1 9.65 3.3 9.85
 
-    # Join the switch sources and lift them to the capacitor column
+    # Join the switch sources and fan them out to the capacitor column
     local $x $y via2 -0.61 2.65 -0.41 2.85
     local $x $y via2 0.41 2.65 0.61 2.85
     local $x $y metal3 -1.4 2.6 0.61 2.9
     local $x $y via3 -0.1 2.65 0.1 2.85
-    local $x 0 metal4 -0.1 [expr {$y + 2.6}] 0.1 [expr {$bb_via - 0.5}]
-    local $x 0 via4 -0.1 [expr {$bb_via - 0.75}] 0.1 [expr {$bb_via - 0.55}]
-    local $x 0 metal5 -0.6 [expr {$bb_via - 1.0}] 0.6 [expr {$bb_via + 0.7}]
-    local $x 0 via5 -0.45 [expr {$bb_via - 0.35}] 0.45 [expr {$bb_via + 0.55}]
-    local $x 0 metal6 -1.0 [expr {$bb_via - 0.8}] 1.0 $cap_row2
+    local $x 0 metal4 -0.1 [expr {$y + 2.6}] 0.1 [expr {$fan + 0.1}]
+    local 0 0 metal4 [expr {$x - 0.1}] [expr {$fan - 0.1}] [expr {$column + 0.1}] [expr {$fan + 0.1}]
+    local $column 0 metal4 -0.1 [expr {$fan - 0.1}] 0.1 [expr {$bb_via - 0.5}]
+    local $column 0 via4 -0.1 [expr {$bb_via - 0.75}] 0.1 [expr {$bb_via - 0.55}]
+    local $column 0 metal5 -0.6 [expr {$bb_via - 1.0}] 0.6 [expr {$bb_via + 0.7}]
+    local $column 0 via5 -0.45 [expr {$bb_via - 0.35}] 0.45 [expr {$bb_via + 0.55}]
+    local $column 0 metal6 -1.0 [expr {$bb_via - 0.8}] 1.0 $cap_row2
 
     # Strap the switch drain to the hub, under the bottom gate bar on metal3
     local $x $y via2 -0.1 0.95 0.1 2.3
@@ -164,11 +169,11 @@ foreach {x path} $slots {
 
 # Draw the hub, the rails, the vss plane and their joins across the centre
 # The joins run 2 um clear of the outer phb legs, which they would otherwise load.
-rect metal2 -25.5 -1.0 25.5 1.0
-twin metal3 -31.6 [expr {$vdd_rail - 0.1}] 31.6 [expr {$vdd_rail + 0.5}]
-twin metal3 31.0 [expr {$vdd_rail + 0.5}] 31.6 [expr {-$vdd_rail - 0.5}]
-twin metal5 -32.8 $plane_bottom 32.8 $plane_top
-twin metal5 31.8 $plane_bottom 32.8 [expr {-$plane_bottom}]
+rect metal2 -18.4 -1.0 18.4 1.0
+twin metal3 -23.3 [expr {$vdd_rail - 0.1}] 23.3 [expr {$vdd_rail + 0.5}]
+twin metal3 22.7 [expr {$vdd_rail + 0.5}] 23.3 [expr {-$vdd_rail - 0.5}]
+twin metal5 -30.2 $plane_bottom 30.2 $plane_top
+twin metal5 29.2 $plane_bottom 30.2 [expr {-$plane_bottom}]
 
 # Label the remaining ports
 foreach {name layer x y} [list sw metal2 0 0 vdd metal3 0 [expr {$vdd_rail + 0.2}] vss metal5 0 [expr {$plane_bottom + 0.3}]] {
