@@ -1,14 +1,55 @@
-# Core layout plan
+# Core layout
 
-The core (hf_core) is the only drawn block. It contains the six switches, the six path capacitors and the six last phase buffers. The match coils stay outside it as lumped parts, and every other block stays schematic.
+The core (hf_core) is the one drawn block of the macro. It contains the six switches, the six path capacitors and the six last phase buffers, and it is drawn by layout/hf_core.tcl, a short Magic script that places the kit's generated devices and joins them with straight wires. The match stays outside the core as lumped parts, and every other block is simulated from its schematic.
+
+You build the layout with `make layout`, which writes build/layout/hf_core.gds, and the picture below with `make layout-png`. The core measures 60.4 um by 143.8 um (8686 um2).
+
+![Layout of hf_core](hf_core_layout.png)
+
+The picture was made by `make layout-png` from the layout of commit 223e447. It shows the diffusion, poly, n-well, Metal1 to Metal5, MIM and TopMetal1 layers.
 
 ## Placement
 
-- Each path capacitor is four unit cap_cmim of 0.125 pF. The 24 units form one common-centroid array in which path n is interleaved with path n+3, so the pairs that one transconductor subtracts share a centroid.
-- Each switch is split into two equal halves of 8 um, and each last buffer into two equal halves. The two halves of every device are placed point-symmetrically about the one common centre of the core, so a linear threshold or oxide gradient moves paths n and n+3 alike.
-- The phase routes from the last buffers to the switch gates are matched in length and layer for all six phases, because the falling edge of each phase is its sampling instant.
-- The switch node is a star from the centre to the six drains and the match.
+Every switch and every last buffer is split into two halves of equal size, and the two halves of each device lie point-symmetrically about the centre of the core. A half-cell holds one switch half (sg13_lv_nmos, two fingers of 4 um) next to the centre, and one buffer half (pull-down of 2 um and pull-up of 4 um, one finger each) outside it. Each device has its own guard ring. The six half-cells above the centre stand 7 um apart and hold paths 1, 4, 2, 5, 3 and 6 from left to right, and each half-cell below is the image of its twin through the centre, turned by 180 degrees. A linear gradient of threshold or oxide thickness across the core therefore moves the two halves of a path in opposite directions, so every path, and paths n and n+3 alike, keep their average.
 
-## Drawing and checks
+The 24 unit capacitors are cap_cmim of 8.16 um by 8.16 um (about 0.1 pF each), as the schematic holds. They form two blocks of two rows and six columns, one above and one below the transistors. Each column holds the two units of the path whose half sits beneath it, so the columns read 1, 4, 2, 5, 3, 6 above the centre and 6, 3, 5, 2, 4, 1 below it. Every path has its centroid at the centre of the core, and path n stands next to path n+3 in both blocks. The bottom plates of each block are one Metal5 plane at vss.
 
-The core is drawn by a Tcl script for Magic with the kit's device generators. It then replaces its schematic in every bench through its layout key, and a configuration of kind analog holds one row on hf_core alone with DRC, LVS and extraction. None of this is built yet, and it stands in the pending list.
+## Routing
+
+| Net | Route |
+|---|---|
+| sw | Each switch half has its own Metal2 strap from its drain to a Metal2 hub across the centre, where the port is labelled. |
+| ph1 to ph6 | In a half-cell, the buffer output reaches the switch gate bar on Metal3. The two halves of a path are joined by a tie of two Metal3 legs and one Metal4 track in the central band. |
+| phb1 to phb6 | The buffer gates of each half join on Metal2. The halves are joined like ph, and the port is labelled on the Metal4 track at the centre line. |
+| bb1 to bb6 | The switch sources rise on Metal4 and fan out to the 10 um pitch of the capacitor columns, then a via stack reaches TopMetal1, which joins the two units of the column. The halves are joined by Metal3 legs and a Metal5 track, where the port is labelled. |
+| vdd | A Metal3 rail above each row of half-cells. The two rails are joined at both sides of the core, where the port is labelled. |
+| vss | The Metal5 plane of each capacitor block, which also ties the NMOS guard rings. The planes are joined at both sides of the core. |
+
+The falling edge of each phase is its sampling instant, so the phase routes are matched. Every half-cell routes its buffer output to its switch gates along the same drawn path, and every ph tie is a Metal3 leg, a Metal4 track and a Metal3 leg of the same total length (72.2 um). The half-cells step towards the centre by as much as their ph leg lies off the centre line, which keeps the length equal. The tracks are 1.2 um apart. The phb ties differ by 4.8 um between the left and the right half of the core.
+
+## Checks and figures
+
+`signoff run signoff/hf_core.toml` checks the core alone. It runs the kit's KLayout DRC deck, matches the extracted layout against the schematic with netgen, and simulates the core_conversion testbench (benches/core_conversion.spice) on the extracted netlist at the three locked corners. The testbench drives phb1 to phb6 from six pulse sources with 20 ps edges through 100 ohm, puts an RF tone at 15 f_LO + IF (f_LO 0.7 GHz) from 50 ohm onto sw, loads each path with 0.2 pF for the transconductor input, and reports the bb1 - bb4 tone at the IF over the RF amplitude at sw.
+
+| Figure (dB), limit at least -6 | tt | slow | fast |
+|---|---|---|---|
+| core_conversion.gain_db, extracted core | -2.25 | -4.34 | -1.46 |
+| the same testbench, schematic without wire loads | -1.25 | -2.91 | -0.66 |
+
+The extracted figures come from `signoff run signoff/hf_core.toml` (SIGNOFF PASS, DRC clean, 42 devices and 15 ports matched) on the layout of commit 223e447 with the wire loads taken out of hf_core.sch, as the last commit of this work does. The limit follows from an ideal sampler of 30 to 50 ohm into 0.54 to 0.66 pF that holds for five sixths of the LO period, which gives +1.1 to -3.2 dB over the corners, with 3 dB more for the finite falling edge and the wiring.
+
+The schematic row is the same testbench run with `signoff sim signoff/hf_core.toml core_conversion --schematic`. The layout loses about 1 dB against it, and most of that is the wire capacitance of the phase nets, as the note "Phase wiring of the drawn core" shows.
+
+The extracted wire capacitance of commit 223e447 is listed below (Magic, capacitance only, typical).
+
+| Nets | Wire capacitance (fF) |
+|---|---|
+| ph1, ph2, ph3, ph4, ph5, ph6 | 20.0, 18.7, 19.4, 19.5, 18.8, 20.0 |
+| phb1, phb2, phb3, phb4, phb5, phb6 | 12.5, 10.4, 12.8, 11.5, 11.8, 12.0 |
+| bb1, bb2, bb3, bb4, bb5, bb6 | 31.3, 29.3, 30.7, 30.7, 29.1, 31.2 |
+| sw | 79.6 |
+| all nets (hf_core.wiring_fF) | 362.2 |
+
+Each figure is the sum of the net's capacitance to ground and its coupling to other nets. Of the 20.0 fF on ph1, for example, 7.4 fF is to vss, 3.8 fF to phb1, 3.6 fF to vdd, 1.8 fF to sw and 2.9 fF to baseband nets. The metal of the generated devices (drain and source strips, gate bars) counts in these figures, while the schematic budgeted 6 fF of route for each phase net.
+
+The planted fault tests/faults/core_strap_short.patch stops the TopMetal1 strap at the first capacitor row, so 12 of the 24 units float. LVS must fail with it, and the fault check of the same run confirms that it does.
