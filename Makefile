@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlists block test conversion clock-sweep clock-release crossed-corners layout layout-png clean
 
-all: netlists sequencer build/powerdown_ic.spice
+all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
 
 include rtl/sequencer.mk
 
