@@ -9,6 +9,7 @@ load hf_core -silent
 
 # Slots left to right, with the path of the half that sits above the centre
 set slots {-17.5 1  -10.5 4  -3.5 2  3.5 5  10.5 3  17.5 6}
+set slot_pitch 7.0
 set column_pitch 10.0
 set reach 31.0
 set track_pitch 1.2
@@ -75,7 +76,7 @@ set track 0
 foreach {x path} $slots {
     # Place the cell, its twin and the capacitor column of its path
     set y [expr {$reach - abs($x + $leg(ph))}]
-    set column [expr {$x * $column_pitch / 7.0}]
+    set column [expr {$x * $column_pitch / $slot_pitch}]
     place $switch $x [expr {$y + 2.75}]
     place $pulldown $x [expr {$y + 7.63}]
     place $pullup $x [expr {$y + 13.22}]

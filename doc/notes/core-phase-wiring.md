@@ -28,7 +28,16 @@ The phb leg moved away from the ph leg, the tracks went to a wider pitch, the jo
 
 ## Still open
 
-About 3.4 dB of the macro's conversion gain at tt and -40 C is lost to the phase wiring of the drawn core. The last buffers and the phase drivers must be sized for about 20 fF on each phase net and 12 fF on each phase input, and the match must be retuned for the switch node as drawn. Neither was tried.
+About 3.4 dB of the macro's conversion gain at tt and -40 C is lost to the phase wiring of the drawn core. The same bench was run with the device widths scaled in copies of its netlist, as a guide to where the drive is short. None of these sizes is in the project.
+
+| Scaled in the netlist copy | IF output (mV) | Gain (dB) |
+|---|---|---|
+| nothing | 7.20 | 6.97 |
+| last buffers 1.5 times wider | 6.71 | 6.11 |
+| phase drivers (MPQ, MNQ, MNP) 1.5 times wider | 8.74 | 8.86 |
+| both | 8.91 | 8.95 |
+
+A wider last buffer loads the phase inputs further and loses gain, so the phase drivers are the ones to resize for about 12 fF of core wire on each phase input, with the phase gap checked again. The match must also be retuned for the switch node as drawn. Neither was done here.
 
 ## Generator traps met
 
