@@ -20,6 +20,7 @@ C {iopin.sym} -600 -240 0 0 {name=p13 lab=bb6}
 C {iopin.sym} -600 -210 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=p15 lab=vss}
 T {Junction areas: the kit's sg13_lv subcircuit computes as, ad, ps and pd from w and ng when they are left at zero.} -600 -680 0 0 0.2 0.2 {}
+T {No wire loads: every bench simulates the layout drawn by layout/hf_core.tcl, extracted, and the configuration hf_core checks it against this schematic.} -600 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -460 0 0 {name=l2 lab=phb1}
@@ -51,14 +52,6 @@ C {lab_pin.sym} 900 -370 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -400 0 0 {name=C1d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -430 0 0 {name=l19 lab=bb1}
 C {lab_pin.sym} 1050 -370 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -400 0 0 {name=CWP1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 -430 0 0 {name=l21 lab=ph1}
-C {lab_pin.sym} 1300 -370 0 0 {name=l22 lab=vss}
-T {phase route from the last buffer to the switch gate} 1320 -410 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -400 0 0 {name=CWB1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 -430 0 0 {name=l23 lab=bb1}
-C {lab_pin.sym} 1500 -370 0 0 {name=l24 lab=vss}
-T {baseband route to the capacitor array and the transconductor} 1520 -410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MP2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 -160 0 0 {name=l26 lab=phb2}
@@ -89,12 +82,6 @@ C {lab_pin.sym} 900 -70 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=C2d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -130 0 0 {name=l43 lab=bb2}
 C {lab_pin.sym} 1050 -70 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=CWP2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 -130 0 0 {name=l45 lab=ph2}
-C {lab_pin.sym} 1300 -70 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=CWB2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 -130 0 0 {name=l47 lab=bb2}
-C {lab_pin.sym} 1500 -70 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 140 0 0 {name=l50 lab=phb3}
@@ -125,12 +112,6 @@ C {lab_pin.sym} 900 230 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=C3d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 170 0 0 {name=l67 lab=bb3}
 C {lab_pin.sym} 1050 230 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=CWP3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l69 lab=ph3}
-C {lab_pin.sym} 1300 230 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWB3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l71 lab=bb3}
-C {lab_pin.sym} 1500 230 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l74 lab=phb4}
@@ -161,12 +142,6 @@ C {lab_pin.sym} 900 530 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C4d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 470 0 0 {name=l91 lab=bb4}
 C {lab_pin.sym} 1050 530 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=CWP4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 0 {name=l93 lab=ph4}
-C {lab_pin.sym} 1300 530 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 500 0 0 {name=CWB4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 470 0 0 {name=l95 lab=bb4}
-C {lab_pin.sym} 1500 530 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MP5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 740 0 0 {name=l98 lab=phb5}
@@ -197,12 +172,6 @@ C {lab_pin.sym} 900 830 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 800 0 0 {name=C5d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 770 0 0 {name=l115 lab=bb5}
 C {lab_pin.sym} 1050 830 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=CWP5 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l117 lab=ph5}
-C {lab_pin.sym} 1300 830 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=CWB5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 0 {name=l119 lab=bb5}
-C {lab_pin.sym} 1500 830 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l122 lab=phb6}
@@ -233,13 +202,3 @@ C {lab_pin.sym} 900 1130 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 1100 0 0 {name=C6d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1070 0 0 {name=l139 lab=bb6}
 C {lab_pin.sym} 1050 1130 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=CWP6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1300 1070 0 0 {name=l141 lab=ph6}
-C {lab_pin.sym} 1300 1130 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1100 0 0 {name=CWB6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1500 1070 0 0 {name=l143 lab=bb6}
-C {lab_pin.sym} 1500 1130 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=CWSW model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 0 {name=l145 lab=sw}
-C {lab_pin.sym} 1700 -370 0 0 {name=l146 lab=vss}
-T {switch node star, six drains and the match} 1720 -410 0 0 0.15 0.15 {}

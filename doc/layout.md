@@ -53,3 +53,14 @@ The extracted wire capacitance of commit 223e447 is listed below (Magic, capacit
 Each figure is the sum of the net's capacitance to ground and its coupling to other nets. Of the 20.0 fF on ph1, for example, 7.4 fF is to vss, 3.8 fF to phb1, 3.6 fF to vdd, 1.8 fF to sw and 2.9 fF to baseband nets. The metal of the generated devices (drain and source strips, gate bars) counts in these figures, while the schematic budgeted 6 fF of route for each phase net.
 
 The planted fault tests/faults/core_strap_short.patch stops the TopMetal1 strap at the first capacitor row, so 12 of the 24 units float. LVS must fail with it, and the fault check of the same run confirms that it does.
+
+## Use in the macro
+
+The layout key of hf_core in signoff/hamlet_fold.toml makes every bench of the macro simulate the extracted core (capacitance only) in place of the schematic, and hf_core.sch no longer carries estimated wire loads. The route from the core to the match is not drawn, so its capacitance is in no simulation.
+
+| Conversion gain at tt, f_LO 0.7 GHz | -40 C | 85 C |
+|---|---|---|
+| schematic with its estimated wire loads | 10.54 dB | 6.85 dB |
+| extracted core | 6.97 dB | 3.34 dB |
+
+The extracted row comes from `signoff sim signoff/hamlet_fold.toml conversion --corner tt --at temp=-40,85` with the layout of commit 223e447, this schematic and the layout key. signoff also started the runs at f_LO 0.6 and 0.8 GHz, which were stopped to keep to three simulations at once. The schematic row is the same bench on the schematic of commit 223e447 with its wire loads, and it repeats the figures of the README. The loss is in the phase nets, as the note "Phase wiring of the drawn core" shows, and it stands in the pending list until the last buffers and the phase drivers are sized for the drawn load.
