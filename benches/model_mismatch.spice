@@ -61,7 +61,9 @@ ipath6 0 xdut.bb6 pwl(0 0 50p 0 60p {icharge} 200p {icharge} 210p {-icharge} 350
 * Clock-driver supply and transconductor wells, behind their filters: start them at vdd
 .nodeset v(xdut.vdd_clk)={vdd} v(xdut.xgm_a.nwell)={vdd} v(xdut.xgm_b.nwell)={vdd} v(xdut.xgm_c.nwell)={vdd}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* Go straight to gmin stepping: the plain Newton solve of the whole circuit ended in NaN
+* on every node at ss for some phase driver sizes, and gmin stepping then failed from there
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
 option numdgt=10

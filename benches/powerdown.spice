@@ -31,7 +31,9 @@ xdut rf_in lo_in out_p out_n ibias pd ready vdd 0 hamlet_fold
 .ic v(xdut.xanalog.clk)={vdd/2}
 
 * Trapezoidal integration, so the LO's displacement current averages to zero over whole periods
-.options method=trap reltol=1e-4 rshunt=1e12
+* Go straight to gmin stepping: the plain Newton solve of the whole circuit ended in NaN
+* on every node at ss for some phase driver sizes, and gmin stepping then failed from there
+.options method=trap reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
 save i(vdd) v(xdut.xanalog.xsquarer.in)

@@ -63,7 +63,9 @@ puts $deck [string map [list @STOP@ $wake_stop] {
 .nodeset v(xdut.xanalog.xsquarer.in)={vdd/2} v(xdut.xanalog.xsquarer.fb)={vdd/2}
 * Clock-driver supply and transconductor wells, behind their filters: start them at vdd
 .nodeset v(xdut.xanalog.vdd_clk)={vdd} v(xdut.xanalog.xgm_a.nwell)={vdd} v(xdut.xanalog.xgm_b.nwell)={vdd} v(xdut.xanalog.xgm_c.nwell)={vdd}
-.options method=gear reltol=1e-4 rshunt=1e12
+* Go straight to gmin stepping: the plain Newton solve of the whole circuit ended in NaN
+* on every node at ss for some phase driver sizes, and gmin stepping then failed from there
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
 save v(out_p) v(out_n)

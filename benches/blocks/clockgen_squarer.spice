@@ -42,7 +42,9 @@ cb6 bb6 0 0.2p
 * Squarer input, held by leakage alone in power-down: start the operating point at mid-rail
 .nodeset v(xsq.in)={vdd/2} v(xsq.fb)={vdd/2}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* Go straight to gmin stepping: the plain Newton solve of the whole circuit ended in NaN
+* on every node at ss for some phase driver sizes, and gmin stepping then failed from there
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
 save v(clk) v(xcg.clk_ring) v(xcg.q1) v(xcg.q2) v(xcg.q3) v(xcg.q4) v(xcg.q5) v(xcg.q6) i(vdd)

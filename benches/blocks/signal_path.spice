@@ -35,7 +35,9 @@ cout_p out_p 0 0.3p
 cout_n out_n 0 0.3p
 rout out_p out_n 20k
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* Go straight to gmin stepping: the plain Newton solve of the whole circuit ended in NaN
+* on every node at ss for some phase driver sizes, and gmin stepping then failed from there
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
 save v(rf_in) v(out_p) v(out_n) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6)
