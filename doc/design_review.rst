@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 waits for the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 in the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
    * - C2
      - The plan drew only the path capacitors in common centroid. A linear threshold or oxide gradient across the core then gives paths n and n+3 different on-resistance and falling-edge delay, which no mismatch sample and no extraction shows.
      - serious
-     - Each switch and each last buffer will be split into at least two equal halves placed point-symmetrically about one centre, with matched phase routing. This rule is in the layout plan.
-     - Open until the core is drawn. The layout of hf_core stands in the pending list.
+     - Each switch and each last buffer is drawn as two equal halves placed point-symmetrically about the core's one centre, and every ph tie between the halves has the same length on the same layers (layout/hf_core.tcl).
+     - LVS of hf_core in its own configuration (signoff/hf_core.toml), and every bench of the macro on the extracted core. A gradient is not simulated: the extraction carries no process gradient, so the symmetry is checked by construction in the script, not by a figure.
    * - C3
      - The wake-up amplitude was taken over the IF period that starts 100 ns after release. An output that is 1.5 dB low at 100 ns and recovers with a 20 ns time constant averages to 0.8 dB over that window and passes.
      - serious
@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
    * - D6
      - The layout plan gave 0.125 pF units where the schematic holds 0.1 pF.
      - minor
-     - The core will be drawn with what the schematic holds, 24 units of 0.1 pF.
-     - Open until the core is drawn; LVS of hf_core will cover it. The layout stands in the pending list.
+     - The core is drawn with what the schematic holds, 24 units of 8.16 um (0.1 pF) in one common-centroid array that interleaves path n with path n+3.
+     - LVS of hf_core (signoff/hf_core.toml) and its planted layout fault.
    * - D7
      - The phase gap was 39 ps at tt and 23 ps at fast, about a sixth of the 238 ps on-time at 0.7 GHz, and every picosecond of it is lost window.
      - minor
