@@ -21,18 +21,18 @@ C {iopin.sym} -600 -210 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=p15 lab=vss}
 T {Junction areas: the kit's sg13_lv subcircuit computes as, ad, ps and pd from w and ng when they are left at zero.} -600 -680 0 0 0.2 0.2 {}
 T {No wire loads: every bench simulates the layout drawn by layout/hf_core.tcl, extracted, and the configuration hf_core checks it against this schematic.} -600 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MP1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=MP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -490 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -460 0 0 {name=l2 lab=phb1}
 C {lab_pin.sym} 20 -430 0 0 {name=l3 lab=ph1}
 C {lab_pin.sym} 20 -460 0 0 {name=l4 lab=vdd}
-T {8 um: 15 ps edges into the switch gate} 40 -480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 um: the rising edge only opens the window, so the phase input load is kept down} 40 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MN1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 0 {name=l5 lab=ph1}
 C {lab_pin.sym} -20 -340 0 0 {name=l6 lab=phb1}
 C {lab_pin.sym} 20 -310 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -340 0 0 {name=l8 lab=vss}
-T {4 um: falling edge is the sampling instant, kept sharp} 40 -360 0 0 0.15 0.15 {}
+T {8 um: the falling edge is the sampling instant, into about 20 fF of wire and the 16 um switch gate} 40 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=sw}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=ph1}
@@ -52,13 +52,13 @@ C {lab_pin.sym} 900 -370 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -400 0 0 {name=C1d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -430 0 0 {name=l19 lab=bb1}
 C {lab_pin.sym} 1050 -370 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MP2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 -160 0 0 {name=l26 lab=phb2}
 C {lab_pin.sym} 20 -130 0 0 {name=l27 lab=ph2}
 C {lab_pin.sym} 20 -160 0 0 {name=l28 lab=vdd}
 T {matched to MP1} 40 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l29 lab=ph2}
 C {lab_pin.sym} -20 -40 0 0 {name=l30 lab=phb2}
 C {lab_pin.sym} 20 -10 0 0 {name=l31 lab=vss}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 900 -70 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -100 0 0 {name=C2d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -130 0 0 {name=l43 lab=bb2}
 C {lab_pin.sym} 1050 -70 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MP3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MP3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 140 0 0 {name=l50 lab=phb3}
 C {lab_pin.sym} 20 170 0 0 {name=l51 lab=ph3}
 C {lab_pin.sym} 20 140 0 0 {name=l52 lab=vdd}
 T {matched to MP1} 40 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l53 lab=ph3}
 C {lab_pin.sym} -20 260 0 0 {name=l54 lab=phb3}
 C {lab_pin.sym} 20 290 0 0 {name=l55 lab=vss}
@@ -112,13 +112,13 @@ C {lab_pin.sym} 900 230 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=C3d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 170 0 0 {name=l67 lab=bb3}
 C {lab_pin.sym} 1050 230 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MP4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l74 lab=phb4}
 C {lab_pin.sym} 20 470 0 0 {name=l75 lab=ph4}
 C {lab_pin.sym} 20 440 0 0 {name=l76 lab=vdd}
 T {matched to MP1} 40 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MN4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l77 lab=ph4}
 C {lab_pin.sym} -20 560 0 0 {name=l78 lab=phb4}
 C {lab_pin.sym} 20 590 0 0 {name=l79 lab=vss}
@@ -142,13 +142,13 @@ C {lab_pin.sym} 900 530 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C4d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 470 0 0 {name=l91 lab=bb4}
 C {lab_pin.sym} 1050 530 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MP5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 740 0 0 {name=MP5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 740 0 0 {name=l98 lab=phb5}
 C {lab_pin.sym} 20 770 0 0 {name=l99 lab=ph5}
 C {lab_pin.sym} 20 740 0 0 {name=l100 lab=vdd}
 T {matched to MP1} 40 720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MN5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MN5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l101 lab=ph5}
 C {lab_pin.sym} -20 860 0 0 {name=l102 lab=phb5}
 C {lab_pin.sym} 20 890 0 0 {name=l103 lab=vss}
@@ -172,13 +172,13 @@ C {lab_pin.sym} 900 830 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 800 0 0 {name=C5d model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 770 0 0 {name=l115 lab=bb5}
 C {lab_pin.sym} 1050 830 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MP6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l122 lab=phb6}
 C {lab_pin.sym} 20 1070 0 0 {name=l123 lab=ph6}
 C {lab_pin.sym} 20 1040 0 0 {name=l124 lab=vdd}
 T {matched to MP1} 40 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MN6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MN6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l125 lab=ph6}
 C {lab_pin.sym} -20 1160 0 0 {name=l126 lab=phb6}
 C {lab_pin.sym} 20 1190 0 0 {name=l127 lab=vss}

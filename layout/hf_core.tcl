@@ -63,12 +63,16 @@ proc make {device args} {
 }
 
 # Generate one half of each device
-# Every device has gate contacts at both ends, and the switch fingers share one
-# gate bar: with one contact the generator leaves pSD too close to the bare gate
-# end (pSD.i, pSD.j), and two separate switch gate pads sit 0.08 um apart (M1.b).
+# Every device has gate contacts at both ends, and the fingers of a device share
+# one gate bar: with one contact the generator leaves pSD too close to the bare
+# gate end (pSD.i, pSD.j), and two separate gate pads sit 0.08 um apart (M1.b).
 set switch [make sg13_lv_nmos w 4 l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1]
-set pulldown [make sg13_lv_nmos w 2 l 0.13 nf 1 guard 1 topc 1 botc 1]
-set pullup [make sg13_lv_pmos w 4 l 0.13 nf 1 guard 1 topc 1 botc 1]
+
+# The buffers get metal2 only on the middle of the strips that carry ph or vdd,
+# and no via1 on their gate contacts, because every generated strip and pad of
+# these two devices loads ph or phb.
+set pulldown [make sg13_lv_nmos w 2 l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viadrn 0 viasrc 40 viagate 0]
+set pullup [make sg13_lv_pmos w 3 l 0.13 nf 1 guard 1 topc 1 botc 1 viadrn 40 viasrc 40 viagate 0]
 set unit [make cap_cmim w 8.16 l 8.16]
 select clear
 
@@ -79,7 +83,7 @@ foreach {x path} $slots {
     set column [expr {$x * $column_pitch / $slot_pitch}]
     place $switch $x [expr {$y + 2.75}]
     place $pulldown $x [expr {$y + 7.63}]
-    place $pullup $x [expr {$y + 13.22}]
+    place $pullup $x [expr {$y + 12.22}]
     place $unit $column $cap_row1
     place $unit $column $cap_row2
 
@@ -87,14 +91,20 @@ foreach {x path} $slots {
     local $x $y metal2 -0.51 4.825 2.1 5.115
     local $x $y via2 1.9 4.87 2.1 5.07
     local $x $y via2 -0.355 4.87 -0.155 5.07
-    local $x $y via2 -0.355 7.53 -0.155 7.73
-    local $x $y via2 -0.355 13.12 -0.155 13.32
-    local $x $y metal3 -0.355 4.825 -0.155 13.37
+    local $x $y via2 -0.1 7.53 0.1 7.73
+    local $x $y via2 -0.355 12.12 -0.155 12.32
+    local $x $y metal3 -0.355 4.825 -0.155 12.37
+    local $x $y metal3 -0.355 7.48 0.15 7.78
 
     # Join the buffer gates
-    local $x $y metal2 -0.1 5.6 0.1 6.555
-    local $x $y metal2 -0.1 8.705 0.1 11.145
-    local $x $y metal2 -0.1 15.295 0.1 16.1
+    # The gate contacts carry no via1, so the three bars that are used or stand
+    # alone are widened on metal1 (V1.c, M1.d).
+    local $x $y metal1 -0.51 8.745 0.51 8.955
+    local $x $y metal1 -0.215 10.395 0.215 10.605
+    local $x $y metal1 -0.215 13.835 0.215 14.045
+    local $x $y via1 -0.1 8.75 0.1 8.95
+    local $x $y via1 -0.1 10.4 0.1 10.6
+    local $x $y metal2 -0.1 8.7 0.1 10.65
     local $x $y metal2 -0.1 9.6 3.3 9.9
     local $x $y via2 3.1 9.65 3.3 9.85
 
@@ -118,21 +128,22 @@ foreach {x path} $slots {
     local $x 0 metal2 -0.9 0 0.9 [expr {$y + 0.1}]
 
     # Tie the pull-down source and both NMOS rings to vss
-    local $x $y metal1 0.3 7.48 0.75 7.78
+    local $x $y metal1 0.55 7.48 1.0 7.78
+    local $x $y metal1 -1.0 7.48 -0.55 7.78
     local $x $y metal1 0.7 5.3 1.1 6.1
-    local $x $y metal1 -0.9 7.38 -0.65 7.88
-    local $x $y via1 -0.875 7.53 -0.675 7.73
-    local $x 0 metal2 -0.9 [expr {$y + 7.38}] -0.65 [expr {$vss_via + 0.3}]
-    local $x 0 via2 -0.875 [expr {$vss_via - 0.7}] -0.675 [expr {$vss_via - 0.5}]
-    local $x 0 metal3 -0.95 [expr {$vss_via - 0.8}] -0.6 [expr {$vss_via + 0.2}]
-    local $x 0 via3 -0.875 [expr {$vss_via - 0.3}] -0.675 [expr {$vss_via - 0.1}]
-    local $x 0 metal4 -0.95 [expr {$vss_via - 0.4}] -0.6 [expr {$vss_via + 0.5}]
-    local $x 0 via4 -0.875 [expr {$vss_via + 0.1}] -0.675 [expr {$vss_via + 0.3}]
+    local $x $y metal1 -1.15 7.38 -0.9 7.88
+    local $x $y via1 -1.125 7.53 -0.925 7.73
+    local $x 0 metal2 -1.15 [expr {$y + 7.38}] -0.9 [expr {$vss_via + 0.3}]
+    local $x 0 via2 -1.125 [expr {$vss_via - 0.7}] -0.925 [expr {$vss_via - 0.5}]
+    local $x 0 metal3 -1.2 [expr {$vss_via - 0.8}] -0.85 [expr {$vss_via + 0.2}]
+    local $x 0 via3 -1.125 [expr {$vss_via - 0.3}] -0.925 [expr {$vss_via - 0.1}]
+    local $x 0 metal4 -1.2 [expr {$vss_via - 0.4}] -0.85 [expr {$vss_via + 0.5}]
+    local $x 0 via4 -1.125 [expr {$vss_via + 0.1}] -0.925 [expr {$vss_via + 0.3}]
 
     # Tie the pull-up source and its ring to vdd
-    local $x $y metal1 0.3 13.07 0.75 13.37
-    local $x $y via2 0.155 14.6 0.355 14.8
-    local $x 0 metal3 0.155 [expr {$y + 14.55}] 0.355 [expr {$vdd_rail + 0.5}]
+    local $x $y metal1 0.3 12.07 0.75 12.37
+    local $x $y via2 0.155 12.12 0.355 12.32
+    local $x 0 metal3 0.155 [expr {$y + 12.07}] 0.355 [expr {$vdd_rail + 0.5}]
 
     # Cross to the twin on a track of the central band
     # Every ph tie has the same length, because each cell is lowered by as
