@@ -6,11 +6,11 @@ You build the layout with `make layout`, which writes build/layout/hf_core.gds, 
 
 ![Layout of hf_core](hf_core_layout.png)
 
-The picture was made by `make layout-png` from the layout of commit 223e447. It shows the diffusion, poly, n-well, Metal1 to Metal5, MIM and TopMetal1 layers.
+The picture was made by `make layout-png` from the layout of commit 6bc1d8e. It shows the diffusion, poly, n-well, Metal1 to Metal5, MIM and TopMetal1 layers.
 
 ## Placement
 
-Every switch and every last buffer is split into two halves of equal size, and the two halves of each device lie point-symmetrically about the centre of the core. A half-cell holds one switch half (sg13_lv_nmos, two fingers of 4 um) next to the centre, and one buffer half (pull-down of 2 um and pull-up of 4 um, one finger each) outside it. Each device has its own guard ring. The six half-cells above the centre stand 7 um apart and hold paths 1, 4, 2, 5, 3 and 6 from left to right, and each half-cell below is the image of its twin through the centre, turned by 180 degrees. A linear gradient of threshold or oxide thickness across the core therefore moves the two halves of a path in opposite directions, so every path, and paths n and n+3 alike, keep their average.
+Every switch and every last buffer is split into two halves of equal size, and the two halves of each device lie point-symmetrically about the centre of the core. A half-cell holds one switch half (sg13_lv_nmos, two fingers of 4 um) next to the centre, and one buffer half (pull-down of two fingers of 2 um, pull-up of one finger of 3 um) outside it. Each device has its own guard ring. The buffers carry Metal2 only on the middle of the strips that carry ph or vdd, and via1 only on the gate contacts that the phb join uses, because every strip and pad of these devices loads ph or phb. The six half-cells above the centre stand 7 um apart and hold paths 1, 4, 2, 5, 3 and 6 from left to right, and each half-cell below is the image of its twin through the centre, turned by 180 degrees. A linear gradient of threshold or oxide thickness across the core therefore moves the two halves of a path in opposite directions, so every path, and paths n and n+3 alike, keep their average.
 
 The 24 unit capacitors are cap_cmim of 8.16 um by 8.16 um (about 0.1 pF each), as the schematic holds. They form two blocks of two rows and six columns, one above and one below the transistors. Each column holds the two units of the path whose half sits beneath it, so the columns read 1, 4, 2, 5, 3, 6 above the centre and 6, 3, 5, 2, 4, 1 below it. Every path has its centroid at the centre of the core, and path n stands next to path n+3 in both blocks. The bottom plates of each block are one Metal5 plane at vss.
 
@@ -33,24 +33,27 @@ The falling edge of each phase is its sampling instant, so the phase routes are 
 
 | Figure (dB), limit at least -6 | tt | slow | fast |
 |---|---|---|---|
-| core_conversion.gain_db, extracted core | -2.25 | -4.34 | -1.46 |
-| the same testbench, schematic without wire loads | -1.25 | -2.91 | -0.66 |
+| core_conversion.gain_db, extracted core | -2.38 | -3.39 | -1.55 |
+| the same testbench, schematic without wire loads | -1.74 | -3.29 | -0.99 |
+| extracted core with the former buffers (commit 223e447) | -2.25 | -4.34 | -1.46 |
+| schematic with the former buffers (commit 223e447) | -1.25 | -2.91 | -0.66 |
 
-The extracted figures come from `signoff run signoff/hf_core.toml` (SIGNOFF PASS, DRC clean, 42 devices and 15 ports matched) on the layout of commit 223e447 with the wire loads taken out of hf_core.sch, as the last commit of this work does. The limit follows from an ideal sampler of 30 to 50 ohm into 0.54 to 0.66 pF that holds for five sixths of the LO period, which gives +1.1 to -3.2 dB over the corners, with 3 dB more for the finite falling edge and the wiring.
+The extracted figures come from `signoff run signoff/hf_core.toml` (SIGNOFF PASS, DRC clean, 42 devices and 15 ports matched, planted fault caught) on commit 6bc1d8e, where each last buffer has an 8 um pull-down and a 6 um pull-up. The limit follows from an ideal sampler of 30 to 50 ohm into 0.54 to 0.66 pF that holds for five sixths of the LO period, which gives +1.1 to -3.2 dB over the corners, with 3 dB more for the finite falling edge and the wiring.
 
-The schematic row is the same testbench run with `signoff sim signoff/hf_core.toml core_conversion --schematic`. The layout loses about 1 dB against it, and most of that is the wire capacitance of the phase nets, as the note "Phase wiring of the drawn core" shows.
+The schematic rows are the same testbench run with `signoff sim signoff/hf_core.toml core_conversion --schematic` at each corner on the same commit. The layout now loses 0.6 dB against the schematic at tt and fast and 0.1 dB at slow. Note that the testbench drives phb from ideal sources, so it shows the weaker pull-up (a later rising edge) but not the lighter load on the phase drivers, and the new buffers lose 0.1 dB on the extracted core at tt and fast while they gain 0.95 dB at slow.
 
-The extracted wire capacitance of commit 223e447 is listed below (Magic, capacitance only, typical).
+The extracted wire capacitance is listed below (Magic, capacitance only, typical), from `signoff extract signoff/hf_core.toml hf_core`.
 
-| Nets | Wire capacitance (fF) |
-|---|---|
-| ph1, ph2, ph3, ph4, ph5, ph6 | 20.0, 18.7, 19.4, 19.5, 18.8, 20.0 |
-| phb1, phb2, phb3, phb4, phb5, phb6 | 12.5, 10.4, 12.8, 11.5, 11.8, 12.0 |
-| bb1, bb2, bb3, bb4, bb5, bb6 | 31.3, 29.3, 30.7, 30.7, 29.1, 31.2 |
-| sw | 79.6 |
-| all nets (hf_core.wiring_fF) | 362.2 |
+| Nets | Commit 6bc1d8e (fF) | Commit 223e447 (fF) |
+|---|---|---|
+| ph1, ph2, ph3, ph4, ph5, ph6 | 17.2, 15.9, 16.6, 16.7, 16.0, 17.3 | 20.0, 18.7, 19.4, 19.5, 18.8, 20.0 |
+| phb1, phb2, phb3, phb4, phb5, phb6 | 12.8, 10.7, 13.0, 11.7, 12.0, 12.3 | 12.5, 10.4, 12.8, 11.5, 11.8, 12.0 |
+| sum of ph and phb | 172.4 | 187.3 |
+| bb1, bb2, bb3, bb4, bb5, bb6 | 31.3, 29.3, 30.7, 30.7, 29.1, 31.2 | 31.3, 29.3, 30.7, 30.7, 29.1, 31.2 |
+| sw | 79.7 | 79.6 |
+| all nets (hf_core.wiring_fF) | 346.8 | 362.2 |
 
-Each figure is the sum of the net's capacitance to ground and its coupling to other nets. Of the 20.0 fF on ph1, for example, 7.4 fF is to vss, 3.8 fF to phb1, 3.6 fF to vdd, 1.8 fF to sw and 2.9 fF to baseband nets. The metal of the generated devices (drain and source strips, gate bars) counts in these figures, while the schematic budgeted 6 fF of route for each phase net.
+Each figure is the sum of the net's capacitance to ground and its coupling to other nets. Of the 17.2 fF on ph1, for example, 5.6 fF is to vss, 4.0 fF to phb1, 2.4 fF to vdd, 1.8 fF to sw and 3.1 fF to baseband nets. The metal of the generated devices (drain and source strips, gate bars) counts in these figures, while the schematic budgeted 6 fF of route for each phase net. With full strapping the new buffers gave 18.9 fF on ph1 and 13.7 fF on phb1, because the two pull-down fingers share their drain strip and double the gate bars. The trimmed Metal2 and via1 of the buffers took that back to the figures above.
 
 The planted fault tests/faults/core_strap_short.patch stops the TopMetal1 strap at the first capacitor row, so 12 of the 24 units float. LVS must fail with it, and the fault check of the same run confirms that it does.
 
@@ -64,3 +67,5 @@ The layout key of hf_core in signoff/hamlet_fold.toml makes every bench of the m
 | extracted core | 6.97 dB | 3.34 dB |
 
 The extracted row comes from `signoff sim signoff/hamlet_fold.toml conversion --corner tt --at temp=-40,85` with the layout of commit 223e447, this schematic and the layout key. signoff also started the runs at f_LO 0.6 and 0.8 GHz, which were stopped to keep to three simulations at once. The schematic row is the same bench on the schematic of commit 223e447 with its wire loads, and it repeats the figures of the README. The loss is in the phase nets, as the note "Phase wiring of the drawn core" shows, and it stands in the pending list until the last buffers and the phase drivers are sized for the drawn load.
+
+With the resized last buffers of commit 6bc1d8e, the conversion gain at slow and 85 C and f_LO 0.7 GHz is 5.31 dB on the extracted core (`signoff sim signoff/hamlet_fold.toml conversion --corner slow --at temp=85`, IF output 7.77 mV, port 4.22 mV). That run has the phase driver of main at commit 94f0197, not the resized driver. Its 0.8 GHz run gave no IF tone (the IF bin 0.0005 mV, refused by the measurement), and its 0.6 GHz run was stopped to keep to three simulations at once. The tt rows above were not repeated on the resized buffers.

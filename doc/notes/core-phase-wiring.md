@@ -39,6 +39,14 @@ About 3.4 dB of the macro's conversion gain at tt and -40 C is lost to the phase
 
 A wider last buffer loads the phase inputs further and loses gain, so the phase drivers are the ones to resize for about 12 fF of core wire on each phase input, with the phase gap checked again. The match must also be retuned for the switch node as drawn. Neither was done here.
 
+## Last buffers resized
+
+The last buffers now have an 8 um pull-down (four fingers) and a 6 um pull-up, where they had 4 um and 8 um. The pull-down sets the switch's falling edge, which is the sampling instant, into about 20 fF of ph wire and the 16 um switch gate. The rising edge only opens the window, so the pull-up is cut to keep the load on the phase input down. The 1.5 times wider buffer of the table above grew both devices and loaded phb.
+
+Each half of the pull-down is two fingers of 2 um that share one drain strip, with twice the gate bars of the former half. Fully strapped, the new buffers put 18.9 fF on ph1 and 13.7 fF on phb1 (commit 223e447: 20.0 fF and 12.5 fF). The buffers now keep Metal2 only on the middle of the drain and vdd strips and via1 only on the gate contacts that the phb join uses, which gives 17.2 fF on ph1 and 12.8 fF on phb1, and 172.4 fF over all ph and phb nets against 187.3 fF before (`signoff extract`, commit 6bc1d8e).
+
+The core testbench on the extracted core of commit 6bc1d8e gives -2.38, -3.39 and -1.55 dB at tt, slow and fast (-2.25, -4.34 and -1.46 dB before). In the whole macro at slow and 85 C the conversion gain is 5.31 dB at f_LO 0.7 GHz, with the phase driver of commit 94f0197. The same run gave no IF tone at 0.8 GHz, which was not looked into here.
+
 ## Generator traps met
 
-The kit's Magic generator draws an sg13_lv_nmos or sg13_lv_pmos with a guard ring and a gate contact at one end only with its pSD too close to the bare gate end (pSD.i, pSD.j in the KLayout deck). Two switch fingers with separate gate contacts get M1 pads 0.08 um apart (M1.b). Every device is therefore drawn with gate contacts at both ends, and the switch with its fingers joined (conn_gates 1).
+The kit's Magic generator draws an sg13_lv_nmos or sg13_lv_pmos with a guard ring and a gate contact at one end only with its pSD too close to the bare gate end (pSD.i, pSD.j in the KLayout deck). Two switch fingers with separate gate contacts get M1 pads 0.08 um apart (M1.b). Every device is therefore drawn with gate contacts at both ends, and the switch and the pull-down with their fingers joined (conn_gates 1).
