@@ -58,45 +58,13 @@ XMsb1n seqx pre3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMsb2p seq_clk seqx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMsb2n seq_clk seqx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-* phase taps
-* Drive each phase driver through two inverters, so that q carries the next
-* stage and 1.2 um of tap rather than the driver's 11.2 um. With the driver on q,
-* the ring failed at ss and 4.62 GHz even on an ideal clock. The taps run from
-* vdd_drv like the drivers, so that their delay does not follow supply ripple.
-* The second inverter's 2.2u/1.4u split sets the phase gap, 16 ps at tt; at
-* 2u/1.6u it was 29 ps and at 2.4u/1.2u 3 ps.
-XMt1ap tapn1 q1 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt1an tapn1 q1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt1bp tap1 tapn1 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt1bn tap1 tapn1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-XMt2ap tapn2 q2 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt2an tapn2 q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt2bp tap2 tapn2 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt2bn tap2 tapn2 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-XMt3ap tapn3 q3 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt3an tapn3 q3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt3bp tap3 tapn3 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt3bn tap3 tapn3 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-XMt4ap tapn4 q4 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt4an tapn4 q4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt4bp tap4 tapn4 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt4bn tap4 tapn4 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-XMt5ap tapn5 q5 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt5an tapn5 q5 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt5bp tap5 tapn5 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt5bn tap5 tapn5 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-XMt6ap tapn6 q6 vdd_drv vdd_drv sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMt6an tapn6 q6 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMt6bp tap6 tapn6 vdd_drv vdd_drv sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMt6bn tap6 tapn6 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
-
-* phase drivers, one on each tap
-xdrv1 tap1 pd phb1 vdd_drv vss hf_phase_driver
-xdrv2 tap2 pd phb2 vdd_drv vss hf_phase_driver
-xdrv3 tap3 pd phb3 vdd_drv vss hf_phase_driver
-xdrv4 tap4 pd phb4 vdd_drv vss hf_phase_driver
-xdrv5 tap5 pd phb5 vdd_drv vss hf_phase_driver
-xdrv6 tap6 pd phb6 vdd_drv vss hf_phase_driver
+* phase drivers, each the one tap on its q
+xdrv1 q1 pd phb1 vdd_drv vss hf_phase_driver
+xdrv2 q2 pd phb2 vdd_drv vss hf_phase_driver
+xdrv3 q3 pd phb3 vdd_drv vss hf_phase_driver
+xdrv4 q4 pd phb4 vdd_drv vss hf_phase_driver
+xdrv5 q5 pd phb5 vdd_drv vss hf_phase_driver
+xdrv6 q6 pd phb6 vdd_drv vss hf_phase_driver
 
 * wire loads
 Xcclk clk vss cparasitic C=10f
