@@ -96,20 +96,20 @@ C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=out1}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=out2}
 C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
-T {fanout about 1.5 from the first inverter; drives the 40u/14u clock driver} 760 305 0 0 0.12 0.12 {}
+T {fanout about 1.5 from the first inverter; drives the 56u/20u clock driver} 760 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MN2 l=0.13u w=10u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=out2}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=out1}
 C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
 T {P/N = 2; 10/4 and 6/4 moved the duty by 6 and 13 points between ss and ff} 1020 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1280 260 0 0 {name=l42 lab=out2}
 C {lab_pin.sym} 1320 290 0 0 {name=l43 lab=clk}
 C {lab_pin.sym} 1320 260 0 0 {name=l44 lab=vdd}
-T {clock driver for about 80 um of gate and 10 fF of wire (two synchroniser stages, the ring gate, the prescaler gate). 40u, so that out2 still swings fully at ss and 4.62 GHz: at 56u/20u it stayed between 0.17 and 0.97 V and clk fell to 41 % high time. 18u/8u left 75 ps edges at tt. P/N near 2.8 keeps the high time near 46 % at ss} 1280 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock driver for about 60 um of gate and 10 fF of wire (three synchroniser stages, the ring gate, the prescaler gate); 18u/8u left 75 ps edges at tt and the ring lost its token; P/N near 2.8 keeps the high time near 46 % at ss} 1280 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MN3 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 lab=clk}
 C {lab_pin.sym} -20 520 0 0 {name=l46 lab=out2}
 C {lab_pin.sym} 20 550 0 0 {name=l47 lab=vss}
