@@ -37,3 +37,5 @@ Every block works at every crossed corner at f_LO 0.7 GHz, and the squarer loop 
 - At fs_cold the ring clock is high only 40.9 % of the period from a clk of 50.8 %, the largest duty change the gate makes at any corner. The ring still divides there up to 5.3 GHz.
 
 The conversion, ripple and wake-up benches were not run at the crossed corners.
+
+The clock path was changed after these runs (commit 6c46247: the gate's enable on a footer, taps between q and the phase drivers, a 40u/14u squarer clock driver). Its clock sweep on that commit divides up to 4.4 GHz at slow_hot and slow_bcs, 4.62 GHz at slow, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at fast_cold, with no gap at 5.0 GHz. The table above was not run again.

@@ -41,5 +41,20 @@ The clock path was rebuilt on 2026-12-20 (lean hf_tspc, plain one-hot shift on a
 | 12 | NOR 36/36/10, second stage 24/12, driver 120/60/28 (committed) | divides at 4.2 and 4.4 GHz; at 4.62 GHz clkb falls only to 0.16 V, the second stage never rises above 0.68 V and the gate never opens | same, f_LO 0.7, 0.733 and 0.77 GHz |
 | 13 | Attempt 12 with MBN1 at 16 | ring clock high 31 % of the period at 4.2 GHz, token lost; the operating point failed at tt and fast | same, f_LO 0.7 and 0.77 GHz |
 | 14 | Attempt 12 with MBN1 at 16 and MBP1, MBP2 at 44 | divides at 4.2 GHz (ring clock high 38 %); at 4.62 GHz one ring edge, then none | same |
+| 15 | The latch and the third synchroniser stage on a 6u/3u inverter from drv, so the NOR drives the second stage alone (commit 7addff3) | divides at 4.4 GHz; at 4.62 GHz the gate still never opens; fast_cold at 5.0 GHz now divides | same, f_LO 0.733 and 0.77 GHz, and fast_cold at 0.833 GHz |
+| 16 | First stage a plain inverter (24/12), second stage a NAND with pdb (24, 20/20 in series), clkb from a side NOR of clk and pd (6/6/2, then 8/8/4), latch closing on clk | at 4.62 GHz clkb from the 2u NOR falls only to 0.40 V; with 8/8/4 clk is high 40.4 % with a 0.97 V peak, drv 27.5 % with a 0.90 V peak, and the ring gets two edges | same, f_LO 0.77 and 0.8 GHz |
+| 17 | Attempt 16 with the first stage at 14/7, 12/12, 16/16 or 12/16 and the second stage from 20 to 48 | ring clock from 15 to 59 % high time for changes of 4 to 6 um; none divides at 4.62 GHz, two of the three run at 4.4 GHz fail, and two fail at tt and 5.3 GHz | same, f_LO 0.733, 0.77 and 0.8 GHz, tt at 0.883 GHz |
+| 18 | Squarer probed at 4.62 GHz; its clock driver MP3/MN3 from 56u/20u to 40u/14u | out1 high 48 %, out2 57.5 % (0.17 to 0.97 V), clk 41 % (0.98 V peak); with 40u/14u clk is high 45.9 % with full swing | same, f_LO 0.77 GHz, in, out1 and out2 probed |
+| 19 | Five stages, a small NOR (8/8/3, then 14/14/3) tapering to 36/18 before the driver | before rebalancing the gate never opens at slow (c3 peaks at 0.80 V); after it divides at 4.2 GHz, and at 4.62 GHz c3 falls only to 0.28 V and drv peaks at 0.39 V | same, f_LO 0.7 and 0.77 GHz |
+| 20 | The ring alone on an ideal clock (pulse source, phase drivers, core and match as loads) | with the phase driver of commit f419fb3 (11.2 um on q) it divides at 4.4 GHz and fails at 4.62 GHz; with the earlier driver (4.45 um) it divides at 4.62 and fails at 4.8 GHz; with each driver on a tap of two inverters (0.8/0.4, 2/1.6) it divides at 4.8 and fails at 5.0 GHz. With the taps at 4.62 GHz it divides from 46 to 54 % high time with 50 ps edges, and fails at 50 % with 60 ps edges | scratch deck at slow, 50 % high and 50 ps edges unless stated |
+| 21 | Attempt 15 with the 40u/14u squarer driver, first with MSP at 30 and the latch at 2u/1u, then at its own sizes with the taps | with MSP at 30 the ring clock is high 41 % at 4.4 GHz and the ring fails there; with the taps it divides at 4.4 GHz, and at 4.62 GHz the gate opens, the ring clock is high 59.4 % and the token is lost at stage 4 | clockgen_squarer at slow, f_LO 0.733 and 0.77 GHz |
+| 22 | Two stages, so that the ring clock follows clk instead of its complement (inverter 24/12 into the driver), with the 40u/14u squarer driver, before the taps; inverter at 36/10, 40/8, 20/14, 16/16 | 24/12 divides at 4.4 GHz (ring clock high 47.4 %) and fails at 4.62 GHz (40 %, two tokens); the other sizings fail at 4.4 or 4.62 GHz, with the ring clock up to 78 % high at 16/16 | same, f_LO 0.733, 0.77 and 0.8 GHz |
+| 23 | First stage a plain inverter (24/10, 20/16, 22/14, then 22/12), second stage a NAND with pdb (32, 24/24 in series), latch and third synchroniser stage on an inverter from drv, with the taps and the 40u/14u squarer driver | at 24/10 and 20/16 the ring clock is high 62 and 36 % at 4.62 GHz and fails; at 22/12 slow divides at 4.4 and 4.62 GHz (ring clock high 50.0 %) and fails at 4.8 GHz; slow_hot and slow_bcs fail at 4.62 GHz; fast_cold fails at 5.0 GHz with two tokens: the enable path through two inverters and the 120u header gate took longer than the high half of drv, the header turned on while drv was low, and the first pulse was 45 ps wide | same at slow, slow_hot, slow_bcs, tt, fast and fast_cold |
+| 24 | Attempt 23 with the footer switched by the latched enable instead of pdb, the header on pd, the latch closing on clk | the gate never opens at any corner: drv is held high while the gate is closed, so clkb from drv stops and run never rises | same, slow, tt, fast and fast_cold |
+| 25 | Attempt 24 with clkb from a NOR of clk and pd (8/8/4) | slow divides at 4.4 and 4.62 GHz and fails at 4.8 GHz; slow_hot and slow_bcs divide at 4.4 GHz and fail at 4.62 GHz; tt, fast and fast_cold divide at 5.0 and 5.3 GHz; without the taps slow fails at 4.62 GHz | same at every corner, single points |
+| 26 | Attempt 25 with the NOR at 6/6/3 (commit 6c46247) | ring clock high 54.3 % at slow and 4.62 GHz (56.3 % with 8/8/4); the sweep is in the table of the clock path document | same, and `make clock-sweep` |
+| 27 | The taps' second inverter from 2u/1.6u to 2.2u/1.4u (commit 7666df3) | phase gap at tt, slow and fast from 29.5, 102.7 and 20.5 ps to 16.3, 70.6 and 11.4 ps (14.1 ps at tt without taps); with 2u/1.6u the conversion gain at tt and f_LO 0.7 GHz was 9.40 dB and at slow and 85 C 2.76 dB | phases and conversion through signoff sim on 6c46247, benches/phases.spice as a block testbench with scratch copies of the taps |
 
-Attempts 12 to 14 are three sizings of one stage, so sizing stopped there. The mechanism is the NOR stage at ss: its two series PMOS devices and its 10u pull-down drive the second stage, the latch and the third synchroniser stage, about 50 um of gate, and at 4.62 GHz neither edge completes inside a half period. The next step is a topology change: the gate's input stage as a plain inverter with the power-down hold moved to the third synchroniser stage, or the gating moved into the squarer's last stage so that the ring clock needs no stage of its own. The miss stands in the pending list.
+Attempts 12 to 14 are three sizings of one stage, so sizing stopped there. The mechanism is the NOR stage at ss: its two series PMOS devices and its 10u pull-down drive the second stage, the latch and the third synchroniser stage, about 50 um of gate, and at 4.62 GHz neither edge completes inside a half period. The next step is a topology change: the gate's input stage as a plain inverter with the power-down hold moved to the third synchroniser stage, or the gating moved into the squarer's last stage so that the ring clock needs no stage of its own.
+
+Attempts 15 to 26 changed the topology. Attempt 20 showed that the ring itself, with each phase driver on its q, could not divide at 4.62 GHz even on an ideal clock, so the taps are needed whatever the gate does. Attempt 18 showed that the squarer's clk was already down to 41 % high time at 4.62 GHz. The committed circuit (attempt 26) has the taps, the 40u/14u squarer driver, a plain inverter as the gate's first stage and the enable on the second stage's footer. It divides at slow up to 4.62 GHz and at fast_cold at every clk from 3.0 to 6.0 GHz. slow_hot and slow_bcs stop at 4.4 GHz, and no ss corner reaches 4.8 GHz.

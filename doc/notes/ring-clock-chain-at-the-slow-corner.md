@@ -26,6 +26,6 @@ At ss and 85 C the operating point failed with NaN on every node and a warning t
 
 Started in power-down, the path capacitors keep whatever the operating point gives them, and the held ring phase connects only path 1 to the switch node. At ss and -40 C the pairs were steered hard when the ring started, the output swung to -193 mV at 8 ns and had not settled by the window, and the tone check refused the figure (drift 3.3 mV, -3.5 dB from the IF bin). The conversion and ripple benches now start the six path capacitors at the switch node's DC (0 V) by .ic, where the running ring holds them, and the slow-corner figure passed the tone check (drift -31.2 dB).
 
-## Still open
+## Still open then
 
-At ss the ring divides up to 4.4 GHz of clk from the real squarer, not the 4.62 GHz that the slow corner needs for 10 % margin. At 4.62 GHz the gate's NOR stage no longer pulls clkb below 0.16 V, its second stage never swings high, and the gate never opens. The attempts are recorded in doc/attempts/ring-counter-slow-corner.md.
+At ss the ring divided up to 4.4 GHz of clk from the real squarer, not the 4.62 GHz that the slow corner needs for 10 % margin. At 4.62 GHz the gate's NOR stage no longer pulled clkb below 0.16 V, its second stage never swung high, and the gate never opened. The gate, the phase taps and the squarer's clock driver were changed afterwards, as the note on the ring and its clock at 4.62 GHz at the slow corner describes.
