@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - rel came from a TSPC stage whose clk-to-q lands near the falling clk edge at the slow corner, so set and reset could let go at different times and leave qb mid-rail.
      - fatal
      - The ring's set and reset let go on rel. The gate opens on run, a third synchroniser stage clocked from the gate's own clock, about one period later, and the gate's latch is transparent only while its driver holds the ring clock low. The first ring edge is a whole pulse on a ring whose set and reset let go a period before.
-     - make clock-release, as for E1. The race is still open at ff, 1.32 V, -40 C and 5.0 GHz of clk, where the first ring clock interval is 0.14 ns of 0.2 ns and two tokens run (make clock-sweep); it stands in the pending list.
+     - make clock-release, as for E1. The race was still open at ff, 1.32 V, -40 C and 5.0 GHz of clk, where the header of the gate's driver switched on the latched enable through 120 um of gate and the first ring pulse came out 45 ps wide, so two tokens ran. The enable now switches the footer of the gate's second stage, the header is on pd alone, the latch closes on clk, and clkb for the latch and the third synchroniser stage comes from a small NOR of clk and pd. At fast_cold and 5.0 GHz one token runs at all eight release offsets (block testbench, commit 7666df3, same gate and synchroniser as the committed circuit) and at the default offset on the committed circuit (commit cb47057).
    * - E3
      - A single load pole just above the band leaves about 1.6 mV pp of supply ripple, because most of the supply's effect on the 3 f_LO feedthrough is a phase shift of the clock chain.
      - serious

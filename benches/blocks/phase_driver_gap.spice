@@ -18,11 +18,11 @@ xdrv1 q1 pd phb1 vdrv vss hf_phase_driver
 xdrv2 q2 pd phb2 vdrv vss hf_phase_driver
 
 * last buffers as in the core, each loading one 16 um switch gate
-xbp1 ph1 phb1 vdrv vdrv sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xbn1 ph1 phb1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xbp1 ph1 phb1 vdrv vdrv sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xbn1 ph1 phb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xsw1 vss ph1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xbp2 ph2 phb2 vdrv vdrv sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xbn2 ph2 phb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xbp2 ph2 phb2 vdrv vdrv sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xbn2 ph2 phb2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xsw2 vss ph2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 m=1
 
 .option method=gear reltol=1e-4

@@ -1,16 +1,15 @@
 # Clock path
 
-The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset synchroniser, the prescaler's gate and the ring's gate. The ring of six TSPC flip-flops runs on clk_ring, the gated complement of clk, and holds 100000 while clk_ring rests low. Each q drives the next stage and a tap of two inverters, the tap drives the phase driver, and each phase driver drives one last buffer in the core.
+The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset synchroniser, the prescaler's gate and the ring's gate. The ring of six TSPC flip-flops runs on clk_ring, the gated complement of clk, and holds 100000 while clk_ring rests low. Each q drives the next stage and one phase driver, whose 2u/1u input inverter is the tap, and each phase driver drives one last buffer in the core.
 
 | Block | Cell | What sets it |
 |---|---|---|
-| Squarer | hf_squarer | self-biased inverter, two inverter stages, the last at 40u/14u so that out2 still swings fully at slow and 4.62 GHz |
+| Squarer | hf_squarer | self-biased inverter, two inverter stages, the last at 56u/20u |
 | Synchroniser | three hf_tspc | stage 1 takes cnt_rst_n as data; stage 2 gives rel, which releases the ring's set and reset; stage 3, on the ring gate's clkb, gives run |
 | Ring gate | hf_clock_gate | an inverter, a second stage whose footer is switched by the latched enable, and a driver with a header on pd; the latch is transparent while clk is high; clkb for the latch and stage 3 of the synchroniser comes from a small NOR of clk and pd |
 | Ring | hf_tspc_set and five hf_tspc | plain shift, d1 = q6, no self-correction |
 | Prescaler | hf_prescaler_gate and three hf_tspc | divide by 8 for seq_clk, stopped by pre_en through its own gate |
-| Phase taps | two inverters on each q, from vdd_drv | 0.8u/0.4u then 2.2u/1.4u, so q carries 1.2 um instead of the driver's 11.2 um |
-| Phase drivers | six hf_phase_driver | phb = not(tap and not pd); the weak NMOS stack delays the start of each phase, which is the non-overlap gap |
+| Phase drivers | six hf_phase_driver, from vdd_drv | a 2u/1u inverter on q, a 6u/3u inverter, then phb = not(qd and not pd) with a 16u PMOS for the sampling edge and a 7u NMOS stack whose delay is the non-overlap gap |
 
 ## Release
 
@@ -18,30 +17,32 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 
 ## Frequency range
 
-`make clock-sweep` runs benches/blocks/clockgen_squarer.spice (LO from 50 ohm, real squarer, clock generator, core and match, path capacitors loaded by 0.2 pF) at each corner and each clk from 3.0 to 6.0 GHz, and judges the last 12 clk_ring edges with scripts/ring_check.tcl. The table gives the clk range over which the ring divides by 6, from `tclsh scripts/sweep.tcl frequency -jobs 3` on commit 6c46247 of 2026-12-20. Commit 7666df3 changes only the split of the taps' second inverter, which q does not see. The slow and fast_cold rows were run again on it (`-corners slow`, `-corners fast_cold`) and gave the same ranges.
+`make clock-sweep` runs benches/blocks/clockgen_squarer.spice (LO from 50 ohm, real squarer, clock generator, core and match, path capacitors loaded by 0.2 pF) at each corner and each clk from 3.0 to 6.0 GHz, and judges the last 12 clk_ring edges with scripts/ring_check.tcl. The whole sweep was last run on commit 6c46247, whose squarer had a 40u/14u clock driver and whose phase drivers hung on taps of two inverters; on that circuit the ring divided up to 4.62 GHz at slow, 4.4 GHz at slow_hot and slow_bcs, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at every other corner. The 40u/14u driver cost conversion gain at slow and 85 C on the drawn core (2.67 dB against 3.77 dB at 56u/20u), so the design keeps 56u/20u, and the phase drivers carry their own input inverters.
 
-| Corner | Process, supply, temperature, R and C | Divides from (lowest run) | Up to | Fails at | Margin over 4.2 GHz |
-|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 3.0 GHz | 6.0 GHz (highest run) | none | at least 43 % |
-| slow | ss, 1.08 V, -40 C, wcs | 3.0 GHz | 4.62 GHz | 4.8 GHz and up | 10 % |
-| fast | ff, 1.32 V, 85 C, bcs | 3.0 GHz | 6.0 GHz (highest run) | none | at least 43 % |
-| slow_hot | ss, 1.08 V, 85 C, wcs | 3.0 GHz | 4.4 GHz | 4.62 GHz and up | 5 % |
-| fast_low | ff, 1.08 V, 85 C, bcs | 3.0 GHz | 6.0 GHz | none | at least 43 % |
-| fast_cold | ff, 1.32 V, -40 C, bcs | 3.0 GHz | 6.0 GHz | none | at least 43 % |
-| slow_bcs | ss, 1.08 V, -40 C, bcs | 3.0 GHz | 4.4 GHz | 4.62 GHz and up | 5 % |
-| fast_wcs | ff, 1.32 V, 85 C, wcs | 3.0 GHz | 6.0 GHz | none | at least 43 % |
-| sf_cold | sf, 1.08 V, -40 C, typical R and C | 3.0 GHz | 5.3 GHz | 5.6 GHz and up | 26 % |
-| fs_cold | fs, 1.08 V, -40 C, typical R and C | 3.0 GHz | 5.6 GHz | 6.0 GHz | 33 % |
+On the committed circuit (commit cb47057) the points below were run one by one with `tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=...`, not as a whole sweep.
 
-The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. slow, tt and fast meet the requirement. The goal is missed at slow, slow_hot and slow_bcs. At those corners the squarer's clk falls from 45 to 47 % high time at 4.4 GHz to 42 to 45 % at 4.62 GHz and 39 to 41 % at 4.8 GHz, and the ring clock, its complement, is high for 55 % (slow) and 58 % (slow_hot) at 4.62 GHz and 62 % at slow and 4.8 GHz. On an ideal clock with 50 ps edges the ring divides at slow and 4.62 GHz only between 46 and 54 % high time (the note on the ring and its clock at 4.62 GHz at the slow corner, section Phase driver on q). Every failure in the sweep is a ring that never gets 12 clean edges. At the ss corners the gate opens late or not at all, because drv no longer swings fully (0.71 to 0.97 V peak in single runs at 4.62 and 4.8 GHz). The sweep prints clk_high_pct and ring_high_pct for each run in build/sweep/frequency.txt.
+| Corner | Process, supply, temperature, R and C | Divides at | Fails at | Margin over 4.2 GHz |
+|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 C | 5.3 and 6.0 GHz | none run | at least 43 % |
+| slow | ss, 1.08 V, -40 C, wcs | 3.6 and 4.4 GHz | 4.62 GHz | 5 % |
+| fast | ff, 1.32 V, 85 C, bcs | 5.3 and 6.0 GHz | none run | at least 43 % |
+| slow_hot | ss, 1.08 V, 85 C, wcs | 3.6 and 4.2 GHz | 4.4 GHz | none |
+| fast_low | ff, 1.08 V, 85 C, bcs | 6.0 GHz | none run | at least 43 % |
+| fast_cold | ff, 1.32 V, -40 C, bcs | 5.0 and 6.0 GHz | none run | at least 43 % |
+| slow_bcs | ss, 1.08 V, -40 C, bcs | 4.2 GHz | 4.4 GHz | none |
+| fast_wcs | ff, 1.32 V, 85 C, wcs | 6.0 GHz | none run | at least 43 % |
+| sf_cold | sf, 1.08 V, -40 C, typical R and C | 4.8 and 5.0 GHz | 5.3 GHz | 19 % |
+| fs_cold | fs, 1.08 V, -40 C, typical R and C | 5.3 GHz | 5.6 GHz | 26 % |
+
+The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet the requirement, and fast_cold now divides at 5.0 GHz, where the former gate let two tokens run. slow misses 4.62 GHz, and slow_hot and slow_bcs have no margin over the rows' 4.2 GHz. At the ss corners the squarer's clk is high for 42 to 45 % of the period at 4.62 GHz, so the ring clock, its complement, is high for more than half, and the ring at ss divides at 4.62 GHz only between 46 and 54 % high time with 50 ps edges (the note on the ring and its clock at 4.62 GHz at the slow corner). The miss stands in the pending list.
 
 ## Phase gap
 
-The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench (`signoff sim signoff/hamlet_fold.toml phases`) on commit 7666df3, with the taps' second inverter at 2.2u/1.4u: 16.3 ps at tt, 70.6 ps at slow and 11.4 ps at fast. The split of that inverter sets the gap: at 2u/1.6u it was 29.5, 102.7 and 20.5 ps, and at 2.4u/1.2u 2.6 ps at tt. Without taps, on the same gate, it was 14.1 ps at tt (benches/phases.spice as a block testbench).
+The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench (`signoff sim signoff/hamlet_fold.toml phases`) on the drawn core with the three-stage phase driver (commit aa3fb33, the same driver, core and ring as the committed circuit, with the former gate): 13.1 ps at tt, 47.6 ps at slow and 12.3 ps at fast. The stack of the driver's last stage sets it: at 6u it was 20.6 ps at tt and at 5u 30.9 ps (on the new gate, commit c89c17e).
 
 ## Release at every offset
 
-`make clock-release` runs the same testbench with cnt_rst_n released at eight offsets, one eighth of a clk period apart, from a whole number of clk periods after the start. The clk edges sit at a fixed phase of the LO, so the eight offsets cover the whole clk period in steps of 26 to 30 ps and include releases inside the low phase, near the falling edge and just before a rising edge, though not at a chosen distance from one. Each run is judged by the ring check over the last 12 clk_ring edges. Runs of `tclsh scripts/sweep.tcl release -jobs 2 -corners "tt slow fast fast_cold"` on commit 7666df3:
+`make clock-release` runs the same testbench with cnt_rst_n released at eight offsets, one eighth of a clk period apart, from a whole number of clk periods after the start. The clk edges sit at a fixed phase of the LO, so the eight offsets cover the whole clk period in steps of 26 to 30 ps and include releases inside the low phase, near the falling edge and just before a rising edge, though not at a chosen distance from one. Each run is judged by the ring check over the last 12 clk_ring edges. Runs of `tclsh scripts/sweep.tcl release -jobs 2 -corners "tt slow fast fast_cold"` on commit 7666df3, whose gate and synchroniser are those of the committed circuit (its squarer driver was 40u/14u and its phase drivers hung on taps); the release runs were not repeated on the committed circuit:
 
 | Corner | f_LO 0.7 GHz | f_LO 0.8 GHz |
 |---|---|---|

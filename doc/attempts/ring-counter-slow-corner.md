@@ -54,7 +54,12 @@ The clock path was rebuilt on 2026-12-20 (lean hf_tspc, plain one-hot shift on a
 | 25 | Attempt 24 with clkb from a NOR of clk and pd (8/8/4) | slow divides at 4.4 and 4.62 GHz and fails at 4.8 GHz; slow_hot and slow_bcs divide at 4.4 GHz and fail at 4.62 GHz; tt, fast and fast_cold divide at 5.0 and 5.3 GHz; without the taps slow fails at 4.62 GHz | same at every corner, single points |
 | 26 | Attempt 25 with the NOR at 6/6/3 (commit 6c46247) | ring clock high 54.3 % at slow and 4.62 GHz (56.3 % with 8/8/4); the sweep is in the table of the clock path document | same, and `make clock-sweep` |
 | 27 | The taps' second inverter from 2u/1.6u to 2.2u/1.4u (commit 7666df3) | phase gap at tt, slow and fast from 29.5, 102.7 and 20.5 ps to 16.3, 70.6 and 11.4 ps (14.1 ps at tt without taps); with 2u/1.6u the conversion gain at tt and f_LO 0.7 GHz was 9.40 dB and at slow and 85 C 2.76 dB | phases and conversion through signoff sim on 6c46247, benches/phases.spice as a block testbench with scratch copies of the taps |
+| 28 | Merge with the three-stage phase driver (2u/1u input inverter, no taps) on the drawn core, squarer driver at 40u/14u | slow divides at 4.62 GHz and fails at 4.8 GHz; slow_hot and slow_bcs fail at 4.62 GHz; fast_cold divides at 5.0 GHz; but conversion gain at slow and 85 C is 2.67 dB, below the specification's 3 dB | clockgen_squarer at slow, slow_hot, slow_bcs and fast_cold; `signoff sim` of conversion at slow, commit c89c17e |
+| 29 | Attempt 28 with the squarer driver at 48u/17u | slow fails at 4.62 GHz and slow_hot at 4.4 GHz | clockgen_squarer, a copy of commit c89c17e |
+| 30 | Attempt 28 with the squarer driver back at 56u/20u (committed) | conversion gain at slow and 85 C 3.77 dB; slow divides at 4.4 GHz and fails at 4.62 GHz; slow_hot and slow_bcs divide at 4.2 GHz; fast_cold divides at 5.0 and 6.0 GHz | `signoff sim` of conversion at slow, commit 3136ad7; clockgen_squarer point runs on commit cb47057 |
 
 Attempts 12 to 14 are three sizings of one stage, so sizing stopped there. The mechanism is the NOR stage at ss: its two series PMOS devices and its 10u pull-down drive the second stage, the latch and the third synchroniser stage, about 50 um of gate, and at 4.62 GHz neither edge completes inside a half period. The next step is a topology change: the gate's input stage as a plain inverter with the power-down hold moved to the third synchroniser stage, or the gating moved into the squarer's last stage so that the ring clock needs no stage of its own.
 
 Attempts 15 to 26 changed the topology. Attempt 20 showed that the ring itself, with each phase driver on its q, could not divide at 4.62 GHz even on an ideal clock, so the taps are needed whatever the gate does. Attempt 18 showed that the squarer's clk was already down to 41 % high time at 4.62 GHz. The committed circuit (attempt 26) has the taps, the 40u/14u squarer driver, a plain inverter as the gate's first stage and the enable on the second stage's footer. It divides at slow up to 4.62 GHz and at fast_cold at every clk from 3.0 to 6.0 GHz. slow_hot and slow_bcs stop at 4.4 GHz, and no ss corner reaches 4.8 GHz.
+
+Attempts 28 to 30 trade the slow-corner margin against the conversion gain at slow and 85 C through the squarer's clock driver. The gain is a row of the specification, so the committed circuit keeps the driver at 56u/20u and the 4.62 GHz requirement at slow stays open in the pending list.

@@ -38,6 +38,10 @@ The f_LO columns are at the corner's own temperature (27, -40 and 85 C) and the 
 
 The powerdown bench (`signoff sim signoff/hamlet_fold.toml powerdown --corner fast`) gives 1.42 uA on commit 7666df3, with the header off and drv held high by the footer's hold device, and the squarer input keeps 418 mV from the rails.
 
+## What was kept
+
+The gate and the synchroniser change are in the design. The other two fixes were not kept as they stand here. The phase driver now has its own input inverter (2u/1u) and a second inverter in front of its last stage, so q carries 3 um rather than 11.2 um, which does the taps' work inside the driver cell. The squarer's clock driver went back to 56u/20u: with the extracted core, 40u/14u took the conversion gain at slow and 85 C from 3.77 dB to 2.67 dB, below the specification's 3 dB (`signoff sim` of conversion at slow and 85 C, commits 3136ad7 and c89c17e), and 48u/17u lost the ring at slow and 4.62 GHz and at slow_hot and 4.4 GHz. With 56u/20u the ring divides at slow up to 4.4 GHz, so the 4.62 GHz requirement at slow is missed again. The mechanism by which the smaller clock driver costs gain on the extracted core was not found: on the schematic core the two drivers give the same gain (6.68 and 6.80 dB at slow and 85 C, block testbench).
+
 ## Still open
 
-slow_hot and slow_bcs divide up to 4.4 GHz and fail at 4.62 GHz, where clk from the squarer is high for only about 40 to 42 % of the period. No ss corner reaches 4.8 GHz. The attempts are in the attempts record of the ring counter at the slow corner (section The lean ring at 4.62 GHz at the slow corner).
+With the squarer's clock driver at 56u/20u, slow divides up to 4.4 GHz and slow_hot and slow_bcs up to 4.2 GHz (point runs on commit cb47057, doc/clock-path.md). No ss corner reaches 4.8 GHz. The attempts are in the attempts record of the ring counter at the slow corner (section The lean ring at 4.62 GHz at the slow corner).
