@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - harmonic_rejection_14 judges every sample. A falling-edge timing spread of 1.3 ps gives an rms residual of -30 dB, and all 36 samples then pass only 13 to 20% of the time.
      - serious
      - Budget a falling-edge timing sigma (skew plus duty error times T_LO) of at most 0.85 ps at every corner, for an rms residual of -33 dB. Skew is taken at falling edges.
-     - Open. The mismatch benches and the harmonic_rejection_14 row come with the model. They stand in the pending list.
+     - model_mismatch (12 fixed-seed samples at each corner) measures the budget: falling-edge sigma 2.95 ps at tt, 6.18 ps at slow and 2.18 ps at fast (CI run of commit cb47057), of which the phase driver gives 2.25, 4.87 and 1.69 ps. The budget is missed and stands in the pending list. The kit draws a 2 nm length offset for every instance whatever its width, so the next step is fewer stages on the falling edge, or the driver's devices split into more instances and given a longer channel. harmonic_rejection_14 comes with the model.
    * - R3
      - With pd high at the fast corner and the clock stopped, TSPC nodes that only clk drives drift to mid-rail within a microsecond and draw crowbar current in the next gate (about 8 uA against a 2 uA limit). A bench that starts every node at a rail never sees it.
      - serious

@@ -16,40 +16,41 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It is a mixer-first
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet and the model is not built) and from one run: `signoff run signoff/hamlet_fold.toml` of 2026-12-20 on commit 3b41a44 ("Benches: nodesets on the filtered clock-driver supply and the transconductor wells"). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The pending list says why each miss stands.
+The core (hf_core: switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only); every other block is simulated from its schematic. Every figure below comes from one run, the CI run on a clean clone of commit cb47057 ("Pending list: the fast_cold race and the core's phase load are met; slow clock margin stays open"), which ran `signoff run` on both configurations. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). signoff labels these figures "schematic" because most leaf cells have no layout. The pending list says why each open item stands.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.81 / 8.75 / 6.75 dB | | | yes |
-| conversion_gain, -40 C / 85 C | at least 3 dB | 10.54 / 6.85 dB | 3.82 / 1.65 dB | 11.06 / 7.82 dB | no, at slow and 85 C |
-| active_power | at most 15 mW | 9.20 mW | | | yes |
-| phase_gap | at least 0 ps | 11.0 ps | 67.0 ps | 8.8 ps | yes |
-| supply_ripple | at least 30 dB | 35.7 dB | 29.2 dB | 36.8 dB | no, at slow |
-| wakeup | at most 1 dB | 0.0001 dB | 0.0004 dB | 0.0053 dB | yes |
-| powerdown_current | at most 2 uA | | | 1.64 uA | yes |
+| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.51 / 8.49 / 7.03 dB | | | yes |
+| conversion_gain, -40 C / 85 C | at least 3 dB | 10.15 / 6.83 dB | 6.38 / 3.77 dB | 10.40 / 7.21 dB | yes |
+| active_power | at most 15 mW | 10.19 mW | | | yes |
+| phase_gap | at least 0 ps | 13.1 ps | 44.6 ps | 12.2 ps | yes |
+| supply_ripple | at least 30 dB | 36.4 dB | 32.8 dB | 36.6 dB | yes |
+| wakeup | at most 1 dB | 0.0046 dB | 0.0018 dB | 0.0055 dB | yes |
+| powerdown_current | at most 2 uA | | | 1.57 uA | yes |
 | squarer_loop | at least 45 deg | 80.7 deg | 90.2 deg | 86.1 deg | yes |
 | if_bandwidth (project row) | at least 100 MHz | 151 MHz | 131 MHz | 179 MHz | yes |
-| squarer_input_range (project row) | at least 0 mV | | | 416 mV | yes |
+| squarer_input_range (project row) | at least 0 mV | | | 418 mV | yes |
+| phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch (stretch, sigma of 12 samples) | none | 2.25 ps, 0.286 %, 0.241 %, 0.621 % | | | printed |
 | harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
-| stretch rows (mismatch figures, input_match, noise_figure) | | | | | not built |
+| input_match, noise_figure (stretch) | | | | | not built |
 
-The planted fault (one prescaler stage without its power-down reset) was caught by powerdown_current in the same run. The CI run on a clean clone of commit 7848739, which carries the same circuit and benches, printed the same figures.
+The drawn core alone (`signoff run signoff/hf_core.toml`, same CI run) ends SIGNOFF PASS: KLayout DRC clean, netgen LVS matched, 8685.5 um2, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.38, -3.39 and -1.55 dB at tt, slow and fast. The two planted faults were caught in the same run: one prescaler stage without its power-down reset by powerdown_current, and a shortened capacitor strap in the layout script by LVS. doc/layout.md describes the core, with its picture.
 
 ### Gain per corner
 
-The gain per corner at f_LO 0.7 GHz (finding R7), from the conversion runs of the same sign-off run. The port voltage is the voltage across the matched 50 ohm port.
+The gain per corner at f_LO 0.7 GHz (finding R7), from the conversion runs of the same CI run. The port voltage is the voltage across the matched 50 ohm port.
 
 | Corner, temperature | Port voltage | IF output | Gain | Active power |
 |---|---|---|---|---|
-| tt, -40 C | 2.86 mV | 9.63 mV | 10.54 dB | 9.23 mW |
-| tt, 27 C | 2.90 mV | 7.93 mV | 8.75 dB | 9.20 mW |
-| tt, 85 C | 2.92 mV | 6.43 mV | 6.85 dB | 9.22 mW |
-| slow, -40 C | 3.37 mV | 5.23 mV | 3.82 dB | 6.63 mW |
-| slow, 85 C | 3.31 mV | 4.00 mV | 1.65 dB | 6.62 mW |
-| fast, -40 C | 3.10 mV | 11.08 mV | 11.06 dB | 11.69 mW |
-| fast, 85 C | 3.05 mV | 7.51 mV | 7.82 dB | 11.84 mW |
+| tt, -40 C | 3.18 mV | 10.22 mV | 10.15 dB | 10.22 mW |
+| tt, 27 C | 3.21 mV | 8.53 mV | 8.49 dB | 10.19 mW |
+| tt, 85 C | 3.25 mV | 7.13 mV | 6.83 dB | 10.20 mW |
+| slow, -40 C | 3.68 mV | 7.66 mV | 6.38 dB | 7.47 mW |
+| slow, 85 C | 3.70 mV | 5.70 mV | 3.77 dB | 7.45 mW |
+| fast, -40 C | 3.33 mV | 11.04 mV | 10.40 dB | 12.91 mW |
+| fast, 85 C | 3.32 mV | 7.62 mV | 7.21 dB | 13.04 mW |
 
-Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, ideal phases of T_LO/6 less 35 ps with 15 ps edges, so no clock path) split the gain into its passive part, from the port voltage to the IF sum of the three path differences, and the transconductors' part, from that sum to the output. They ran on 2026-12-20 on the circuit of commit 3b41a44 and were read with the project's single-bin DFT over the last IF period.
+Block runs of the signal path with bench phase sources (benches/blocks/signal_path.spice, ideal phases of T_LO/6 less 35 ps with 15 ps edges, so no clock path) split the gain into its passive part, from the port voltage to the IF sum of the three path differences, and the transconductors' part, from that sum to the output. They ran on 2026-12-20 on the circuit of commit 3b41a44, before the core was drawn and its last buffers resized, and were read with the project's single-bin DFT over the last IF period. The transconductors and the load have not changed since.
 
 | Corner, temperature | Passive part | Transconductors | Total with bench phases |
 |---|---|---|---|
@@ -59,21 +60,25 @@ Block runs of the signal path with bench phase sources (benches/blocks/signal_pa
 | fast, 85 C | 9.65 dB | 0.869 (-1.22 dB) | 8.43 dB |
 | fast, -40 C | 10.48 dB | 1.112 (0.92 dB) | 11.40 dB |
 
-The transistor clock path costs about 1.3 dB at tt, 0.6 dB at fast and 85 C, and 6.7 dB at slow and -40 C and 5.6 dB at slow and 85 C against these runs.
+At the slow corner and 85 C the gain is the row's narrowest margin (0.77 dB). The sampling edge set it there: the switch's falling edge follows the rise of phb, and the drawn core puts about 17 fF of wire on each phase and 12 fF on each phase input. The phase driver has a 16u PMOS for that edge behind two inverters, and the last buffer's pull-down is 8u (note "Conversion gain at the slow corner: the sampling edge, not the gap", and doc/attempts/conversion-gain-slow-hot.md). The design target of 4.5 dB at every corner is not reached there.
 
-The band at every corner, from `signoff sim signoff/hamlet_fold.toml conversion` at slow and at fast on 2026-12-20 on the circuit of commit 3b41a44 (recorded, not judged in CI; band_gain is judged at tt only):
+The band at the slow and fast corners is not run in CI (band_gain is judged at tt only). `signoff sim` of the conversion bench on commit f419fb3, with the schematic core, gave 11.46 / 7.40 dB at slow and 8.47 / 8.23 / 7.62 dB at fast at f_LO 0.6 / 0.7 / 0.8 GHz; at slow and 0.8 GHz the ring does not divide (clk 4.8 GHz) and the measurement refuses the output. These were not repeated on the drawn core.
 
-| Corner | f_LO 0.6 GHz | 0.7 GHz | 0.8 GHz |
-|---|---|---|---|
-| tt, 27 C | 9.81 dB | 8.75 dB | 6.75 dB |
-| slow, -40 C | 9.56 dB | 3.82 dB | refused: no IF tone, because the ring does not divide at 4.8 GHz at ss |
-| fast, 85 C | 8.12 dB | 7.82 dB | 6.89 dB |
+### Mismatch
 
-At the slow corner the phase gap is 67 ps of the 238 ps window, against 11 ps at tt, and it costs most of the difference; doc/attempts/conversion-gain-slow-hot.md has the runs.
+model_mismatch simulates the analog top under the kit's mismatch models with fixed seeds, 12 samples at each corner, and takes each phase's falling edge (the sampling instant) with each clock stage's share (doc/mismatch.md). Finding R2 budgets a falling-edge timing sigma of 0.85 ps. The CI run gives, pooled over the six phases and the 12 samples (scripts/mismatch_budget.tcl):
+
+| Corner | Falling edge | Ring flip-flop | Phase driver | Last buffer | Duty |
+|---|---|---|---|---|---|
+| tt | 2.95 ps | 1.25 ps | 2.25 ps | 0.40 ps | 0.27 % |
+| slow | 6.18 ps | 1.44 ps | 4.87 ps | 1.31 ps | 0.81 % |
+| fast | 2.18 ps | 0.95 ps | 1.69 ps | 0.26 ps | 0.19 % |
+
+The budget is missed at every corner, and the phase driver's three stages now take most of it. The kit draws a 2 nm length offset for every instance whatever its width, so the driver's small input inverters cannot be widened out of it. The miss stands in the pending list; harmonic_rejection_14, the row that judges it, comes with the real-number model.
 
 ### Clock path
 
-The ring divides by 6 from the real squarer from 3.0 to 6.0 GHz of clk at tt and fast and from 3.0 to 4.4 GHz at slow (`make clock-sweep`), so the rows at f_LO 0.7 GHz run at every corner, but the slow corner has 5 % of margin where 10 % was the aim. doc/clock-path.md has the table at every locked and crossed corner and the release runs.
+The ring divides by 6 from the real squarer up to 6.0 GHz of clk at tt and fast, but only up to 4.4 GHz at slow and 4.2 GHz at slow and 85 C, so the rows at f_LO 0.7 GHz run at every corner while the slow corner misses the 4.62 GHz that 10 % of margin needs. A faster squarer driver reached 4.62 GHz at slow but cost the conversion gain at slow and 85 C, and the gain is the specification's row. doc/clock-path.md has the runs at every locked and crossed corner and the release runs.
 
 ### Tone check
 
@@ -113,7 +118,7 @@ Run the project's tests (measurement scripts and the sequencer's RTL testbench):
 
     make test
 
-Both commands build what they need from source on a fresh machine: the leaf netlists from the xschem schematics, the sequencer's SPICE from its RTL, and the power-down bench's start file. `.ci/run` builds everything, runs the tests and then `signoff run` on each configuration in `signoff/`.
+Both commands build what they need from source on a fresh machine: the leaf netlists from the xschem schematics, the sequencer's SPICE from its RTL, the power-down bench's start file and the core's layout (build/layout/hf_core.gds, drawn by Magic from layout/hf_core.tcl). You need Magic, netgen and KLayout for the layout and its checks. `.ci/run` builds everything, runs the tests and then `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the sources
 
@@ -121,26 +126,27 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 |---|---|
 | cells/ | leaf cells as xschem schematics with symbols: hf_core, hf_squarer, hf_tspc, hf_tspc_set, hf_clock_gate, hf_prescaler_gate, hf_phase_driver, hf_gm, hf_load, hf_bias, hf_supply_filter |
 | spice/ | the levels above: hf_clockgen, hamlet_fold_analog, hamlet_fold, and the generated hf_sequencer |
+| layout/ | the Magic script that draws hf_core (`make layout`, and `make layout-png` for its picture) |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis rule |
-| benches/ | the sign-off benches, their shared ports, bias reference and next-stage load (stimulus.spice), and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
+| benches/ | the sign-off benches (model_mismatch and the core's core_conversion among them), their shared ports, bias reference and next-stage load (stimulus.spice), and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
 | scripts/ | measurements, the ring check, the block testbench runner and its sweeps (`make clock-sweep`, `make clock-release`, `make crossed-corners`), the sequencer's synthesis script |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | design review, clock path, crossed corners, layout plan, CPU budget, design notes, recorded attempts |
+| signoff/ | the macro's sign-off configuration, the drawn core's (hf_core.toml), the specification's limits and the pending list |
+| doc/ | design review, clock path, crossed corners, the core's layout, mismatch, CPU budget, design notes, recorded attempts |
 
 ## Simulation cost
 
 The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Those runs were made on the circuit of 2026-12-19 and were not repeated on the rebuilt clock path.
 
-The table gives ngspice's analysis time per bench, summed over its runs, from the sign-off run of 2026-12-20 on commit 3b41a44, which took 19.8 minutes of wall time on 8 cores, inside the 30-minute aim.
+The table gives ngspice's analysis time per bench, summed over its runs, from the CI run on a clean clone of commit cb47057. Its `signoff run` of the macro took 27.8 minutes of wall time on 8 cores and the whole CI run 32.0 minutes (1920 s), over the 30-minute aim; a crossed-corner sweep on two cores ran beside it for part of that time.
 
 | Bench | Runs | CPU |
 |---|---|---|
-| conversion | 9 | 25.1 min |
-| wakeup | 3, each a 105 ns whole-macro run and a 52 ns analog-top run side by side | 48.2 min |
-| ripple | 3, each two 35 ns runs | 7.3 min |
-| powerdown | 1, and 1 more for the planted fault | 4.2 min, and 3.7 min of wall time for the fault |
-| phases | 3 | 1.7 min |
+| conversion | 9 | 37.9 min |
+| wakeup | 3, each a 105 ns whole-macro run and a 52 ns analog-top run side by side | 65.3 min |
+| model_mismatch | 36 samples | 34.4 min |
+| ripple | 3, each two 35 ns runs | 11.8 min |
+| powerdown | 1, and 1 more for the planted fault | 5.5 min, and 3.5 min for the fault |
+| phases | 3 | 4.0 min |
 | squarer_loop, if_bandwidth | 3 each, .ac | under 1 s each |
-| whole sign-off run | 26 | 90.8 min of ngspice, 19.8 min wall on 8 cores |
 
 The wake-up runs set the floor. doc/cpu.md keeps the figures of the earlier runs, and the wall time of the last CI run on a clean clone.

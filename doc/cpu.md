@@ -38,10 +38,9 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 
 ## CI
 
-`.ci/run` on a clean clone of commit b755930 (2026-12-19, 21:38) took 1924 s of wall time in all, including the build, the tests and the whole sign-off run, and ended with SIGNOFF OPEN and exit 0. It printed the same figures as the sign-off run above. For its first quarter hour other block simulations shared the machine, so its wake-up runs took 1326 to 1426 s of CPU each instead of 1163 to 1284 s. The 32 minutes are over the 30-minute aim, and the wake-up runs are the floor.
+| Run | Commit | Wall time | Verdicts |
+|---|---|---|---|
+| clean clone, empty HOME, 8 cores | 84ede21 | 1387 s | SIGNOFF OPEN |
+| clean clone, empty HOME, 8 cores, with model_mismatch (36 samples) and the drawn core | cb47057 | 1920 s (32.0 min), of which 1670 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core) |
 
-## Rebuilt clock path, 2026-12-20
-
-The sign-off run of 2026-12-20 on commit 3b41a44 (lean ring on its gated clock, two-pole load, filtered clock-driver supply) took 19.8 minutes of wall time on 8 cores and 90.8 minutes of ngspice analysis time. Per bench, summed over its runs: conversion 1506 s (9 runs, 130 to 254 s each), wakeup 2889 s (3 runs, each the whole macro to 105 ns beside the analog top to 52 ns), ripple 439 s, powerdown 254 s, phases 103 s, squarer_loop and if_bandwidth under 1 s each. The planted fault reran powerdown at fast in 224 s of wall time. The steady-state runs are shorter than on 2026-12-19 although the conversion window now opens 20 ns after the release; the cost per timepoint was not measured again.
-
-The CI run on a clean clone of commit 7848739 (the same circuit and benches as 3b41a44) took 1457 s of wall time (24.3 minutes), printed the same figures and ended SIGNOFF OPEN with exit 0.
+The run on cb47057 is over the 30-minute aim by 2 minutes, and well inside the 120-minute limit. A crossed-corner sweep on two cores ran beside it for about 10 minutes. The wake-up bench (65.3 CPU minutes for three corners) sets the floor, and model_mismatch added 34.4 CPU minutes.

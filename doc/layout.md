@@ -59,13 +59,12 @@ The planted fault tests/faults/core_strap_short.patch stops the TopMetal1 strap 
 
 ## Use in the macro
 
-The layout key of hf_core in signoff/hamlet_fold.toml makes every bench of the macro simulate the extracted core (capacitance only) in place of the schematic, and hf_core.sch no longer carries estimated wire loads. The route from the core to the match is not drawn, so its capacitance is in no simulation.
+The layout key of hf_core in signoff/hamlet_fold.toml makes every bench of the macro simulate the extracted core (capacitance only) in place of the schematic, and hf_core.sch no longer carries estimated wire loads. The route from the core to the match is not drawn, and the 25 fF that the schematic had estimated on the switch node went with the other wire loads, so that route's capacitance is in no simulation; the core itself puts 80 fF on sw.
 
-| Conversion gain at tt, f_LO 0.7 GHz | -40 C | 85 C |
-|---|---|---|
-| schematic with its estimated wire loads | 10.54 dB | 6.85 dB |
-| extracted core | 6.97 dB | 3.34 dB |
+| Conversion gain, f_LO 0.7 GHz | tt, -40 C | tt, 85 C | slow, -40 C | slow, 85 C | fast, -40 C | fast, 85 C |
+|---|---|---|---|---|---|---|
+| schematic with its estimated wire loads, 4u/8u last buffers, former phase driver (commit 3b41a44) | 10.54 dB | 6.85 dB | 3.82 dB | 1.65 dB | 11.06 dB | 7.82 dB |
+| first drawn core, 4u/8u last buffers, 8u phase driver PMOS (commit 94f0197, slow only) | | | 2.85 dB | -0.21 dB | | |
+| committed circuit, drawn core (CI run of commit cb47057) | 10.15 dB | 6.83 dB | 6.38 dB | 3.77 dB | 10.40 dB | 7.21 dB |
 
-The extracted row comes from `signoff sim signoff/hamlet_fold.toml conversion --corner tt --at temp=-40,85` with the layout of commit 223e447, this schematic and the layout key. signoff also started the runs at f_LO 0.6 and 0.8 GHz, which were stopped to keep to three simulations at once. The schematic row is the same bench on the schematic of commit 223e447 with its wire loads, and it repeats the figures of the README. The loss is in the phase nets, as the note "Phase wiring of the drawn core" shows, and it stands in the pending list until the last buffers and the phase drivers are sized for the drawn load.
-
-With the resized last buffers of commit 6bc1d8e, the conversion gain at slow and 85 C and f_LO 0.7 GHz is 5.31 dB on the extracted core (`signoff sim signoff/hamlet_fold.toml conversion --corner slow --at temp=85`, IF output 7.77 mV, port 4.22 mV). That run has the phase driver of main at commit 94f0197, not the resized driver. Its 0.8 GHz run gave no IF tone (the IF bin 0.0005 mV, refused by the measurement), and its 0.6 GHz run was stopped to keep to three simulations at once. The tt rows above were not repeated on the resized buffers.
+The drawn phase wiring first cost most of the gain at slow, and the last buffers (8u pull-down, 6u pull-up) and the three-stage phase driver were sized for it (note "Phase wiring of the drawn core" and doc/attempts/conversion-gain-slow-hot.md). The input match was not retuned: from the port voltage's phasor at the RF frequency, S11 at tt is -20.6 dB on the first drawn core.

@@ -109,3 +109,16 @@ Analysis CPU per sample, from the ngspice logs of the runs above: 25 to 38 s at 
 - hr14_db and the harmonic_rejection_14 row wait for the model.
 - Only f_LO 0.7 GHz was run.
 - The skew of the drawn core (gradients across the layout) is not in any sample, because the schematic carries no placement.
+
+## On the committed circuit
+
+The CI run on a clean clone of commit cb47057 (three-stage phase driver, new ring clock gate, drawn core) gave these figures, pooled as above with scripts/mismatch_budget.tcl over the 12 samples of each corner. Every sample at slow ran.
+
+| Corner | Falling edge | Rising edge | Duty | Ring flip-flop | Phase driver | Last buffer |
+|---|---|---|---|---|---|---|
+| tt | 2.95 ps | 3.08 ps | 0.27 % | 1.25 ps | 2.25 ps | 0.40 ps |
+| slow | 6.18 ps | 7.10 ps | 0.81 % | 1.44 ps | 4.87 ps | 1.31 ps |
+| fast | 2.18 ps | 2.11 ps | 0.19 % | 0.95 ps | 1.69 ps | 0.26 ps |
+
+The row figures at tt (sigma of the 12 pair contrasts) are 2.25 ps for phase_skew, 0.286 % for phase_duty, 0.241 % for capacitor_mismatch and 0.621 % for transconductor_mismatch. The budget of finding R2 (0.85 ps) is missed at every corner, and the phase driver now takes most of it (note "Falling-edge timing over the budget of finding R2").
+

@@ -15,3 +15,7 @@ None yet. The clock path is being changed on another branch, so no size was touc
 ## Runs
 
 model_mismatch at slow, 12 samples, commit 39e8ad4, build/signoff/mm_slow (sample 1 in slow_sample_1).
+
+## Since
+
+With the ring clock gate of commit 6c46247 (its enable on the second stage's footer, a whole first pulse) every one of the 12 samples at slow ran in the CI run of commit cb47057, so the mismatch figures now have a value at slow.
