@@ -38,7 +38,7 @@ The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast
 
 ## Phase gap
 
-The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench (`signoff sim signoff/hamlet_fold.toml phases`) on the drawn core with the three-stage phase driver (commit aa3fb33, the same driver, core and ring as the committed circuit, with the former gate): 13.1 ps at tt, 47.6 ps at slow and 12.3 ps at fast. The stack of the driver's last stage sets it: at 6u it was 20.6 ps at tt and at 5u 30.9 ps (on the new gate, commit c89c17e).
+The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench in the CI run of commit cb47057 (drawn core, three-stage phase driver): 13.1 ps at tt, 44.6 ps at slow and 12.2 ps at fast. The stack of the driver's last stage sets it: with 6u it was 20.6 ps at tt and with 5u 30.9 ps (`signoff sim` of phases on copies of commit c89c17e).
 
 ## Release at every offset
 
