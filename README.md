@@ -137,7 +137,7 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 
 The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Those runs were made on the circuit of 2026-12-19 and were not repeated on the rebuilt clock path.
 
-The table gives ngspice's analysis time per bench, summed over its runs, from the CI run on a clean clone of commit cb47057. Its `signoff run` of the macro took 27.8 minutes of wall time on 8 cores and the whole CI run 32.0 minutes (1920 s), over the 30-minute aim; a crossed-corner sweep on two cores ran beside it for part of that time.
+The table gives ngspice's analysis time per bench, summed over its runs, from the CI run on a clean clone of commit cb47057. Its `signoff run` of the macro took 27.8 minutes of wall time on 8 cores and the whole CI run 32.0 minutes (1920 s), over the 30-minute aim, because a crossed-corner sweep on two cores ran beside it for part of that time. A second CI run on a clean clone of commit a93a5d1 (documents only since cb47057), with nothing beside it, took 25.5 minutes (1528 s) and printed the same figures.
 
 | Bench | Runs | CPU |
 |---|---|---|

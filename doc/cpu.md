@@ -42,5 +42,6 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 |---|---|---|---|
 | clean clone, empty HOME, 8 cores | 84ede21 | 1387 s | SIGNOFF OPEN |
 | clean clone, empty HOME, 8 cores, with model_mismatch (36 samples) and the drawn core | cb47057 | 1920 s (32.0 min), of which 1670 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core) |
+| the same, nothing else running | a93a5d1 (documents only since cb47057) | 1528 s (25.5 min), of which 1297 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core), the same figures |
 
-The run on cb47057 is over the 30-minute aim by 2 minutes, and well inside the 120-minute limit. A crossed-corner sweep on two cores ran beside it for about 10 minutes. The wake-up bench (65.3 CPU minutes for three corners) sets the floor, and model_mismatch added 34.4 CPU minutes.
+The run on cb47057 is over the 30-minute aim by 2 minutes, because a crossed-corner sweep on two cores ran beside it for about 10 minutes. The run on a93a5d1, with nothing beside it, is inside the aim. The wake-up bench (65.3 CPU minutes for three corners) sets the floor, and model_mismatch added 34.4 CPU minutes.
