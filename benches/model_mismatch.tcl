@@ -1,71 +1,11 @@
 #!/usr/bin/env tclsh
 # Mismatch sample of the clock path and the paths
 
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] model_params.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
 
 namespace eval mismatch {
     variable root6 [expr {sqrt(6.0)}]
-}
-
-proc mismatch::need {name} {
-    if {![info exists ::env($name)]} {
-        measure::fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-# Write the run deck: the sample's models and cells, then the bench deck with its includes made absolute
-proc mismatch::write_deck {source deck header netlist overrides} {
-    if {[catch {open $source} in]} {
-        measure::fail "cannot read $source"
-    }
-    set lines [split [read $in] "\n"]
-    close $in
-    set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-    set out [open $deck w]
-    puts $out "* [lindex $lines 0]"
-    puts $out ".include $header\n.include $netlist\n.include $stdcells"
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set path [file normalize [file join [file dirname $source] $path]]
-            if {![file readable $path]} {
-                close $out
-                measure::fail "$source includes $path, which is not there"
-            }
-            set line ".include $path"
-        }
-        if {[regexp -nocase {^\.param\s} $line]} {
-            dict for {name value} $overrides {
-                if {[regsub "(\\s$name\\s*=\\s*)\\S+" $line "\\1$value" line]} {
-                    lappend found $name
-                }
-            }
-        }
-        puts $out $line
-    }
-    close $out
-    foreach name [dict keys $overrides] {
-        if {$name ni $found} {
-            measure::fail "$source sets no parameter $name"
-        }
-    }
-}
-
-# Run ngspice in the run folder and refuse a log with an error in it
-proc mismatch::simulate {folder deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b [file tail $deck] >& [file tail $log]} message options]
-            && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
-        measure::fail "ngspice failed ($message), see $folder/[file tail $log]"
-    }
-    set in [open $folder/[file tail $log]]
-    set text [read $in]
-    close $in
-    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|^Undefined parameter.*|.*no such vector.*} \
-            $text line]} {
-        measure::fail "ngspice: [string trim $line] (see $folder/[file tail $log])"
-    }
 }
 
 # Last crossing of a list before time t
@@ -244,9 +184,9 @@ proc mismatch::write_stages {folder edges} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set root [pwd]
-        set folder [file normalize [mismatch::need SIGNOFF_DIR]]
-        set header [mismatch::need SIGNOFF_HEADER]
-        set netlist [mismatch::need SIGNOFF_NETLIST]
+        set folder [file normalize [deck::need SIGNOFF_DIR]]
+        set header [deck::need SIGNOFF_HEADER]
+        set netlist [deck::need SIGNOFF_NETLIST]
         set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : "none"}]
         set overrides [dict create]
         if {[info exists env(SIGNOFF_FLO)]} {
@@ -255,10 +195,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         # Write and run the sample
         puts "model_mismatch: seed $seed, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}], in $folder"
-        mismatch::write_deck $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
+        deck::write $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
         cd $folder
         file delete -force edges.txt values.txt params.txt stages.txt
-        mismatch::simulate $folder $folder/mismatch.sp
+        deck::simulate $folder/mismatch.sp
         puts "model_mismatch: measuring"
 
         # Measure and print
@@ -266,6 +206,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set values [mismatch::path_values $folder]
         mismatch::write_stages $folder $edges
         puts [join [mismatch::report $edges $values] "\n"]
+
+        # Run the blocks and the model under the sample's own timing, capacitors and transconductors
+        # Every path takes the mean switch resistance: each block deck is a draw of its own, not this sample.
+        set flo [expr {[dict exists $overrides flo] ? [dict get $overrides flo] : 7e8}]
+        set blocks [params::blocks $folder $header $netlist $flo [dict get $values vgate]]
+        set resistance 0
+        foreach n {1 2 3 4 5 6} {
+            set resistance [expr {$resistance + [dict get $blocks r${n}_ohm] / 6.0}]
+        }
+        set paths [params::paths [params::gates $folder [dict get $values vgate]] $values [lrepeat 6 $resistance]]
+        set gms [dict create a [dict get $values gm_a] b [dict get $values gm_b] c [dict get $values gm_c]]
+        params::write $folder/model.txt $flo $blocks $paths $gms
+        puts "model: running"
+        set model [model::run $folder/model.txt]
+        puts [format "hr14_db = %.4f" [dict get $model hr14_db]]
     } message]} {
         puts stderr "model_mismatch: $message"
         exit 1

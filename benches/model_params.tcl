@@ -1,0 +1,165 @@
+# Model parameters from block runs
+
+source [file join [file dirname [info script]] .. scripts deck.tcl]
+
+namespace eval params {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Run one block deck in its own folder under the run folder
+proc params::block {folder name header netlist overrides names} {
+    variable root
+    file mkdir $folder/$name
+    set deck $folder/$name/$name.sp
+    deck::write $root/benches/model/$name.spice $deck $header $netlist $overrides
+    puts "$name: running"
+    return [deck::figures [deck::simulate $deck] $names]
+}
+
+# Switch resistance, the match's Thevenin at sw, pair gains and load transimpedance
+proc params::blocks {folder header netlist flo vgate} {
+    set result [dict create]
+    set names {r1_ohm r2_ohm r3_ohm r4_ohm r5_ohm r6_ohm low1_ohm low2_ohm low3_ohm low4_ohm low5_ohm low6_ohm}
+    set switch [block $folder switch $header $netlist [dict create vgate $vgate] $names]
+
+    # Threshold from the conductance at the two gate levels, the channel taken as linear in the gate
+    set vlow [expr {0.7 * $vgate}]
+    set vt 0
+    for {set n 1} {$n <= 6} {incr n} {
+        set high [expr {1.0 / [dict get $switch r${n}_ohm]}]
+        set low [expr {1.0 / [dict get $switch low${n}_ohm]}]
+        if {$high <= $low} {
+            measure::fail "switch $n conducts no better at $vgate V than at $vlow V"
+        }
+        set vt [expr {$vt + ($vgate - ($vgate - $vlow) * $high / ($high - $low)) / 6.0}]
+        dict set result r${n}_ohm [dict get $switch r${n}_ohm]
+    }
+    dict set result vt_v $vt
+    dict set result vgate_v $vgate
+    set result [dict merge $result [block $folder thevenin $header $netlist [dict create flo $flo] {vth_mag zth_re zth_im}]]
+    set result [dict merge $result [block $folder baseband $header $netlist [dict create flo $flo] {gain_a gain_b gain_c zload_ohm}]]
+    foreach name [dict keys $result] {
+        if {[dict get $result $name] <= 0 && $name ne "zth_im"} {
+            measure::fail "$name is [dict get $result $name]"
+        }
+    }
+    return $result
+}
+
+# Path parameters: switch resistance, capacitance and the gate's edges
+proc params::paths {gates values resistances} {
+    set paths [dict create]
+    for {set n 1} {$n <= 6} {incr n} {
+        dict set paths $n r [lindex $resistances [expr {$n - 1}]]
+        dict set paths $n c [dict get $values cap$n]
+        dict set paths $n tau [dict get $gates $n width]
+        dict set paths $n delay [dict get $gates $n delay]
+        dict set paths $n rise [dict get $gates $n rise]
+        dict set paths $n fall [dict get $gates $n fall]
+    }
+    return $paths
+}
+
+# Last crossing before t, or first after it
+proc params::nearest {crossings t side what} {
+    set found ""
+    foreach crossing $crossings {
+        if {$side eq "before" && $crossing < $t} {
+            set found $crossing
+        } elseif {$side eq "after" && $crossing > $t} {
+            set found $crossing
+            break
+        }
+    }
+    if {$found eq ""} {
+        measure::fail "no $what $side [format %.4g $t] s"
+    }
+    return $found
+}
+
+# Gate edges of every phase from the clock-path run: 10 to 90 % times, width and falling-edge offset at 50 %
+proc params::gates {folder vgate} {
+    set values [measure::read_params $folder/params.txt]
+    set period [expr {1.0 / [dict get $values flo]}]
+    set stop [dict get $values tstop]
+    set start [expr {$stop - [dict get $values periods] * $period}]
+    set table [measure::read_table $folder/edges.txt]
+    set time [measure::column $table time]
+    set gates [dict create]
+    set offsets {}
+    for {set n 1} {$n <= 6} {incr n} {
+        set wave [measure::column $table ph$n]
+        foreach level {10 50 90} {
+            foreach direction {rise fall} {
+                set $direction$level [measure::crossings $time $wave [expr {$level * $vgate / 100.0}] $direction]
+            }
+        }
+        foreach name {rise fall width offset} {
+            set $name {}
+        }
+        foreach edge $fall50 {
+            if {$edge < $start || $edge > $stop - $period / 6.0} continue
+            set rise_low [nearest $rise10 $edge before "10 % rise of ph$n"]
+            set rise_high [nearest $rise90 $edge before "90 % rise of ph$n"]
+            set rise_mid [nearest $rise50 $edge before "50 % rise of ph$n"]
+            set fall_high [nearest $fall90 $edge before "90 % fall of ph$n"]
+            set fall_low [nearest $fall10 $edge after "10 % fall of ph$n"]
+            lappend rise [expr {$rise_high - $rise_low}]
+            lappend fall [expr {$fall_low - $fall_high}]
+            lappend width [expr {$edge - $rise_mid}]
+            lappend offset [expr {$edge - ($n - 1) * $period / 6.0}]
+        }
+        if {[llength $offset] == 0} {
+            measure::fail "ph$n does not fall in the last LO periods"
+        }
+        foreach name {rise fall width} {
+            dict set gates $n $name [expr {[tcl::mathop::+ {*}[set $name]] / double([llength [set $name]])}]
+        }
+        lappend offsets [lindex $offset 0]
+    }
+
+    # Falling-edge offsets about their mean, each folded to within half a period of phase 1's
+    set folded {}
+    foreach offset $offsets {
+        set difference [expr {$offset - [lindex $offsets 0]}]
+        lappend folded [expr {$difference - $period * round($difference / $period)}]
+    }
+    set centre [expr {[tcl::mathop::+ {*}$folded] / 6.0}]
+    for {set n 1} {$n <= 6} {incr n} {
+        dict set gates $n delay [expr {[lindex $folded [expr {$n - 1}]] - $centre}]
+    }
+    return $gates
+}
+
+# The rf_port's open-circuit EMF, from the bench stimulus
+proc params::emf {} {
+    variable root
+    set in [open $root/benches/stimulus.spice]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^\.subckt rf_port .*\memf=(\S+)} $text -> emf]} {
+        measure::fail "benches/stimulus.spice gives rf_port no emf"
+    }
+    return [expr {[string map {m e-3 u e-6} $emf]}]
+}
+
+# Write the model's parameter file
+# The match's reactance at sw is left out: the model's source is resistive.
+proc params::write {path flo blocks paths gms} {
+    set out [open $path w]
+    puts $out "# Model parameters from block runs"
+    puts $out [format "flo_hz %.8g\nfif_hz %.8g" $flo [expr {$flo / 20.0}]]
+    puts $out [format "rs_ohm %.6g" [dict get $blocks zth_re]]
+    puts $out [format "vth_gain %.6g" [expr {2.0 * [dict get $blocks vth_mag]}]]
+    for {set n 1} {$n <= 6} {incr n} {
+        foreach name {r c tau delay rise fall} unit {ohm f s s s s} {
+            puts $out [format "%s%d_%s %.6g" $name $n $unit [dict get $paths $n $name]]
+        }
+    }
+    foreach pair {a b c} {
+        puts $out [format "gm_%s_s %.6g" $pair [dict get $gms $pair]]
+    }
+    puts $out [format "zload_ohm %.6g" [dict get $blocks zload_ohm]]
+    puts $out [format "vgate_v %.6g\nvt_v %.6g" [dict get $blocks vgate_v] [dict get $blocks vt_v]]
+    close $out
+}
