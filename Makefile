@@ -14,6 +14,7 @@ PYTHON_EXE ?= python3
 all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
 
 include rtl/sequencer.mk
+include model/model.mk
 
 netlists: $(NETLISTS)
 

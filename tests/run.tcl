@@ -35,6 +35,9 @@ foreach file [lsort [glob -directory $here *.test]] {
 # Sequencer RTL in Icarus
 run_counted sequencer_tb {^(\d+) passed, (\d+) failed} [list make --no-print-directory sequencer_test]
 
+# Real-number model
+run_counted model_test {^(\d+) passed, (\d+) failed} [list make --no-print-directory model_test]
+
 if {[llength $broken]} {
     puts "tests: no result from [join $broken {, }]"
     incr failed [llength $broken]

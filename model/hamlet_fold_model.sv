@@ -1,0 +1,616 @@
+// hamlet-fold real-number model
+
+// Sign convention: a tone e^(j 2 pi f t) at the switch node leaves each path as
+// the sum over k of H_k(f) e^(j 2 pi (f + k f_LO) t). The wanted tone
+// f = 15 f_LO + IF therefore reaches the IF through k = -15, and the image tone
+// 14 f_LO + IF through k = -14. Path n samples at the end of its window, at
+// (n - 1) T_LO / 6 + d_n.
+
+module hamlet_fold_model;
+  import complex_math::*;
+
+  localparam real boltzmann = 1.380649e-23;
+  localparam real t0_kelvin = 290.0;
+  localparam real rejection_cap_db = 200.0;
+
+  string param_file;
+  string mode;
+
+  // Parameters
+  real flo_hz, fif_hz, rs_ohm, vth_gain, zload_ohm;
+  real r_ohm[1:6], c_f[1:6], tau_s[1:6], delay_s[1:6];
+  real gm_s[0:2], itail_a[0:2];
+  real port_ohm, temp_c;
+
+  // Transconductor pairs: gm_a = bb1 - bb4, gm_b = bb3 - bb6, gm_c = bb5 - bb2
+  int plus_path[0:2];
+  int minus_path[0:2];
+
+  // Parameter names
+  // Icarus has no associative arrays, so names, values and flags are kept side by side
+  string names[$];
+  string optional_names[$];
+  real optional_defaults[$];
+  string all_names[$];
+  real values[$];
+  bit seen[$];
+
+  task automatic stop(input string message);
+    $fatal(1, "model: error: %s", message);
+  endtask
+
+  function automatic bit is_digit(input byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int i;
+    int digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && is_digit(text[i])) begin
+      i++;
+      digits++;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      digits = 0;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && is_digit(text[i])) begin
+        i++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic bit is_blank(input byte c);
+    return c == " " || c == 8'd9 || c == 8'd10 || c == 8'd13;
+  endfunction
+
+  function automatic int find(input string name);
+    foreach (all_names[i]) if (all_names[i] == name) return i;
+    return -1;
+  endfunction
+
+  task automatic add_optional(input string name, input real default_value);
+    optional_names.push_back(name);
+    optional_defaults.push_back(default_value);
+  endtask
+
+  // Build the name lists
+  task automatic list_names();
+    // Icarus crashes on array literals here, so the lists are built one entry at a time
+    names.push_back("flo_hz");
+    names.push_back("fif_hz");
+    names.push_back("rs_ohm");
+    names.push_back("vth_gain");
+    for (int n = 1; n <= 6; n++) names.push_back($sformatf("r%0d_ohm", n));
+    for (int n = 1; n <= 6; n++) names.push_back($sformatf("c%0d_f", n));
+    for (int n = 1; n <= 6; n++) names.push_back($sformatf("tau%0d_s", n));
+    for (int n = 1; n <= 6; n++) names.push_back($sformatf("delay%0d_s", n));
+    names.push_back("gm_a_s");
+    names.push_back("gm_b_s");
+    names.push_back("gm_c_s");
+    names.push_back("zload_ohm");
+    add_optional("itail_a_a", 0.6e-3);
+    add_optional("itail_b_a", 0.6e-3);
+    add_optional("itail_c_a", 0.6e-3);
+    add_optional("port_ohm", 50.0);
+    add_optional("temp_c", 27.0);
+    foreach (names[i]) all_names.push_back(names[i]);
+    foreach (optional_names[i]) all_names.push_back(optional_names[i]);
+    foreach (all_names[i]) begin
+      values.push_back(0.0);
+      seen.push_back(1'b0);
+    end
+  endtask
+
+  // Reader state, static because Icarus crashes on string locals in automatic scopes
+  int fd;
+  int line_number;
+  string line;
+  string tokens[$];
+  string token;
+  string where;
+  int index;
+
+  // Read 'name value' lines, '#' starts a comment
+  task read_params(input string file);
+    fd = $fopen(file, "r");
+    if (fd == 0) stop($sformatf("cannot open parameter file %s", file));
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      where = $sformatf("%s line %0d", file, line_number);
+
+      // Split into words up to a comment
+      tokens.delete();
+      token = "";
+      for (int i = 0; i < line.len(); i++) begin
+        if (line[i] == "#") break;
+        if (is_blank(line[i])) begin
+          if (token.len() > 0) tokens.push_back(token);
+          token = "";
+        end else begin
+          token = {token, line.substr(i, i)};
+        end
+      end
+      if (token.len() > 0) tokens.push_back(token);
+      if (tokens.size() == 0) continue;
+
+      if (tokens.size() != 2) stop($sformatf("%s: expected 'name value', got %0d words", where, tokens.size()));
+      index = find(tokens[0]);
+      if (index < 0) stop($sformatf("%s: unknown parameter %s", where, tokens[0]));
+      if (seen[index]) stop($sformatf("%s: %s is given twice", where, tokens[0]));
+      if (!is_number(tokens[1])) stop($sformatf("%s: %s is not a number: %s", where, tokens[0], tokens[1]));
+      values[index] = tokens[1].atoreal();
+      seen[index] = 1;
+    end
+    $fclose(fd);
+
+    foreach (names[i])
+      if (!seen[find(names[i])]) stop($sformatf("%s: parameter %s is missing", file, names[i]));
+    foreach (optional_names[i])
+      if (!seen[find(optional_names[i])]) values[find(optional_names[i])] = optional_defaults[i];
+  endtask
+
+  function automatic real get(input string name);
+    return values[find(name)];
+  endfunction
+
+  task automatic positive(input string name);
+    if (!(get(name) > 0.0)) stop($sformatf("%s: %s must be positive, got %g", param_file, name, get(name)));
+  endtask
+
+  task automatic take_params();
+    flo_hz = get("flo_hz");
+    fif_hz = get("fif_hz");
+    rs_ohm = get("rs_ohm");
+    vth_gain = get("vth_gain");
+    zload_ohm = get("zload_ohm");
+    port_ohm = get("port_ohm");
+    temp_c = get("temp_c");
+    foreach (names[i]) begin
+      if (names[i] == "rs_ohm" || names[i] == "fif_hz" || names[i] == "flo_hz" || names[i] == "zload_ohm"
+          || names[i].substr(0, 0) == "r" || names[i].substr(0, 0) == "c" || names[i].substr(0, 2) == "tau"
+          || names[i].substr(0, 1) == "gm")
+        positive(names[i]);
+    end
+    foreach (optional_names[i]) if (optional_names[i] != "temp_c") positive(optional_names[i]);
+    for (int n = 1; n <= 6; n++) begin
+      r_ohm[n] = get($sformatf("r%0d_ohm", n));
+      c_f[n] = get($sformatf("c%0d_f", n));
+      tau_s[n] = get($sformatf("tau%0d_s", n));
+      delay_s[n] = get($sformatf("delay%0d_s", n));
+      if (tau_s[n] >= 1.0 / flo_hz)
+        stop($sformatf("%s: tau%0d_s = %g is not shorter than the LO period", param_file, n, tau_s[n]));
+    end
+    gm_s[0] = get("gm_a_s");
+    gm_s[1] = get("gm_b_s");
+    gm_s[2] = get("gm_c_s");
+    itail_a[0] = get("itail_a_a");
+    itail_a[1] = get("itail_b_a");
+    itail_a[2] = get("itail_c_a");
+  endtask
+
+  // Move to another LO frequency: IF = f_LO / 20, and each window keeps its gap to the next
+  task automatic retune(input real flo);
+    real change;
+    change = (1.0 / flo - 1.0 / flo_hz) / 6.0;
+    for (int n = 1; n <= 6; n++) tau_s[n] = tau_s[n] + change;
+    flo_hz = flo;
+    fif_hz = flo / 20.0;
+  endtask
+
+  // ---------------------------------------------------------------- frequency form
+
+  // Equivalent LTI transfer of the end-of-window samples, equation 3.7 of the thesis
+  function automatic complex_t h_eq(input real f, input real r, input real c, input real tau, input real ts);
+    real beta;
+    complex_t one_pole;
+    beta = $exp(-tau / (r * c));
+    one_pole = cx(1.0, 2.0 * pi * f * r * c);
+    return cdiv(csub(one(), cscale(cis(-2.0 * pi * f * tau), beta)),
+                cmul(one_pole, csub(one(), cscale(cis(-2.0 * pi * f * ts), beta))));
+  endfunction
+
+  // Fourier coefficient a_k of the window [T_h, T_s]
+  function automatic complex_t window_coefficient(input int k, input real th, input real ts);
+    if (k == 0) return cx((ts - th) / ts, 0.0);
+    return cdiv(csub(cis(-2.0 * pi * k * th / ts), one()), cx(0.0, 2.0 * pi * k));
+  endfunction
+
+  // H_k of one switched-RC path with its window ending at t = 0: hold, decay inside the window, tracking
+  function automatic complex_t h_path0(input int k, input real f, input real r, input real c,
+                                       input real tau, input real ts);
+    real rc, th, fk;
+    complex_t b, decay, hold, held, tracked, shift_k, shift_fk;
+    rc = r * c;
+    th = ts - tau;
+    fk = f + k / ts;
+    b = cx(1.0 / rc, 2.0 * pi * fk);
+    decay = cdiv(csub(one(), cexp(cscale(b, -tau))), b);
+    shift_fk = cis(-2.0 * pi * fk * th);
+    shift_k = cis(-2.0 * pi * k * th / ts);
+    if ($abs(fk) * ts < 1e-12)
+      hold = cx(th, 0.0);
+    else
+      hold = cdiv(csub(one(), shift_fk), cx(0.0, 2.0 * pi * fk));
+    held = cscale(cmul(h_eq(f, r, c, tau, ts), cadd(hold, cmul(shift_fk, decay))), 1.0 / ts);
+    tracked = cdiv(csub(cscale(window_coefficient(k, th, ts), ts), cmul(shift_k, decay)),
+                   cscale(cx(1.0, 2.0 * pi * f * rc), ts));
+    return cadd(held, tracked);
+  endfunction
+
+  // H_k of path n, shifted to the end of its window (equation 3.13 of the thesis)
+  function automatic complex_t h_path(input int k, input real f, input int n);
+    real ts, t_end;
+    ts = 1.0 / flo_hz;
+    t_end = (n - 1) * ts / 6.0 + delay_s[n];
+    return cmul(h_path0(k, f, rs_ohm + r_ohm[n], c_f[n], tau_s[n], ts), cis(-2.0 * pi * k * t_end / ts));
+  endfunction
+
+  // Sum of the three pair differences with unit weights
+  function automatic complex_t pair_sum(input int k, input real f);
+    complex_t sum;
+    sum = cx(0.0, 0.0);
+    for (int p = 0; p < 3; p++) sum = cadd(sum, csub(h_path(k, f, plus_path[p]), h_path(k, f, minus_path[p])));
+    return sum;
+  endfunction
+
+  // Matched port voltage to differential output, equation 3.16 of the thesis with the pair weights
+  function automatic complex_t port_to_output(input int k, input real f);
+    complex_t sum;
+    sum = cx(0.0, 0.0);
+    for (int p = 0; p < 3; p++)
+      sum = cadd(sum, cscale(csub(h_path(k, f, plus_path[p]), h_path(k, f, minus_path[p])), gm_s[p] * zload_ohm / 2.0));
+    return cscale(sum, vth_gain);
+  endfunction
+
+  function automatic real db(input real ratio);
+    return 20.0 * $log10(ratio);
+  endfunction
+
+  function automatic string k_name(input int k);
+    if (k < 0) return $sformatf("m%0d", -k);
+    if (k > 0) return $sformatf("p%0d", k);
+    return "0";
+  endfunction
+
+  task automatic report_gain();
+    real wanted, image;
+    wanted = cabs(port_to_output(-15, 15.0 * flo_hz + fif_hz));
+    image = cabs(port_to_output(-14, 14.0 * flo_hz + fif_hz));
+    $display("gain_db = %.8f", db(wanted));
+    $display("h15 = %.10g", cabs(h_path(-15, 15.0 * flo_hz + fif_hz, 1)));
+    $display("h14 = %.10g", cabs(h_path(-14, 14.0 * flo_hz + fif_hz, 1)));
+
+    // Report a cancelled image at the cap rather than as an infinity
+    if (image <= wanted * 10.0 ** (-rejection_cap_db / 20.0))
+      $display("hr14_db = %.6f", rejection_cap_db);
+    else
+      $display("hr14_db = %.8f", db(wanted / image));
+    $display("sum15 = %.10g", cabs(pair_sum(-15, 15.0 * flo_hz + fif_hz)));
+    $display("sum14 = %.10g", cabs(pair_sum(-14, 14.0 * flo_hz + fif_hz)));
+  endtask
+
+  // Each k takes the input tone that lands on the IF, f = IF - k f_LO
+  task automatic report_harmonics(input int kmin, input int kmax);
+    real f;
+    for (int k = kmin; k <= kmax; k++) begin
+      f = fif_hz - k * flo_hz;
+      $display("h_%s = %.10g", k_name(k), cabs(h_path(k, f, 1)));
+      $display("sum_%s = %.10g", k_name(k), cabs(pair_sum(k, f)));
+      $display("out_%s = %.10g", k_name(k), cabs(port_to_output(k, f)));
+    end
+  endtask
+
+  // Rejection of every other harmonic that lands on the IF, relative to k = -15
+  task automatic report_rejection(input int kmax);
+    real wanted, worst, level;
+    int worst_k;
+    wanted = cabs(port_to_output(-15, 15.0 * flo_hz + fif_hz));
+    worst = 0.0;
+    worst_k = 0;
+    for (int k = -kmax; k <= kmax; k++) begin
+      if (k == -15) continue;
+      level = cabs(port_to_output(k, fif_hz - k * flo_hz));
+      if (level > worst) begin
+        worst = level;
+        worst_k = k;
+      end
+    end
+    $display("flo_hz = %.6g", flo_hz);
+    $display("worst_k = %0d", worst_k);
+    $display("worst_rejection_db = %.4f", db(wanted / worst));
+    for (int k = -33; k <= 3; k += 6)
+      if (k != -15) $display("rejection_%s_db = %.4f", k_name(k), db(wanted / cabs(port_to_output(k, fif_hz - k * flo_hz))));
+    $display("rejection_p15_db = %.4f", db(wanted / cabs(port_to_output(15, fif_hz - 15 * flo_hz))));
+  endtask
+
+  // Noise power densities folded onto one IF, referred to the pair-difference sum
+  // The source and each switch are thermal; a switch adds its noise to its own path only.
+  task automatic report_noise(input real fmin, input real fmax, input int points, input int kmax);
+    real f_if, f_in, source, switches, dsb, term, tail_source, tail_switch, kelvin;
+    complex_t h;
+    kelvin = temp_c + 273.15;
+    for (int i = 0; i < points; i++) begin
+      f_if = fmin * (fmax / fmin) ** (real'(i) / (points - 1));
+      source = 0.0;
+      switches = 0.0;
+      dsb = 0.0;
+      tail_source = 0.0;
+      tail_switch = 0.0;
+      for (int k = -kmax; k <= kmax; k++) begin
+        f_in = f_if - k * flo_hz;
+        h = cx(0.0, 0.0);
+        for (int p = 0; p < 3; p++)
+          h = cadd(h, csub(h_path(k, f_in, plus_path[p]), h_path(k, f_in, minus_path[p])));
+        term = cabs(h) ** 2;
+        source += term;
+        if (k == -15 || k == 15) dsb += term;
+        if (k == kmax - 3 || k == -kmax + 3) tail_source += term * (kmax - 3) / 6.0;
+        for (int n = 1; n <= 6; n++) begin
+          term = r_ohm[n] / rs_ohm * kelvin / t0_kelvin * cabs(h_path(k, f_in, n)) ** 2;
+          switches += term;
+          if (k == kmax || k == -kmax) tail_switch += term * kmax;
+        end
+      end
+
+      // Add the 1/k^2 tail beyond kmax
+      source += tail_source;
+      switches += tail_switch;
+      $display("noise_f%0d = %.6g", i, f_if);
+      $display("noise_source%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * source);
+      $display("noise_switch%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * switches);
+      $display("noise_dsb%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * dsb);
+      $display("noise_tail%0d = %.6g", i, (tail_source + tail_switch) / (source + switches));
+    end
+  endtask
+
+  // ---------------------------------------------------------------- time-domain form
+
+  // Exact update of dv/dt = (x - v) / RC over one step with the input linear across it
+  function automatic real path_step(input real v, input real x0, input real x1, input real step, input real rc);
+    real slope, decay;
+    slope = (x1 - x0) / step;
+    decay = $exp(-step / rc);
+    return x1 - slope * rc + (v - x0 + slope * rc) * decay;
+  endfunction
+
+  // Direct integration of one path driven by e^(j 2 pi f t), then the Fourier coefficient at f + k f_LO
+  task automatic direct_path(input int k, input real f, input int n, output real magnitude);
+    real ts, rc, tau, step, t, v_re, v_im, x0_re, x0_im, x1_re, x1_im, beta;
+    real sum_re, sum_im, weight, phase, settle_periods;
+    int periods, steps_window, steps_period;
+    ts = 1.0 / flo_hz;
+    rc = (rs_ohm + r_ohm[n]) * c_f[n];
+    tau = tau_s[n];
+    steps_window = 250;
+    step = tau / steps_window;
+    steps_period = $rtoi($ceil(ts / step));
+    beta = $exp(-tau / rc);
+    settle_periods = $ceil(20.0 / (tau / rc)) + 2.0;
+    periods = $rtoi(settle_periods);
+    v_re = 0.0;
+    v_im = 0.0;
+
+    // Settle: windows [m T_s - tau, m T_s], hold in between
+    for (int m = 1; m <= periods; m++) begin
+      t = m * ts - tau;
+      for (int i = 0; i < steps_window; i++) begin
+        x0_re = $cos(2.0 * pi * f * t);
+        x0_im = $sin(2.0 * pi * f * t);
+        x1_re = $cos(2.0 * pi * f * (t + step));
+        x1_im = $sin(2.0 * pi * f * (t + step));
+        v_re = path_step(v_re, x0_re, x1_re, step, rc);
+        v_im = path_step(v_im, x0_im, x1_im, step, rc);
+        t += step;
+      end
+    end
+
+    // Integrate v e^(-j 2 pi (f + k f_LO) t) over the next period by the trapezoid rule
+    sum_re = 0.0;
+    sum_im = 0.0;
+    step = ts / steps_period;
+    t = periods * ts;
+    for (int i = 0; i <= steps_period; i++) begin
+      if (t > (periods + 1) * ts - tau + 0.5 * step && i > 0) begin
+        x0_re = $cos(2.0 * pi * f * (t - step));
+        x0_im = $sin(2.0 * pi * f * (t - step));
+        x1_re = $cos(2.0 * pi * f * t);
+        x1_im = $sin(2.0 * pi * f * t);
+        v_re = path_step(v_re, x0_re, x1_re, step, rc);
+        v_im = path_step(v_im, x0_im, x1_im, step, rc);
+      end
+      weight = (i == 0 || i == steps_period) ? 0.5 : 1.0;
+      phase = -2.0 * pi * (f + k / ts) * t;
+      sum_re += weight * (v_re * $cos(phase) - v_im * $sin(phase));
+      sum_im += weight * (v_re * $sin(phase) + v_im * $cos(phase));
+      t += step;
+    end
+    magnitude = $sqrt(sum_re * sum_re + sum_im * sum_im) / steps_period;
+  endtask
+
+  // Large-signal pair: the tail current bounds the output current, small-signal slope gm
+  function automatic real pair_current(input int p, input real vd);
+    return itail_a[p] * $tanh(gm_s[p] * vd / itail_a[p]);
+  endfunction
+
+  // Time-step the six paths and the pairs under a real tone at the port; IF amplitude by single-bin DFT
+  task automatic transient(input real amplitude, input real f, output real output_amplitude);
+    real ts, step, t, t_next, start, stop_time, v[1:6], w_start, w_end, a, b, rc;
+    real x_a, x_b, out, sum_re, sum_im, vd, max_rc_ratio;
+    int settle_if, steps_if, per_lo;
+    ts = 1.0 / flo_hz;
+    per_lo = 1200;
+    step = ts / per_lo;
+
+    // Settle for whole IF periods, long enough for the slowest path to forget its start
+    max_rc_ratio = 0.0;
+    for (int n = 1; n <= 6; n++)
+      if ((rs_ohm + r_ohm[n]) * c_f[n] / tau_s[n] > max_rc_ratio) max_rc_ratio = (rs_ohm + r_ohm[n]) * c_f[n] / tau_s[n];
+    settle_if = $rtoi($ceil((30.0 * max_rc_ratio + 2.0) / (flo_hz / fif_hz)));
+    if (settle_if < 1) settle_if = 1;
+    steps_if = $rtoi(flo_hz / fif_hz + 0.5) * per_lo;
+    for (int n = 1; n <= 6; n++) v[n] = 0.0;
+    sum_re = 0.0;
+    sum_im = 0.0;
+    t = 0.0;
+    start = settle_if / fif_hz;
+    for (int i = 0; i < (settle_if + 1) * steps_if; i++) begin
+      t_next = (i + 1) * step;
+
+      // Advance each path over the part of this step inside its window
+      for (int n = 1; n <= 6; n++) begin
+        w_end = (n - 1) * ts / 6.0 + delay_s[n];
+        w_end = w_end + ts * $ceil((t - w_end) / ts);
+        w_start = w_end - tau_s[n];
+        if (w_start > t) begin
+          w_end = w_end - ts;
+          w_start = w_start - ts;
+        end
+        for (int pass = 0; pass < 2; pass++) begin
+          a = (w_start > t) ? w_start : t;
+          b = (w_end < t_next) ? w_end : t_next;
+          if (b > a) begin
+            rc = (rs_ohm + r_ohm[n]) * c_f[n];
+            x_a = vth_gain * amplitude * $cos(2.0 * pi * f * a);
+            x_b = vth_gain * amplitude * $cos(2.0 * pi * f * b);
+            v[n] = path_step(v[n], x_a, x_b, b - a, rc);
+          end
+          w_end = w_end + ts;
+          w_start = w_start + ts;
+        end
+      end
+      t = t_next;
+
+      // Output and DFT over the last IF period
+      if (t > start + 0.5 * step) begin
+        out = 0.0;
+        for (int p = 0; p < 3; p++) out += pair_current(p, v[plus_path[p]] - v[minus_path[p]]) * zload_ohm / 2.0;
+        sum_re += out * $cos(2.0 * pi * fif_hz * t);
+        sum_im -= out * $sin(2.0 * pi * fif_hz * t);
+      end
+    end
+    output_amplitude = 2.0 * $sqrt(sum_re * sum_re + sum_im * sum_im) / steps_if;
+  endtask
+
+  // Input 1 dB compression: sweep the available port power in 1 dB steps
+  task automatic report_compression(input real pmin_dbm, input real pmax_dbm);
+    real f, p_dbm, amplitude, out, small_gain, gain, last_gain, last_p, p1db;
+    bit found;
+    f = 15.0 * flo_hz + fif_hz;
+    found = 0;
+    p1db = 0.0;
+    last_p = pmin_dbm;
+    last_gain = 0.0;
+    for (p_dbm = pmin_dbm; p_dbm <= pmax_dbm + 1e-9; p_dbm += 1.0) begin
+      amplitude = $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (p_dbm / 10.0));
+      transient(amplitude, f, out);
+      gain = db(out / amplitude);
+      if (p_dbm == pmin_dbm) begin
+        small_gain = gain;
+        $display("gain_td_db = %.6f", gain);
+        $display("sweep_start_dbm = %.2f", pmin_dbm);
+      end
+      $display("sweep_%0d = %.6f", $rtoi(p_dbm - pmin_dbm + 0.5), gain);
+      if (!found && gain <= small_gain - 1.0) begin
+        p1db = last_p + (p_dbm - last_p) * (small_gain - 1.0 - last_gain) / (gain - last_gain);
+        found = 1;
+      end
+      last_p = p_dbm;
+      last_gain = gain;
+    end
+    if (!found) stop($sformatf("no 1 dB compression up to %g dBm", pmax_dbm));
+    $display("p1db_dbm = %.4f", p1db);
+  endtask
+
+  // ---------------------------------------------------------------- run
+
+  task automatic set_pairs(input int a_plus, input int a_minus, input int b_plus, input int b_minus,
+                           input int c_plus, input int c_minus);
+    plus_path[0] = a_plus;
+    minus_path[0] = a_minus;
+    plus_path[1] = b_plus;
+    minus_path[1] = b_minus;
+    plus_path[2] = c_plus;
+    minus_path[2] = c_minus;
+  endtask
+
+  int kmin, kmax, points;
+  real flo, fmin, fmax, pmin, pmax, magnitude;
+  string pairing;
+
+  initial begin
+
+    list_names();
+    if (!$value$plusargs("params=%s", param_file)) stop("no +params=FILE given");
+    if (!$value$plusargs("mode=%s", mode)) mode = "gain";
+    read_params(param_file);
+    take_params();
+    if ($value$plusargs("flo=%f", flo)) begin
+      if (!(flo > 0.0)) stop("+flo must be positive");
+      retune(flo);
+    end
+
+    // Pairing, or the same-sign pairing (1,4), (2,5), (3,6) for comparison
+    if (!$value$plusargs("pairing=%s", pairing)) pairing = "design";
+    if (pairing == "design") begin
+      set_pairs(1, 4, 3, 6, 5, 2);
+    end else if (pairing == "same_sign") begin
+      set_pairs(1, 4, 2, 5, 3, 6);
+    end else begin
+      stop($sformatf("unknown pairing %s", pairing));
+    end
+
+    $display("model: %s, mode %s, f_LO %g Hz, IF %g Hz, pairing %s", param_file, mode, flo_hz, fif_hz, pairing);
+    report_gain();
+    if (mode == "gain") begin
+    end else if (mode == "harmonics") begin
+      if (!$value$plusargs("kmin=%d", kmin)) kmin = -30;
+      if (!$value$plusargs("kmax=%d", kmax)) kmax = 30;
+      report_harmonics(kmin, kmax);
+    end else if (mode == "rejection") begin
+      if (!$value$plusargs("kmax=%d", kmax)) kmax = 60;
+      report_rejection(kmax);
+    end else if (mode == "direct") begin
+      $display("model: integrating path 1 in time");
+      direct_path(-15, 15.0 * flo_hz + fif_hz, 1, magnitude);
+      $display("h15_td = %.10g", magnitude);
+      direct_path(-14, 14.0 * flo_hz + fif_hz, 1, magnitude);
+      $display("h14_td = %.10g", magnitude);
+    end else if (mode == "transient") begin
+      if (!$value$plusargs("pin=%f", pmin)) pmin = -40.0;
+      transient($sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0)), 15.0 * flo_hz + fif_hz, magnitude);
+      $display("gain_td_db = %.6f", db(magnitude / $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0))));
+    end else if (mode == "compression") begin
+      if (!$value$plusargs("pmin=%f", pmin)) pmin = -30.0;
+      if (!$value$plusargs("pmax=%f", pmax)) pmax = 5.0;
+      report_compression(pmin, pmax);
+    end else if (mode == "noise") begin
+      if (!$value$plusargs("fmin=%f", fmin)) fmin = 1e6;
+      if (!$value$plusargs("fmax=%f", fmax)) fmax = 100e6;
+      if (!$value$plusargs("points=%d", points)) points = 9;
+      if (!$value$plusargs("kmax=%d", kmax)) kmax = 300;
+      if (points < 2) stop("+points must be at least 2");
+      report_noise(fmin, fmax, points, kmax);
+    end else begin
+      stop($sformatf("unknown mode %s", mode));
+    end
+    $display("model: done");
+    $finish;
+  end
+
+endmodule
