@@ -340,9 +340,12 @@ module hamlet_fold_model;
   endtask
 
   // Noise power densities folded onto one IF, referred to the pair-difference sum
-  // The source and each switch are thermal; a switch adds its noise to its own path only.
+  // The source and each switch are thermal, and a switch adds its noise to its own path only.
+  // Beyond kmax the terms fall as 1/k^2, and that tail is added from the last terms.
+  complex_t path_hk[1:6];
+
   task automatic report_noise(input real fmin, input real fmax, input int points, input int kmax);
-    real f_if, f_in, source, switches, dsb, term, tail_source, tail_switch, kelvin;
+    real f_if, f_in, source, switches, dsb, term, tail_source, tail_switch, kelvin, path_term;
     complex_t h;
     kelvin = temp_c + 273.15;
     for (int i = 0; i < points; i++) begin
@@ -354,27 +357,26 @@ module hamlet_fold_model;
       tail_switch = 0.0;
       for (int k = -kmax; k <= kmax; k++) begin
         f_in = f_if - k * flo_hz;
+        for (int n = 1; n <= 6; n++) path_hk[n] = h_path(k, f_in, n);
         h = cx(0.0, 0.0);
-        for (int p = 0; p < 3; p++)
-          h = cadd(h, csub(h_path(k, f_in, plus_path[p]), h_path(k, f_in, minus_path[p])));
+        for (int p = 0; p < 3; p++) h = cadd(h, csub(path_hk[plus_path[p]], path_hk[minus_path[p]]));
         term = cabs(h) ** 2;
         source += term;
         if (k == -15 || k == 15) dsb += term;
-        if (k == kmax - 3 || k == -kmax + 3) tail_source += term * (kmax - 3) / 6.0;
-        for (int n = 1; n <= 6; n++) begin
-          term = r_ohm[n] / rs_ohm * kelvin / t0_kelvin * cabs(h_path(k, f_in, n)) ** 2;
-          switches += term;
-          if (k == kmax || k == -kmax) tail_switch += term * kmax;
-        end
-      end
 
-      // Add the 1/k^2 tail beyond kmax
+        // Tails from the last six harmonics at each end
+        if ($abs(k) > kmax - 6) tail_source += term * (kmax - 3) / 6.0;
+        path_term = 0.0;
+        for (int n = 1; n <= 6; n++) path_term += r_ohm[n] / rs_ohm * kelvin / t0_kelvin * cabs(path_hk[n]) ** 2;
+        switches += path_term;
+        if ($abs(k) > kmax - 6) tail_switch += path_term * kmax / 6.0;
+      end
       source += tail_source;
       switches += tail_switch;
-      $display("noise_f%0d = %.6g", i, f_if);
-      $display("noise_source%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * source);
-      $display("noise_switch%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * switches);
-      $display("noise_dsb%0d = %.6g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * dsb);
+      $display("noise_f%0d = %.8g", i, f_if);
+      $display("noise_source%0d = %.8g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * source);
+      $display("noise_switch%0d = %.8g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * switches);
+      $display("noise_dsb%0d = %.8g", i, 4.0 * boltzmann * t0_kelvin * rs_ohm * dsb);
       $display("noise_tail%0d = %.6g", i, (tail_source + tail_switch) / (source + switches));
     end
   endtask
