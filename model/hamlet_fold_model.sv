@@ -393,7 +393,7 @@ module hamlet_fold_model;
 
   // Direct integration of one path driven by e^(j 2 pi f t), then the Fourier coefficient at f + k f_LO
   task automatic direct_path(input int k, input real f, input int n, output real magnitude);
-    real ts, rc, tau, step, t, v_re, v_im, x0_re, x0_im, x1_re, x1_im, beta;
+    real ts, rc, tau, step, t, v_re, v_im, x0_re, x0_im, x1_re, x1_im;
     real sum_re, sum_im, weight, phase, settle_periods;
     int periods, steps_window, steps_period;
     ts = 1.0 / flo_hz;
@@ -402,7 +402,6 @@ module hamlet_fold_model;
     steps_window = 250;
     step = tau / steps_window;
     steps_period = $rtoi($ceil(ts / step));
-    beta = $exp(-tau / rc);
     settle_periods = $ceil(20.0 / (tau / rc)) + 2.0;
     periods = $rtoi(settle_periods);
     v_re = 0.0;
@@ -452,11 +451,15 @@ module hamlet_fold_model;
 
   // Time-step the six paths and the pairs under a real tone at the port; IF amplitude by single-bin DFT
   task automatic transient(input real amplitude, input real f, output real output_amplitude);
-    real ts, step, t, t_next, start, stop_time, v[1:6], w_start, w_end, a, b, rc;
-    real x_a, x_b, out, sum_re, sum_im, vd, max_rc_ratio;
+    real ts, step, t, t_next, start, v[1:6], w_start, w_end, a, b, rc;
+    real x_a, x_b, out, sum_re, sum_im, max_rc_ratio;
     int settle_if, steps_if, per_lo;
     ts = 1.0 / flo_hz;
     per_lo = 1200;
+
+    // Refuse an IF that is not a whole fraction of f_LO, because the DFT window must hold whole periods of both
+    if ($abs(flo_hz / fif_hz - $rtoi(flo_hz / fif_hz + 0.5)) > 1e-6 * flo_hz / fif_hz)
+      stop($sformatf("%s: the time-domain form needs f_LO / IF to be a whole number, got %g", param_file, flo_hz / fif_hz));
     step = ts / per_lo;
 
     // Settle for whole IF periods, long enough for the slowest path to forget its start

@@ -6,7 +6,7 @@ The noise estimate counts on the load resistors making thermal noise. The kit's 
 
 ## Run
 
-benches/blocks/rppd_noise.spice puts one load-sized rppd (w 2 µm, l 1.9 µm) in series with 1 MΩ to ground and compares the output noise density with 4kT times the two in parallel. The resistance comes from the operating point of the same deck. It was run with `tclsh scripts/blocksim.tcl CORNER benches/blocks/rppd_noise.spice tk=KELVIN` on commit 07977d5 (ngspice .noise, default sparse solver, no KLU).
+benches/blocks/rppd_noise.spice puts one load-sized rppd (w 2 µm, l 1.9 µm) in series with 1 MΩ to ground and compares the output noise density with 4kT times the two in parallel. The resistance comes from the operating point of the same deck. It was run with `tclsh scripts/blocksim.tcl CORNER benches/blocks/rppd_noise.spice tk=KELVIN` on the deck of commit 1d774a2 (ngspice .noise with .options sparse, and the log reports SPARSE 1.3, so KLU was not used).
 
 | Corner | tk (K) | rppd (Ω) | Output noise at 1 MHz (V²/Hz) | 4kTR (V²/Hz) | Ratio at 1 MHz | Ratio at 100 MHz |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,149 @@
+# Real-number model
+
+The model describes hamlet-fold as six switched-RC paths and three transconductor pairs, and is written in SystemVerilog that runs in Icarus (`iverilog -g2012`). It gives the conversion gain, each path's harmonic transfer functions H_k, the rejection of the image at 14 f_LO + IF, the folded noise and, in a time-domain form, the compression. It is built from model/complex_math.sv (a packed pair of reals with the complex operations) and model/hamlet_fold_model.sv.
+
+## Equations
+
+A tone e^{j2πft} at the switch node leaves each path as the sum over k of H_k(f) e^{j2π(f + k f_LO)t}. The wanted tone f = 15 f_LO + IF therefore reaches the IF through k = −15, and the image 14 f_LO + IF through k = −14. The known-answer tests hold the model to this convention.
+
+Each path takes H_eq from the adjoint network (equation 3.7 of the thesis, "A 25-39 GHz Mixer First Receiver Employing Direct Down-Conversion of the 15th Harmonic of Clocking Frequency", section 3.1). Its H_k is built from the hold between windows, the decay of the held value inside the window and the tracking of the input. With T_h = T_s − τ, f_k = f + k f_s, b = 1/RC + j2πf_k, a_k the Fourier coefficient of the window [T_h, T_s] and the window sampled at its end:
+
+H_k = (H_eq/T_s)·[(1 − e^{−j2πf_k T_h})/(j2πf_k) + e^{−j2πf_k T_h}·(1 − e^{−bτ})/b] + [T_s a_k − e^{−j2πk f_s T_h}·(1 − e^{−bτ})/b] / [T_s (1 + j2πf RC)]
+
+Equation 3.11 of the thesis as printed leaves out the hold and reads about 18 dB low (finding R1 of the design review), so it is not used. Path n has its own R_n = rs_ohm + r_on,n, C_n, on-time τ_n and sampling-edge delay d_n. Its window ends at (n − 1) T_LO/6 + d_n, and that time t_n multiplies H_k by e^{−j2πk f_s t_n} (equation 3.13 of the same thesis, section 3.2).
+
+The pairs combine the paths as v1 − v4 (gm_a), v3 − v6 (gm_b) and v5 − v2 (gm_c), which is equation 3.16 of the thesis. The output is
+
+v_out,diff = vth_gain · Σ_pairs gm_pair · (v_plus − v_minus) · zload_ohm / 2
+
+where vth_gain takes the matched port voltage to the open-circuit switch node.
+
+The time-domain form steps each path capacitor with the exact exponential update for an input that is linear across the step, and holds it between windows. A step that crosses a window edge is split at the edge. For compression each pair follows i = I_tail · tanh(gm·v_d / I_tail), which has the small-signal gm and saturates at the tail current.
+
+## Parameter file
+
+A parameter file holds one `name value` pair a line, and `#` starts a comment. The model stops with $fatal (exit code 1) and a message that names the file, and the line or the parameter, for a missing file, a missing name, an unknown name, a name given twice, a value that is not a number, a line with other than two words, a non-positive R, C, τ, gm, f_LO, IF or load, and a window no shorter than T_LO.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| flo_hz, fif_hz | Hz | LO frequency and IF |
+| rs_ohm | Ω | Thevenin resistance of the source and match at the switch node |
+| vth_gain | | open-circuit switch-node voltage over the matched port voltage |
+| r1_ohm to r6_ohm | Ω | switch on-resistance of each path |
+| c1_f to c6_f | F | path capacitor with the transconductor's gate |
+| tau1_s to tau6_s | s | on-time of each path |
+| delay1_s to delay6_s | s | delay of each path's sampling edge from its ideal place |
+| gm_a_s, gm_b_s, gm_c_s | S | small-signal gm of each pair |
+| zload_ohm | Ω | magnitude of the differential load at the IF, next stage included |
+| itail_a_a, itail_b_a, itail_c_a | A | optional, tail current of each pair for the compression law (default 0.6 mA) |
+| port_ohm | Ω | optional, port resistance for the input power (default 50) |
+| temp_c | °C | optional, switch temperature for the noise (default 27) |
+
+## Running it
+
+You call the model from Tcl through scripts/model.tcl, which compiles it once into build/model/ of the source tree (or the folder you give to `model::build_folder`) and works from any current folder:
+
+    source scripts/model.tcl
+    set figures [model::run model/params/tt.txt]
+    dict get $figures gain_db
+
+`model::run PARAMFILE ?PLUSARGS?` returns a dict of the `name = number` lines. It raises an error when vvp exits non-zero, when the output holds an error, a warning or a value that is not a number, when the run does not reach its end, or when a figure of the mode is missing. You can also run the image directly with `vvp -n build/model/hamlet_fold_model.vvp +params=FILE +mode=MODE`.
+
+| Plusarg | Effect |
+|---|---|
+| +mode=gain | default: gain_db, h15, h14, hr14_db, sum15, sum14 (every mode prints these) |
+| +mode=harmonics +kmin=K +kmax=K | for each k: h_K (\|H_k\| of path 1), sum_K (\|Σ pair differences\| with unit weights) and out_K (port to output), with the input at IF − k f_LO; K is written m15 for −15 and p3 for +3 |
+| +mode=rejection +kmax=K | worst_k, worst_rejection_db and rejection_K_db for k = −33 to +3 in steps of 6, and k = +15 |
+| +mode=direct | h15_td and h14_td of path 1 by direct integration in time |
+| +mode=transient +pin=DBM | gain_td_db of the time-domain form at one input power |
+| +mode=compression +pmin=DBM +pmax=DBM | gain_td_db, sweep_start_dbm, sweep_N (gain at pmin + N dBm) and p1db_dbm |
+| +mode=noise +fmin +fmax +points +kmax | folded source, switch and DSB noise densities at each IF point |
+| +flo=HZ | moves f_LO, sets the IF to f_LO/20 and keeps each window's gap to the next |
+| +pairing=same_sign | the wrong pairing (1,4), (2,5), (3,6), for comparison |
+
+The figures are:
+
+| Figure | Meaning |
+|---|---|
+| gain_db | 20 log10 of the IF output over the matched port voltage at 15 f_LO + IF |
+| h15, h14 | \|H_−15\| and \|H_−14\| of path 1, of the source EMF |
+| hr14_db | wanted tone over the 14 f_LO + IF tone at the output; a residual more than 200 dB down is printed as 200 |
+| sum15, sum14 | \|Σ pair differences\| at k = −15 and −14 with unit weights |
+
+## Tests
+
+`make model_test` runs tests/model_test.tcl, and `make test` runs it through tests/run.tcl. It takes about 6 s. Each known answer is checked by two routes. The closed form is the H_k above. The direct route integrates one path capacitor in time under e^{j2πft}, 250 steps a window, until its start has decayed by e^{−20}, and takes the Fourier coefficient at f + k f_LO over the next LO period by the trapezoid rule. The cases sit in tests/cases/model/ with f_LO 0.7 GHz, IF 35 MHz, τ = T_LO/6 and no delay. The figures below are from commit 1d774a2.
+
+| Case | Expected | Closed form | Direct integration |
+|---|---|---|---|
+| \|H_−15\|, 100 Ω, 1 pF | 0.170 | 0.1697657101 | 0.1697247999 |
+| \|H_−15\|, 100 Ω, 2 pF | 0.135 | 0.1345468805 | 0.1344976592 |
+| \|H_−15\|, 60 Ω, 5 pF | 0.123 | 0.1233473454 | 0.1232942402 |
+| \|H_−15\|, 1 kΩ, 10 pF | 0.0096 | 0.009622409695 | 0.009616638892 |
+| \|H_−14\|, 100 Ω, 1 pF | 0.171 | 0.1711013382 | 0.1709888091 |
+
+Each must lie within 1% of the expected value, and the two routes within 0.1% of each other. The test also checks these:
+
+- With six equal paths, the design pairing passes k = −15, −9, −3 and +3 as six times one path and cancels every other k from −16 to +6, −14 among them.
+- The same-sign pairing (1,4), (2,5), (3,6) passes k = ±1, 5 and −13 as four paths and k = −15 and −3 as two paths. It still cancels even k, −14 among them, because k = −14 sees paths n and n+3 in phase. Its loss at k = −15 is 9.5 dB and it lets tones at 13 f_LO and 17 f_LO in.
+- A 1 ps late sampling edge on path 4 gives hr14_db = 39.706 dB, within 0.1 dB of the small-angle estimate 20 log10(6 h15 / (h14 · 2π · 14 f_LO · 1 ps)).
+- The time-domain form at −40 dBm gives 7.947 dB against 7.952 dB from the closed form (model/params/tt.txt), within 0.05 dB.
+- A missing file and five garbled files exit non-zero with the file and the line or name in the message, and model::run refuses each.
+
+## Parameters used for the sweeps
+
+The corner files in model/params/ hold the architecture plan's first-cut values, not block-run values: 50 Ω source through a 1:1 match (vth_gain 2), 50 Ω switches, 1 pF path capacitors, windows of T_LO/6 at 0.7 GHz and no skew. The slow and fast files move the capacitors and the load by the kit's ±10% MIM and rppd spread. gm is 4.5 mS at tt and slow and 4.07 mS at fast, where the plan expects a pair gain near 1. The drawn design uses smaller path capacitors (0.4 pF and the gate, note "Path capacitor too large for the 15th harmonic"), so these figures describe the plan, not the circuit, until block runs replace the files.
+
+## Sweeps
+
+These targets run outside CI. The figures below are from the model on commit 1d774a2.
+
+### Harmonics
+
+`make model-harmonics` prints |H_k| of path 1 and the port-to-output gain for k = −30 to +30 at tt, slow and fast. It writes build/model/harmonics.dat and draws doc/model_harmonics.png with `gnuplot -e "which='harmonics'; data='build/model/harmonics.dat'; output='doc/model_harmonics.png'" scripts/plot_model.gp`. scripts/need_gnuplot.sh installs gnuplot-nox with apt-get when it is missing.
+
+| Corner | gain_db | h15 | h14 | Gain at k = −3 | k = −9 | k = −21 | k = +15 |
+|---|---|---|---|---|---|---|---|
+| tt | 7.952 | 0.16977 | 0.17110 | 20.14 dB | 12.22 dB | 5.08 dB | 7.95 dB |
+| slow | 8.379 | 0.16252 | 0.16258 | 20.82 dB | 12.68 dB | 5.50 dB | 8.38 dB |
+| fast | 6.657 | 0.17911 | 0.18197 | 18.52 dB | 10.89 dB | 3.79 dB | 6.66 dB |
+
+![Harmonic transfer functions](model_harmonics.png)
+
+Only k = 3 (mod 6) survives the pairs. k = +15 is the lower sideband at 15 f_LO − IF and has the full gain, as in any conversion to a real baseband.
+
+### Rejection over the band
+
+`make model-rejection` sweeps f_LO from 0.6 to 0.8 GHz in 25 MHz steps (RF 9.03 to 12.04 GHz), keeping each window's gap, and prints the wanted gain over the gain of each other surviving harmonic (build/model/rejection.dat, doc/model_rejection.png). The model has no RF filtering: the source is flat in frequency, so these figures are the paths and pairs alone.
+
+| Corner | k = −3 | k = −9 | k = −21 | k = −27 |
+|---|---|---|---|---|
+| tt, f_LO 0.6 / 0.7 / 0.8 GHz | −11.70 / −12.19 / −12.54 dB | −4.21 / −4.27 / −4.31 dB | 2.86 / 2.88 / 2.89 dB | 5.01 / 5.04 / 5.05 dB |
+| slow, worst (k = −3) | −12.01 / −12.44 / −12.75 dB | | | |
+| fast, worst (k = −3) | −11.31 / −11.86 / −12.27 dB | | | |
+
+A negative figure means the tone has more gain than the wanted one. Tones at 3 f_LO and 9 f_LO must be taken out by the match, never by the paths.
+
+### Compression
+
+`make model-compression` sweeps the port power from −30 to +5 dBm in 1 dB steps on the time-domain form, 1200 steps an LO period, and takes the IF by single-bin DFT over the last IF period after the paths have settled (build/model/compression.dat). Only the pairs' tanh law compresses; the switches are linear in the model.
+
+| Corner | Input 1 dB compression | Small-signal gain, time domain | Closed form |
+|---|---|---|---|
+| tt | −7.71 dBm | 7.941 dB | 7.952 dB |
+| slow | −7.27 dBm | 8.369 dB | 8.379 dB |
+| fast | −7.37 dBm | 6.646 dB | 6.657 dB |
+
+## Noise figure estimate
+
+The bench noise (benches/noise.tcl, a command bench listing hf_gm, hf_load and hf_bias) gives an estimate of the DSB noise figure from 1 to 100 MHz. It writes a deck behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the bias, the three pairs driven by noiseless sources at 0 V, the load and the next stage of benches/stimulus.spice, and runs .ac and .noise with the Sparse solver (the run fails when the log does not report it). The model then folds the source's thermal noise through the six-path kernel at every harmonic that lands on the IF (|k| up to 300, with a 1/k² tail), and each switch's noise through its own path. The DSB reference is the source noise on k = −15 and +15. The chain's gain from .ac scales the folded densities to the output, and the chain's own output noise comes from .noise. The kit's rppd was checked to make 4kTR of thermal noise first (note "Thermal noise of the kit's rppd").
+
+You run it with `signoff sim signoff/hamlet_fold.toml noise --corner tt --out build/signoff/model-noise-tt`. It used model/params/CORNER.txt (first-cut values) on the circuit of commit 1d774a2.
+
+| Corner | nf_dsb_db (estimate) | Passive part alone | Chain's share of the output noise |
+|---|---|---|---|
+| tt | 18.61 dB | 16.54 dB | 38.0% |
+| slow | 17.88 dB | 16.21 dB | 31.9% |
+| fast | 19.08 dB | 16.70 dB | 42.2% |
+
+The estimate misses the 16 dB limit at every corner. Most of it is the source's own noise at 3 f_LO and 9 f_LO, which the pairs pass with 12 dB and 4 dB more gain than the wanted harmonic, and the switches' noise, which at 50 Ω equals the source's. The model's source is flat in frequency, so the match's selectivity, which shunts the switch node at 2 GHz through its shunt coil, is left out. The estimate is therefore pessimistic on the passive side, and it uses the plan's first-cut path values rather than the drawn ones.
