@@ -13,14 +13,18 @@ module sequencer_tb;
     logic pd = 1'bx;
     logic run = 1'b0;
     logic bias_en, cnt_rst_n, pre_en, ready;
+    logic [3:0] outputs;
     int passed = 0;
     int failed = 0;
     int edges = 0;
     int late = 0;
-    int violations = 0;
+    int unknown = 0;
+    int stops = 0;
     int bias_edge, ready_edge, release_edge, stop_edge;
 
     hf_sequencer dut (.*);
+
+    assign outputs = {bias_en, cnt_rst_n, pre_en, ready};
 
     // Prescaler model
     // seq_clk gives LAG more rising edges after pre_en falls and then stops
@@ -41,10 +45,10 @@ module sequencer_tb;
     always @(bias_en, cnt_rst_n, pre_en, ready, pd) begin
         #1;
         if ((^{bias_en, cnt_rst_n, pre_en, ready}) === 1'bx) begin
-            violations++;
+            unknown++;
             $display("unknown output at %0t ps (%b%b%b%b)", $time, bias_en, cnt_rst_n, pre_en, ready);
         end else if (!pre_en && !(bias_en && cnt_rst_n && ready)) begin
-            violations++;
+            stops++;
             $display("seq_clk stopped with bias_en %b cnt_rst_n %b ready %b at %0t ps",
                      bias_en, cnt_rst_n, ready, $time);
         end
@@ -60,6 +64,11 @@ module sequencer_tb;
     endtask
 
     task automatic check_reset(input string name);
+        foreach (outputs[index])
+            if ((^outputs[index]) === 1'bx) begin
+                unknown++;
+                $display("%s: output %0d unknown", name, index);
+            end
         check({name, ": bias_en low"}, bias_en === 1'b0);
         check({name, ": cnt_rst_n low"}, cnt_rst_n === 1'b0);
         check({name, ": pre_en high"}, pre_en === 1'b1);
@@ -120,6 +129,8 @@ module sequencer_tb;
         logic [5:0] state;
         int start;
         int slowest;
+        int stopped;
+        logic held;
 
         // Reset from unknown flops
         $display("reset from unknown state");
@@ -166,14 +177,18 @@ module sequencer_tb;
         #(4 * HALF);
         for (int code = 0; code < 64; code++) begin
             state = code[5:0];
+            stopped = stops;
             {dut.done, dut.armed, dut.first, dut.count} = state;
             #100;
+            held = pre_en !== 1'b1 && !(bias_en === 1'b1 && cnt_rst_n === 1'b1);
             edges = 0;
             run = 1'b1;
             wait_ready();
             start = edges;
             #(8 * HALF);
             check($sformatf("state %b: done within %0d edges", state, LIMIT), start <= LIMIT);
+            check($sformatf("state %b: seq_clk runs until bias_en and cnt_rst_n are high", state),
+                  !held && stops == stopped);
             if (start > slowest)
                 slowest = start;
             check_done($sformatf("state %b", state));
@@ -184,7 +199,9 @@ module sequencer_tb;
 
         $display("all states: done after %0d edges at most", slowest);
 
-        check("no unknown output or early stop", violations == 0);
+        check("no early stop", stops == 0);
+        check("no unknown output", unknown == 0);
+        $display("%0d unknown outputs", unknown);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "sequencer_tb failed");

@@ -1,0 +1,9 @@
+# Timing repair on the built tree
+
+# Reread the constraints so that port delays count from the tree's real arrival
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
