@@ -51,11 +51,11 @@ tests/faults/logic_bias_from_armed.patch decodes bias_en from armed alone. Every
 
 ## Layout through the stock flow
 
-flow/run.sh takes the RTL through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME/Makefile with flow/config.mk), from synthesis to the final report, and then runs the flow's KLayout DRC. It works in $SIGNOFF_DIR, or in build/flow when you run it by hand:
+flow/run.sh takes the RTL through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME/Makefile with flow/config.mk), from synthesis to the final GDS. flow/density_fill.py then adds Activ, GatPoly and Metal1 to Metal5 filler to 6_final.gds, and the flow's own KLayout DRC (`make drc`) checks the filled GDS. It works in $SIGNOFF_DIR, or in build/flow when you run it by hand:
 
     NUM_CORES=2 sh flow/run.sh
 
-The core is 70 um square in a 110 um die, far more than 29 cells need, because the platform's power grid fails with a core narrower than about 55 um. The settings below follow the platform's known traps.
+The core is 70 um square in a 110 um die, far more than 29 cells need, because the platform's power grid fails with a core narrower than about 55 um. The 20 um ring between core and die edge carries most of the density filler. The settings below follow the platform's known traps.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -68,7 +68,37 @@ The core is 70 um square in a 110 um die, far more than 29 cells need, because t
 | FASTROUTE_TCL | layer adjustment 0.3 | |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port delays are set again on the built tree before repair |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2, placed before detailed routing | no decap cells |
-| USE_FILL | 1 | the flow's own metal fill |
+| USE_FILL | 1 | the flow's own metal fill, which clears TopMetal1 and TopMetal2 |
+
+### Density fill
+
+The platform's deck holds the global density rules of a whole chip, measured over the block's bounding box, and the 29 cells fill little of the 110 um die. flow/density_fill.py (KLayout's Python, $PYTHON_EXE) puts the kit's filler layers (datatype 22) into a cell hf_sequencer_density_fill of the top cell. It runs between `make gds` and `make drc`. The original GDS is kept as 6_final_unfilled.gds.
+
+| Filler | Shape | Keep-out |
+|---|---|---|
+| Activ:filler with GatPoly:filler | 4.4 x 3.6 um Activ crossed by two 1.0 um GatPoly bars that overhang it by 0.3 um, on a 5 um grid | GatPoly 1.1 um from Activ, GatPoly, Cont, pSD, nSD:block, SalBlock, NWell and TRANS |
+| Activ:filler alone | 1.8 um squares on a 2.6 um grid, in what is left | 0.42 um from Activ, 1.1 um from GatPoly and Cont, 1 um from NWell and TRANS |
+| Metal1 to Metal5 filler | 4 um squares on a 5 um grid, then 2 um and 1 um squares in what is left | 0.6 um from the layer's own shapes, pins and filler |
+
+Every shape keeps 0.5 um from the die edge. A smaller pass runs only while the layer is below 42% of the die, so Metal2 to Metal5 take the 4 um squares alone. The keep-outs follow the filler rules of the kit's full deck (sg13g2_maximal.lydrc), and the kit filler's wider ones for Activ next to GatPoly, Cont and NWell. The script removes an earlier hf_sequencer_density_fill cell first, so a rerun on a filled GDS gives the same layout.
+
+Note that `make drc` remakes 6_final.gds from the DEF each time, because the merge step depends on the phony check-klayout. flow/run.sh therefore calls it with `-o` on 6_final.gds, so that make takes the filled file as it stands.
+
+| Layer | Density over the die | Deck's range |
+|---|---|---|
+| Activ | 38.7% | 35 to 55% |
+| GatPoly | 23.4% | at least 15% |
+| Metal1 | 37.7% | 35 to 60% |
+| Metal2 | 42.1% | 35 to 60% |
+| Metal3 | 44.8% | 35 to 60% |
+| Metal4 | 45.7% | 35 to 60% |
+| Metal5 | 43.9% | 35 to 60% |
+| TopMetal1 | 28.8% | 25 to 70% |
+| TopMetal2 | 29.9% | 25 to 70% |
+
+The filler is drawn in the GDS only, so 6_final.odb and 6_final.spef do not hold it, and the slack below leaves out its coupling to the routes.
+
+### Constraints and figures
 
 flow/hf_sequencer.sdc constrains seq_clk at 800 MHz (1.25 ns), a third above the 600 MHz that seq_clk reaches at f_LO 0.8 GHz. It sets 5% derates, early and late, a clock uncertainty of 0.1 ns for setup and 0.05 ns for hold, output delays of a fifth of the period from the mean clock arrival, and a driver of sg13g2_buf_4 on every input. pd is asynchronous, so its path to the flops' resets keeps a one-period bound without clock latency and has no hold or removal check.
 
@@ -84,8 +114,8 @@ Slack is timed by OpenSTA in openroad on 6_final.odb with the flow's extracted 6
 |---|---|---|
 | routing violations | 0 | |
 | antenna violations | 0 | |
-| KLayout DRC errors | 13 | |
-| violations | 13 | sequencer_route, at most 0, missed |
+| KLayout DRC errors | 0 | |
+| violations | 0 | sequencer_route, at most 0, met |
 | setup slack, slow | 0.084 ns | |
 | setup slack, fast | 0.570 ns | |
 | hold slack, slow | 0.357 ns | |
@@ -95,10 +125,16 @@ Slack is timed by OpenSTA in openroad on 6_final.odb with the flow's extracted 6
 | cells | 29 without fill (6 flip-flops, 3 clock buffers, 7 repair buffers, 13 gates) | |
 | cell area | 523 um2 | |
 
-The figures come from `signoff sim signoff/hamlet_fold.toml flow --out build/signoff/flow1` at commit 1bd4eb8 with NUM_CORES=2. Its run took 74 s of wall time and 86 s of CPU (65 s user, 21 s system). The worst setup path runs from armed through the count's carry to count[2].
+The figures come from `signoff sim signoff/hamlet_fold.toml flow --out build/signoff/dens3` at commit 7b377d2 with NUM_CORES=3. Its run took 74 s of wall time and 88 s of CPU (67 s user, 21 s system). The worst setup path runs from armed through the count's carry to count[2]. The densities in the table above come from the same run.
 
-Every one of the 13 DRC errors is a global density rule of the deck: Activ (AFil.g/g1, AFil.g2/g3), GatPoly (GFil.g) and Metal1 to Metal5 (M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k). The block is placed and routed cleanly, but it does not reach the minimum densities on its own, so sequencer_route stays open. See doc/notes/sequencer-flow-density-rules.md.
+Before the fill (commit 1bd4eb8) the deck found 13 errors, every one a global density rule: Activ (AFil.g/g1, AFil.g2/g3), GatPoly (GFil.g) and Metal1 to Metal5 (M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k). See doc/notes/sequencer-flow-density-rules.md and doc/attempts/sequencer-route-density.md.
+
+The kit's full deck, sg13g2_maximal.lydrc with its filler, density, off-grid, latch-up and recommended rules on, was also run by hand on the filled GDS of dens3 (`klayout -b -zz -rd in_gds=... -r sg13g2_maximal.lydrc`, in build/dens_try). It found 0 errors, against the same 13 density errors as the row on an unfilled GDS of the same flow settings (flow/run.sh run by hand in build/flowdev before the fill was added). That deck is not part of the row.
 
 ![Routed sequencer](sequencer_layout.png)
 
-The picture is the flow's own final_routing image, written by `make finish` in flow/run.sh at commit 1bd4eb8.
+The picture is the flow's own final_routing image, written by `make finish` in flow/run.sh at commit 1bd4eb8. It shows the routed block without the density filler, which the flow's DRC checks.
+
+![Filled sequencer GDS](sequencer_fill.png)
+
+This picture shows the filled 6_final.gds of the run dens3 (commit 7b377d2), drawn layers solid and filler hatched. It was rendered with `$PYTHON_EXE flow/render_layout.py 6_final.gds doc/sequencer_fill.png`.
