@@ -26,3 +26,5 @@ In dens3 the filler brings the densities over the die to these values:
 The first version of the script measured existing shapes with Region.insert on a recursive shape iterator, which gave 1541 um2 of Metal1 where the deck's merged layer has 914 um2. Its own density figures were too high (42.9% for Metal1 where the deck's layers give 37.7%), so a pass could stop before a layer reached the deck's minimum. db.Region on the iterator agrees with the deck, and that is what the committed script uses. The before and after figures above were measured that way on 6_final_unfilled.gds and 6_final.gds of dens3.
 
 A die closer to the cells, with a power grid of its own, was not tried, because the filled ring of the present floorplan met every rule with the placement, routing and timing left as they were.
+
+With PYTHON_EXE unset, flow/run.sh stops after `make gds` with "PYTHON_EXE: parameter not set" and exit code 2, so the bench prints no figure (run by hand at commit a1fa2d1). A failing fill script stops it the same way.
