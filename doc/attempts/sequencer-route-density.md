@@ -27,4 +27,4 @@ The first version of the script measured existing shapes with Region.insert on a
 
 A die closer to the cells, with a power grid of its own, was not tried, because the filled ring of the present floorplan met every rule with the placement, routing and timing left as they were.
 
-With PYTHON_EXE unset, flow/run.sh stops after `make gds` with "PYTHON_EXE: parameter not set" and exit code 2, so the bench prints no figure (run by hand at commit a1fa2d1). A failing fill script stops it the same way.
+With PYTHON_EXE unset, flow/run.sh stops after `make gds` with "PYTHON_EXE: parameter not set" and exit code 2, so the bench prints no figure (run by hand at commit a1fa2d1). flow/density_fill.py exits with code 1 on a missing input GDS (run by hand), and flow/run.sh then stops with 'density fill failed'. That path through flow/run.sh was not run.
