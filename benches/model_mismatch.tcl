@@ -207,7 +207,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch::write_stages $folder $edges
         puts [join [mismatch::report $edges $values] "\n"]
 
-        # Run the blocks and the model under the sample's own timing, capacitors and transconductors
+        # Run the blocks and the model's time-domain form under the sample's own edges, capacitors and transconductors
         # Every path takes the mean switch resistance: each block deck is a draw of its own, not this sample.
         set flo [expr {[dict exists $overrides flo] ? [dict get $overrides flo] : 7e8}]
         set blocks [params::blocks $folder $header $netlist $flo [dict get $values vgate]]
@@ -219,8 +219,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set gms [dict create a [dict get $values gm_a] b [dict get $values gm_b] c [dict get $values gm_c]]
         params::write $folder/model.txt $flo $blocks $paths $gms
         puts "model: running"
-        set model [model::run $folder/model.txt]
-        puts [format "hr14_db = %.4f" [dict get $model hr14_db]]
+        set model [model::run $folder/model.txt +mode=transient]
+        puts [format "hr14_db = %.4f" [dict get $model hr14_td_db]]
+        puts [format "hr14_ideal_edges_db = %.4f" [dict get $model hr14_db]]
     } message]} {
         puts stderr "model_mismatch: $message"
         exit 1

@@ -163,3 +163,26 @@ proc params::write {path flo blocks paths gms} {
     puts $out [format "vgate_v %.6g\nvt_v %.6g" [dict get $blocks vgate_v] [dict get $blocks vt_v]]
     close $out
 }
+
+# Clock-path run and block runs of one corner, written as the model's parameter file
+# Needs the clock-path measurement of benches/model_mismatch.tcl.
+proc params::measure {folder header netlist flo path} {
+    variable root
+    file mkdir $folder/clock
+    deck::write $root/benches/model_mismatch.spice $folder/clock/mismatch.sp $header $netlist [dict create flo $flo]
+    puts "clock: running"
+    deck::simulate $folder/clock/mismatch.sp
+    set values [mismatch::path_values $folder/clock]
+    set blocks [blocks $folder $header $netlist $flo [dict get $values vgate]]
+    set resistances {}
+    foreach n {1 2 3 4 5 6} {
+        lappend resistances [dict get $blocks r${n}_ohm]
+    }
+    set gms [dict create]
+    foreach pair {a b c} {
+        dict set gms $pair [expr {2.0 * [dict get $blocks gain_$pair] / [dict get $blocks zload_ohm]}]
+    }
+    write $path $flo $blocks [paths [gates $folder/clock [dict get $values vgate]] $values $resistances] $gms
+    return $blocks
+}
+

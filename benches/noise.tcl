@@ -12,18 +12,11 @@
 # of the chain from .noise.
 
 set root [pwd]
-source [file join $root scripts model.tcl]
+source [file join $root benches model_mismatch.tcl]
 
 proc fail {message} {
     puts stderr "noise: $message"
     exit 1
-}
-
-proc need {name} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-    return $::env($name)
 }
 
 # Read a wrdata table: frequency, then value columns
@@ -63,22 +56,25 @@ proc integrate {frequencies values} {
     return $sum
 }
 
-set folder [file normalize [need SIGNOFF_DIR]]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
+if {[catch {
+    set folder [file normalize [deck::need SIGNOFF_DIR]]
+    set header [deck::need SIGNOFF_HEADER]
+    set netlist [deck::need SIGNOFF_NETLIST]
+} message]} {
+    fail $message
+}
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt"}]
-set params [file join $root model params $corner.txt]
-if {![file readable $params]} {
-    fail "no model parameters for corner $corner ($params)"
-}
-set plusargs {}
-if {[info exists env(SIGNOFF_FLO)]} {
-    lappend plusargs +flo=$env(SIGNOFF_FLO)
-}
+set flo [expr {[info exists env(SIGNOFF_FLO)] ? $env(SIGNOFF_FLO) : 7e8}]
 set fmin 1e6
 set fmax 100e6
 set points 21
-puts "noise: estimate at $corner in $folder, model parameters from $params"
+puts "noise: estimate at $corner in $folder"
+
+# Model parameters from the clock path and block runs, as for model_agreement
+set params $folder/model.txt
+if {[catch {params::measure $folder $header $netlist $flo $params} message]} {
+    fail $message
+}
 
 # Write the deck: bias, three pairs driven as one differential input, load, next stage
 set deck [open $folder/noise.sp w]
@@ -148,7 +144,9 @@ if {[llength $gain_rows] != $points || [llength $noise_rows] != $points} {
 puts "noise: chain done"
 
 # Model densities on the same frequencies
-set figures [model::run $params +mode=noise +fmin=$fmin +fmax=$fmax +points=$points +kmax=300 {*}$plusargs]
+if {[catch {model::run $params +mode=noise +fmin=$fmin +fmax=$fmax +points=$points +kmax=300} figures]} {
+    fail $figures
+}
 puts "noise: model done"
 set frequencies {}
 set total {}

@@ -19,6 +19,7 @@ module hamlet_fold_model;
   // Parameters
   real flo_hz, fif_hz, rs_ohm, vth_gain, zload_ohm;
   real r_ohm[1:6], c_f[1:6], tau_s[1:6], delay_s[1:6];
+  real rise_s[1:6], fall_s[1:6], vgate_v, vt_v;
   real gm_s[0:2], itail_a[0:2];
   real port_ohm, temp_c;
 
@@ -108,6 +109,10 @@ module hamlet_fold_model;
     add_optional("itail_c_a", 0.6e-3);
     add_optional("port_ohm", 50.0);
     add_optional("temp_c", 27.0);
+    for (int n = 1; n <= 6; n++) add_optional($sformatf("rise%0d_s", n), 0.0);
+    for (int n = 1; n <= 6; n++) add_optional($sformatf("fall%0d_s", n), 0.0);
+    add_optional("vgate_v", 1.2);
+    add_optional("vt_v", 0.0);
     foreach (names[i]) all_names.push_back(names[i]);
     foreach (optional_names[i]) all_names.push_back(optional_names[i]);
     foreach (all_names[i]) begin
@@ -187,12 +192,25 @@ module hamlet_fold_model;
           || names[i].substr(0, 1) == "gm")
         positive(names[i]);
     end
-    foreach (optional_names[i]) if (optional_names[i] != "temp_c") positive(optional_names[i]);
+    foreach (optional_names[i])
+      if (optional_names[i] != "temp_c" && optional_names[i] != "vt_v"
+          && optional_names[i].substr(0, 3) != "rise" && optional_names[i].substr(0, 3) != "fall")
+        positive(optional_names[i]);
+    vgate_v = get("vgate_v");
+    vt_v = get("vt_v");
+    if (!(vt_v >= 0.0 && vt_v < vgate_v))
+      stop($sformatf("%s: vt_v = %g must lie from 0 up to vgate_v = %g", param_file, vt_v, vgate_v));
     for (int n = 1; n <= 6; n++) begin
       r_ohm[n] = get($sformatf("r%0d_ohm", n));
       c_f[n] = get($sformatf("c%0d_f", n));
       tau_s[n] = get($sformatf("tau%0d_s", n));
       delay_s[n] = get($sformatf("delay%0d_s", n));
+      rise_s[n] = get($sformatf("rise%0d_s", n));
+      fall_s[n] = get($sformatf("fall%0d_s", n));
+      if (rise_s[n] < 0.0 || fall_s[n] < 0.0)
+        stop($sformatf("%s: rise%0d_s and fall%0d_s must not be negative", param_file, n, n));
+      if ((rise_s[n] + fall_s[n]) / 1.6 >= tau_s[n])
+        stop($sformatf("%s: the edges of path %0d are longer than its window", param_file, n));
       if (tau_s[n] >= 1.0 / flo_hz)
         stop($sformatf("%s: tau%0d_s = %g is not shorter than the LO period", param_file, n, tau_s[n]));
     end
@@ -449,10 +467,34 @@ module hamlet_fold_model;
     return itail_a[p] * $tanh(gm_s[p] * vd / itail_a[p]);
   endfunction
 
+  // Gate of path n: a trapezoid whose edges cross half the gate level at the window's ends
+  // A 10 to 90 % time is 0.8 of the whole ramp.
+  function automatic real gate_level(input int n, input real t);
+    real ts, half_rise, half_fall, s;
+    ts = 1.0 / flo_hz;
+    half_rise = rise_s[n] / 1.6;
+    half_fall = fall_s[n] / 1.6;
+    s = t - ((n - 1) * ts / 6.0 + delay_s[n]) - half_fall;
+    s = s - ts * $floor(s / ts) - ts + half_fall;
+    if (s >= -half_fall) return vgate_v * (0.5 - s / (2.0 * half_fall));
+    if (s > -tau_s[n] + half_rise) return vgate_v;
+    if (half_rise > 0.0 && s >= -tau_s[n] - half_rise) return vgate_v * (0.5 + (s + tau_s[n]) / (2.0 * half_rise));
+    return 0.0;
+  endfunction
+
+  // Switch conductance, linear in the gate above the threshold, r_n at the full gate level
+  function automatic real conductance(input int n, input real t);
+    real gate;
+    gate = gate_level(n, t);
+    if (gate <= vt_v) return 0.0;
+    return (gate - vt_v) / (r_ohm[n] * (vgate_v - vt_v));
+  endfunction
+
   // Time-step the six paths and the pairs under a real tone at the port; IF amplitude by single-bin DFT
+  // A path with edges takes its conductance at the middle of each step.
   task automatic transient(input real amplitude, input real f, output real output_amplitude);
     real ts, step, t, t_next, start, v[1:6], w_start, w_end, a, b, rc;
-    real x_a, x_b, out, sum_re, sum_im, max_rc_ratio;
+    real x_a, x_b, out, sum_re, sum_im, max_rc_ratio, g;
     int settle_if, steps_if, per_lo;
     ts = 1.0 / flo_hz;
     per_lo = 1200;
@@ -479,6 +521,15 @@ module hamlet_fold_model;
 
       // Advance each path over the part of this step inside its window
       for (int n = 1; n <= 6; n++) begin
+        if (rise_s[n] > 0.0 || fall_s[n] > 0.0) begin
+          g = conductance(n, t + 0.5 * step);
+          if (g > 0.0) begin
+            x_a = vth_gain * amplitude * $cos(2.0 * pi * f * t);
+            x_b = vth_gain * amplitude * $cos(2.0 * pi * f * t_next);
+            v[n] = path_step(v[n], x_a, x_b, step, (rs_ohm + 1.0 / g) * c_f[n]);
+          end
+          continue;
+        end
         w_end = (n - 1) * ts / 6.0 + delay_s[n];
         w_end = w_end + ts * $ceil((t - w_end) / ts);
         w_start = w_end - tau_s[n];
@@ -555,7 +606,7 @@ module hamlet_fold_model;
   endtask
 
   int kmin, kmax, points;
-  real flo, fmin, fmax, pmin, pmax, magnitude;
+  real flo, fmin, fmax, pmin, pmax, magnitude, amplitude, image;
   string pairing;
 
   initial begin
@@ -598,8 +649,16 @@ module hamlet_fold_model;
       $display("h14_td = %.10g", magnitude);
     end else if (mode == "transient") begin
       if (!$value$plusargs("pin=%f", pmin)) pmin = -40.0;
-      transient($sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0)), 15.0 * flo_hz + fif_hz, magnitude);
-      $display("gain_td_db = %.6f", db(magnitude / $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0))));
+      amplitude = $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0));
+      transient(amplitude, 15.0 * flo_hz + fif_hz, magnitude);
+      $display("gain_td_db = %.6f", db(magnitude / amplitude));
+
+      // The image tone at 14 f_LO + IF, the same power
+      transient(amplitude, 14.0 * flo_hz + fif_hz, image);
+      if (image <= magnitude * 10.0 ** (-rejection_cap_db / 20.0))
+        $display("hr14_td_db = %.6f", rejection_cap_db);
+      else
+        $display("hr14_td_db = %.6f", db(magnitude / image));
     end else if (mode == "compression") begin
       if (!$value$plusargs("pmin=%f", pmin)) pmin = -30.0;
       if (!$value$plusargs("pmax=%f", pmax)) pmax = 5.0;

@@ -10,7 +10,7 @@ namespace eval model {
     variable by_mode {
         gain {}
         direct {h15_td h14_td}
-        transient {gain_td_db}
+        transient {gain_td_db hr14_td_db}
         compression {gain_td_db p1db_dbm}
         rejection {flo_hz worst_k worst_rejection_db rejection_p15_db}
         harmonics {}
