@@ -20,6 +20,8 @@ where vth_gain takes the matched port voltage to the open-circuit switch node.
 
 The time-domain form steps each path capacitor with the exact exponential update for an input that is linear across the step, and holds it between windows. A step that crosses a window edge is split at the edge. For compression each pair follows i = I_tail · tanh(gm·v_d / I_tail), which has the small-signal gm and saturates at the tail current.
 
+When a path is given gate edges (rise and fall times), the time-domain form drops the ideal window. Its gate is then a trapezoid whose edges cross half the gate level at the window's ends, and its switch conducts (v_g − V_T)/(r_on·(V_G − V_T)) above the threshold V_T, so it has r_on at the full gate level V_G. The conductance is taken at the middle of each step. This is the form that model_agreement and harmonic_rejection_14 use, because the sampling edge of the circuit is not fast against the RF period (30 ps at tt and 44 ps at slow, 10 to 90 %).
+
 ## Parameter file
 
 A parameter file holds one `name value` pair a line, and `#` starts a comment. The model stops with $fatal (exit code 1) and a message that names the file, and the line or the parameter, for a missing file, a missing name, an unknown name, a name given twice, a value that is not a number, a line with other than two words, a non-positive R, C, τ, gm, f_LO, IF or load, and a window no shorter than T_LO.
@@ -38,6 +40,8 @@ A parameter file holds one `name value` pair a line, and `#` starts a comment. T
 | itail_a_a, itail_b_a, itail_c_a | A | optional, tail current of each pair for the compression law (default 0.6 mA) |
 | port_ohm | Ω | optional, port resistance for the input power (default 50) |
 | temp_c | °C | optional, switch temperature for the noise (default 27) |
+| rise1_s to rise6_s, fall1_s to fall6_s | s | optional, 10 to 90 % rise and fall time of each gate (default 0, the ideal window) |
+| vgate_v, vt_v | V | optional, full gate level and switch threshold for the gate edges (default 1.2 and 0) |
 
 ## Running it
 
@@ -55,7 +59,7 @@ You call the model from Tcl through scripts/model.tcl, which compiles it once in
 | +mode=harmonics +kmin=K +kmax=K | for each k: h_K (\|H_k\| of path 1), sum_K (\|Σ pair differences\| with unit weights) and out_K (port to output), with the input at IF − k f_LO; K is written m15 for −15 and p3 for +3 |
 | +mode=rejection +kmax=K | worst_k, worst_rejection_db and rejection_K_db for k = −33 to +3 in steps of 6, and k = +15 |
 | +mode=direct | h15_td and h14_td of path 1 by direct integration in time |
-| +mode=transient +pin=DBM | gain_td_db of the time-domain form at one input power |
+| +mode=transient +pin=DBM | gain_td_db of the time-domain form at one input power, and hr14_td_db from a second run with the image tone at the same power |
 | +mode=compression +pmin=DBM +pmax=DBM | gain_td_db, sweep_start_dbm, sweep_N (gain at pmin + N dBm) and p1db_dbm |
 | +mode=noise +fmin +fmax +points +kmax | folded source, switch and DSB noise densities at each IF point |
 | +flo=HZ | moves f_LO, sets the IF to f_LO/20 and keeps each window's gap to the next |
@@ -89,6 +93,29 @@ Each must lie within 1% of the expected value, and the two routes within 0.1% of
 - A 1 ps late sampling edge on path 4 gives hr14_db = 39.706 dB, within 0.1 dB of the small-angle estimate 20 log10(6 h15 / (h14 · 2π · 14 f_LO · 1 ps)).
 - The time-domain form at −40 dBm gives 7.947 dB against 7.952 dB from the closed form (model/params/tt.txt), within 0.05 dB.
 - A missing file and five garbled files exit non-zero with the file and the line or name in the message, and model::run refuses each.
+
+## Parameters from block runs
+
+The benches model_agreement, model_mismatch and noise take the model's parameters from runs of the circuit at the same corner, each behind its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/model_params.tcl):
+
+| Parameter | Block run |
+|---|---|
+| path capacitance, gate edges, window and falling-edge offset, gate level | the clock-path run of model_mismatch (benches/model_mismatch.spice): the capacitance from a charge put into every path node in power-down, the edges of ph1 to ph6 at 10, 50 and 90 % of the gate level over the last two LO periods |
+| r1_ohm to r6_ohm, vt_v | benches/model/switch.spice: hf_core with every phase high at the measured gate level and at 70 % of it, sw at 0 V |
+| rs_ohm, vth_gain | benches/model/thevenin.spice: the match from a 50 Ω port into hf_core with every switch off, .ac at the RF; the real part of the impedance at sw, and the open-circuit voltage over half the EMF |
+| gm_a_s, gm_b_s, gm_c_s, zload_ohm | benches/model/baseband.spice: .ac at the IF of the bias, the three pairs, the load and the next stage; each pair's gain and the load's transimpedance |
+
+The reactance of the match at sw (25 Ω at tt) is left out, because the model's source is resistive. model_agreement prints it.
+
+model_agreement then runs the conversion bench itself and compares the two gains from the matched port voltage, half the port's EMF. The runs below are `signoff sim signoff/hamlet_fold.toml model_agreement --corner C` on commit f9edb97.
+
+| Corner | Model, time-domain form | Model, ideal edges | Transistors | gain_error_db |
+|---|---|---|---|---|
+| tt | 8.98 dB | 9.41 dB | 8.62 dB | 0.36 |
+| slow | 11.04 dB | 11.29 dB | 7.68 dB | 3.36 |
+| fast | 7.97 dB | 8.63 dB | 7.64 dB | 0.33 |
+
+The slow corner misses the 1 dB limit. The note "Model agreement at the slow corner" and doc/attempts/model-agreement-slow.md give the analysis and the three attempts.
 
 ## Parameters used for the sweeps
 
@@ -136,9 +163,9 @@ A negative figure means the tone has more gain than the wanted one. Tones at 3 f
 
 ## Noise figure estimate
 
-The bench noise (benches/noise.tcl, a command bench listing hf_gm, hf_load and hf_bias) gives an estimate of the DSB noise figure from 1 to 100 MHz. It writes a deck behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the bias, the three pairs driven by noiseless sources at 0 V, the load and the next stage of benches/stimulus.spice, and runs .ac and .noise with the Sparse solver (the run fails when the log does not report it). The model then folds the source's thermal noise through the six-path kernel at every harmonic that lands on the IF (|k| up to 300, with a 1/k² tail), and each switch's noise through its own path. The DSB reference is the source noise on k = −15 and +15. The chain's gain from .ac scales the folded densities to the output, and the chain's own output noise comes from .noise. The kit's rppd was checked to make 4kTR of thermal noise first (note "Thermal noise of the kit's rppd").
+The bench noise (benches/noise.tcl, a command bench) gives an estimate of the DSB noise figure from 1 to 100 MHz. It writes a deck behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the bias, the three pairs driven by noiseless sources at 0 V, the load and the next stage of benches/stimulus.spice, and runs .ac and .noise with the Sparse solver (the run fails when the log does not report it). The model then folds the source's thermal noise through the six-path kernel at every harmonic that lands on the IF (|k| up to 300, with a 1/k² tail), and each switch's noise through its own path. The DSB reference is the source noise on k = −15 and +15. The chain's gain from .ac scales the folded densities to the output, and the chain's own output noise comes from .noise. The kit's rppd was checked to make 4kTR of thermal noise first (note "Thermal noise of the kit's rppd").
 
-You run it with `signoff sim signoff/hamlet_fold.toml noise --corner tt --out build/signoff/model-noise-tt`. It used model/params/CORNER.txt (first-cut values) on the circuit of commit 1d774a2.
+You run it with `signoff sim signoff/hamlet_fold.toml noise --corner tt --out build/signoff/model-noise-tt`. The model's parameters come from the block runs above. The first figures below used model/params/CORNER.txt (first-cut values) on the circuit of commit 1d774a2. With the block-run parameters of the drawn circuit the estimate at tt is 16.29 dB, 14.83 dB of it passive, with a 28.5 % chain share (commit f9edb97).
 
 | Corner | nf_dsb_db (estimate) | Passive part alone | Chain's share of the output noise |
 |---|---|---|---|
