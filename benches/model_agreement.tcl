@@ -6,12 +6,10 @@ source [file join [file dirname [info script]] model_mismatch.tcl]
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set root [pwd]
-        set folder [file normalize [deck::need SIGNOFF_DIR]]
-        set header [deck::need SIGNOFF_HEADER]
-        set netlist [deck::need SIGNOFF_NETLIST]
-        set flo [expr {[info exists env(SIGNOFF_FLO)] ? $env(SIGNOFF_FLO) : 7e8}]
+        set environment [deck::environment]
+        dict with environment {}
         set overrides [dict create flo $flo]
-        puts "model_agreement: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}], f_LO $flo Hz, in $folder"
+        puts "model_agreement: corner $corner, f_LO $flo Hz, in $folder"
 
         # Run the clock path and the blocks for the model's parameters
         set blocks [params::measure $folder $header $netlist $flo $folder/model.txt]

@@ -184,17 +184,15 @@ proc mismatch::write_stages {folder edges} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set root [pwd]
-        set folder [file normalize [deck::need SIGNOFF_DIR]]
-        set header [deck::need SIGNOFF_HEADER]
-        set netlist [deck::need SIGNOFF_NETLIST]
-        set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : "none"}]
+        set environment [deck::environment]
+        dict with environment {}
         set overrides [dict create]
         if {[info exists env(SIGNOFF_FLO)]} {
-            dict set overrides flo $env(SIGNOFF_FLO)
+            dict set overrides flo $flo
         }
 
         # Write and run the sample
-        puts "model_mismatch: seed $seed, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}], in $folder"
+        puts "model_mismatch: seed $seed, corner $corner, in $folder"
         deck::write $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
         cd $folder
         file delete -force edges.txt values.txt params.txt stages.txt
@@ -209,7 +207,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         # Run the blocks and the model's time-domain form under the sample's own edges, capacitors and transconductors
         # Every path takes the mean switch resistance: each block deck is a draw of its own, not this sample.
-        set flo [expr {[dict exists $overrides flo] ? [dict get $overrides flo] : 7e8}]
         set blocks [params::blocks $folder $header $netlist $flo [dict get $values vgate]]
         set resistance 0
         foreach n {1 2 3 4 5 6} {

@@ -56,15 +56,10 @@ proc integrate {frequencies values} {
     return $sum
 }
 
-if {[catch {
-    set folder [file normalize [deck::need SIGNOFF_DIR]]
-    set header [deck::need SIGNOFF_HEADER]
-    set netlist [deck::need SIGNOFF_NETLIST]
-} message]} {
+if {[catch {set environment [deck::environment]} message]} {
     fail $message
 }
-set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "tt"}]
-set flo [expr {[info exists env(SIGNOFF_FLO)] ? $env(SIGNOFF_FLO) : 7e8}]
+dict with environment {}
 set fmin 1e6
 set fmax 100e6
 set points 21

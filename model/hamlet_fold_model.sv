@@ -44,35 +44,36 @@ module hamlet_fold_model;
     return c >= "0" && c <= "9";
   endfunction
 
-  function automatic bit is_number(input string text);
-    int i;
+  // Number scanner position, module-wide because Icarus takes only input ports on functions
+  int scan;
+
+  // Step past a run of digits and count them
+  function automatic int skip_digits(input string text);
     int digits;
-    i = 0;
     digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    while (i < text.len() && is_digit(text[i])) begin
-      i++;
+    while (scan < text.len() && is_digit(text[scan])) begin
+      scan++;
       digits++;
     end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        digits++;
-      end
+    return digits;
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int digits;
+    scan = 0;
+    if (scan < text.len() && (text[scan] == "+" || text[scan] == "-")) scan++;
+    digits = skip_digits(text);
+    if (scan < text.len() && text[scan] == ".") begin
+      scan++;
+      digits += skip_digits(text);
     end
     if (digits == 0) return 0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
-      digits = 0;
-      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      while (i < text.len() && is_digit(text[i])) begin
-        i++;
-        digits++;
-      end
-      if (digits == 0) return 0;
+    if (scan < text.len() && (text[scan] == "e" || text[scan] == "E")) begin
+      scan++;
+      if (scan < text.len() && (text[scan] == "+" || text[scan] == "-")) scan++;
+      if (skip_digits(text) == 0) return 0;
     end
-    return i == text.len();
+    return scan == text.len();
   endfunction
 
   function automatic bit is_blank(input byte c);

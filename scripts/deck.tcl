@@ -11,6 +11,18 @@ proc deck::need {name} {
     return $::env($name)
 }
 
+# What signoff gives a command bench: run folder, sample's header and netlist, corner and f_LO
+proc deck::environment {} {
+    set result [dict create]
+    dict set result folder [file normalize [need SIGNOFF_DIR]]
+    dict set result header [need SIGNOFF_HEADER]
+    dict set result netlist [need SIGNOFF_NETLIST]
+    dict set result corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
+    dict set result seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]
+    dict set result flo [expr {[info exists ::env(SIGNOFF_FLO)] ? $::env(SIGNOFF_FLO) : 7e8}]
+    return $result
+}
+
 # Write a run deck: the sample's models and cells, then a bench deck with its includes made absolute
 proc deck::write {source deck header netlist {overrides {}}} {
     if {[catch {open $source} in]} {
