@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists block test conversion clock-sweep clock-release crossed-corners layout layout-png clean
+.PHONY: all netlists block test conversion band-corners clock-sweep clock-release crossed-corners layout layout-png clean
 
 all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
 
@@ -45,6 +45,23 @@ crossed-corners: netlists
 # Run the conversion bench at the typical corner
 conversion: all
 	signoff sim signoff/hamlet_fold.toml conversion --corner tt
+
+# Run the conversion bench over f_LO at every corner, two runs at a time, and tabulate the gain
+BAND_CORNERS := tt slow fast
+BAND_FLO := 0.6 0.65 0.7 0.75 0.8
+BAND_LOGS := $(foreach corner,$(BAND_CORNERS),$(foreach flo,$(BAND_FLO),build/band/band-$(corner)-$(flo).log))
+
+band-corners: all
+	$(MAKE) -j2 $(BAND_LOGS)
+	tclsh scripts/band_table.tcl doc/data/band.csv $(BAND_LOGS)
+
+# A failed run leaves its log for the table, so the rule itself never fails
+build/band/band-%.log: $(NETLISTS) build/layout/hf_core.gds benches/conversion.spice benches/stimulus.spice $(wildcard spice/*.spice)
+	@mkdir -p build/band
+	@corner=$$(echo $* | cut -d- -f1); flo=$$(echo $* | cut -d- -f2); \
+	echo "band: conversion at $$corner, f_LO $$flo GHz"; \
+	signoff sim signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 \
+		--out build/signoff/band-$* >$@ 2>&1 || echo "band: signoff sim exited with status $$?" >>$@
 
 # Draw the core with Magic and the kit's device generators
 layout: build/layout/hf_core.gds
