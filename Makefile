@@ -58,6 +58,7 @@ band-corners: all
 # A failed run leaves its log for the table, so the rule itself never fails
 build/band/band-%.log: $(NETLISTS) build/layout/hf_core.gds benches/conversion.spice benches/stimulus.spice $(wildcard spice/*.spice)
 	@mkdir -p build/band
+	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" >build/band/band-$*.commit
 	@corner=$$(echo $* | cut -d- -f1); flo=$$(echo $* | cut -d- -f2); \
 	echo "band: conversion at $$corner, f_LO $$flo GHz"; \
 	signoff sim signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 \

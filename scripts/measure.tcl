@@ -101,8 +101,8 @@ proc measure::value_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Amplitude of one frequency bin over a window of whole periods
-proc measure::amplitude {times values frequency start stop} {
+# Cosine and sine parts of one frequency bin over a window of whole periods
+proc measure::phasor {times values frequency start stop} {
     variable pi
     set periods [expr {($stop - $start) * $frequency}]
     if {$stop <= $start || abs($periods - round($periods)) > 1e-3 || round($periods) < 1} {
@@ -127,7 +127,14 @@ proc measure::amplitude {times values frequency start stop} {
         set t0 $t1
         set v0 $v1
     }
-    return [expr {2.0 * hypot($real, $imaginary) / ($stop - $start)}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
+}
+
+# Amplitude of one frequency bin over a window of whole periods
+proc measure::amplitude {times values frequency start stop} {
+    lassign [phasor $times $values $frequency $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 # Times at which a waveform crosses a level in one direction
@@ -391,6 +398,67 @@ proc measure::ripple {folder} {
         [dict get $params tstart] [lindex [column $rippled time] end]]
     puts [format "ripple_uv = %.4g" [expr {1e6 * $pp}]]
     puts [format "rejection_db = %.3f" [db [expr {0.02 / $pp}]]]
+}
+
+# Reflection at the RF port over one IF period ending at the last sample
+# The waves are a = (v + z0 i)/2 and b = (v - z0 i)/2, with i flowing into the port. The switches
+# throw back 15 f_LO and the image at 15 f_LO - IF, so the window must hold whole periods of RF, LO
+# and IF. The bins at 15 f_LO +- 2 IF hold no product of a small tone: they show LO kickback that is
+# still settling, which leaks into the RF bin beside it, and each must be 20 dB below b or 40 dB below a.
+proc measure::reflection {folder} {
+    set params [read_params $folder/params.txt]
+    set table [read_table $folder/match.txt]
+    foreach name {flo emf z0} {
+        if {![dict exists $params $name]} {
+            fail "$folder/params.txt has no $name"
+        }
+    }
+    set flo [dict get $params flo]
+    set z0 [dict get $params z0]
+    set fif [expr {$flo / 20.0}]
+    set frf [expr {15.0 * $flo + $fif}]
+    set times [column $table time]
+    set stop [lindex $times end]
+    set start [expr {$stop - 1.0 / $fif}]
+    if {$start < [lindex $times 0]} {
+        fail "$folder/match.txt holds less than one IF period"
+    }
+    set voltage [column $table v(rf_in)]
+    set current [column $table i(vsense)]
+    set reflected [lmap v $voltage i $current {expr {$v - $z0 * $i}}]
+
+    # Incident and reflected phasors at RF
+    lassign [phasor $times $voltage $frf $start $stop] v_re v_im
+    lassign [phasor $times $current $frf $start $stop] i_re i_im
+    set a_re [expr {0.5 * ($v_re + $z0 * $i_re)}]
+    set a_im [expr {0.5 * ($v_im + $z0 * $i_im)}]
+    set b_re [expr {0.5 * ($v_re - $z0 * $i_re)}]
+    set b_im [expr {0.5 * ($v_im - $z0 * $i_im)}]
+    set incident [expr {hypot($a_re, $a_im)}]
+    set reflected_rf [expr {hypot($b_re, $b_im)}]
+
+    # The incident wave must be the source's own, half its EMF
+    set expected [expr {0.5 * [dict get $params emf]}]
+    if {abs($incident / $expected - 1.0) > 0.02} {
+        fail [format "incident wave %.4g mV at %.6g GHz is not half the source EMF (%.4g mV)" \
+            [expr {1e3 * $incident}] [expr {1e-9 * $frf}] [expr {1e3 * $expected}]]
+    }
+
+    # Neighbouring bins of b, clear of every product of the tone
+    set leak 0.0
+    foreach offset {-2 2} {
+        set bin [expr {15.0 * $flo + $offset * $fif}]
+        set level [expr {0.5 * [amplitude $times $reflected $bin $start $stop]}]
+        set leak [expr {max($leak, $level)}]
+    }
+    if {$leak > 0.1 * $reflected_rf && $leak > 0.01 * $incident} {
+        fail [format "reflected wave is not settled: bins at 15 f_LO +- 2 IF reach %.1f dB of b and %.1f dB of a" \
+            [db [expr {$leak / $reflected_rf}]] [db [expr {$leak / $incident}]]]
+    }
+    return [dict create frf $frf incident $incident reflected $reflected_rf \
+        s11_db [db [expr {$reflected_rf / $incident}]] \
+        phase_deg [expr {180.0 / acos(-1.0) * (atan2($b_im, $b_re) - atan2($a_im, $a_re))}] \
+        leak_db [db [expr {max($leak, 1e-15) / $incident}]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
