@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists block test conversion band-corners clock-sweep clock-release crossed-corners layout layout-png clean
+.PHONY: all netlists block test conversion band-corners match-data ripple-data wakeup-data plots clock-sweep clock-release crossed-corners layout layout-png clean
 
 all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
 
@@ -47,6 +47,7 @@ conversion: all
 	signoff sim signoff/hamlet_fold.toml conversion --corner tt
 
 # Run the conversion bench over f_LO at every corner, two runs at a time, and tabulate the gain
+# Each run is held at its corner's own temperature, because the conversion row adds -40 and 85 C runs.
 BAND_CORNERS := tt slow fast
 BAND_FLO := 0.6 0.65 0.7 0.75 0.8
 BAND_LOGS := $(foreach corner,$(BAND_CORNERS),$(foreach flo,$(BAND_FLO),build/band/band-$(corner)-$(flo).log))
@@ -60,9 +61,33 @@ build/band/band-%.log: $(NETLISTS) build/layout/hf_core.gds benches/conversion.s
 	@mkdir -p build/band
 	@echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" >build/band/band-$*.commit
 	@corner=$$(echo $* | cut -d- -f1); flo=$$(echo $* | cut -d- -f2); \
-	echo "band: conversion at $$corner, f_LO $$flo GHz"; \
-	signoff sim signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 \
+	case $$corner in tt) temp=27;; slow) temp=-40;; fast) temp=85;; esac; \
+	echo "band: conversion at $$corner, $$temp C, f_LO $$flo GHz"; \
+	signoff sim -j 1 signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 --at temp=$$temp \
 		--out build/signoff/band-$* >$@ 2>&1 || echo "band: signoff sim exited with status $$?" >>$@
+
+# Run one sign-off bench at one corner into build/signoff/BENCH-CORNER, its figures in the .log beside it
+# The .commit file names the commit that the run started on, for the tables made from it.
+build/signoff/%.log: all
+	@bench=$$(echo $* | sed 's/-[a-z_]*$$//'); corner=$$(echo $* | sed 's/.*-//'); \
+	echo "run: $$bench at $$corner"; \
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" >build/signoff/$*.commit; \
+	signoff sim -j 1 signoff/hamlet_fold.toml $$bench --corner $$corner --out build/signoff/$* >$@.part 2>&1; \
+	status=$$?; mv $@.part $@; cat $@; exit $$status
+
+# Tables for the datasheet plots, each from its own runs
+match-data: build/signoff/match-tt.log build/signoff/match-slow.log build/signoff/match-fast.log
+	tclsh scripts/plot_data.tcl match doc/data/match.csv $(^:.log=)
+
+ripple-data: build/signoff/ripple-tt.log build/signoff/ripple-slow.log build/signoff/ripple-fast.log
+	tclsh scripts/plot_data.tcl ripple doc/data/ripple.csv $(^:.log=)
+
+wakeup-data: build/signoff/wakeup-tt.log
+	tclsh scripts/plot_data.tcl wakeup doc/data/wakeup.csv $(^:.log=)
+
+# Plot the committed tables into doc/
+plots:
+	sh scripts/plots.sh
 
 # Draw the core with Magic and the kit's device generators
 layout: build/layout/hf_core.gds
