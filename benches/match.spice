@@ -12,6 +12,7 @@ S11 of the RF port with the clock running
 .csparam flo=flo
 .csparam tstop=tstop
 .csparam emf=emf
+.csparam vdd=vdd
 
 * Supply and controls from kit cells
 vdd vdd 0 {vdd}
@@ -49,16 +50,17 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 .options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
-save v(rf_in) i(vsense)
+save v(rf_in) i(vsense) v(xdut.phb1)
 tran 1p $&tstop 0 2.5p
-linearize v(rf_in) i(vsense)
+linearize v(rf_in) i(vsense) v(xdut.phb1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata match.txt v(rf_in) i(vsense)
+wrdata match.txt v(rf_in) i(vsense) v(xdut.phb1)
 echo "flo $&flo" > params.txt
 echo "emf $&emf" >> params.txt
 echo "z0 50" >> params.txt
+echo "vdd $&vdd" >> params.txt
 rusage time
 .endc
 .end

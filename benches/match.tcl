@@ -91,6 +91,7 @@ dict for {name result} $results {
     puts [format "rf_%s_ghz = %.4f" $name [expr {1e-9 * [dict get $result frf]}]]
     puts [format "leak_%s_db = %.2f" $name [dict get $result leak_db]]
     puts [format "s11_%s_db = %.3f" $name $s11]
+    puts [format "s11_%s_deg = %.1f" $name [dict get $result phase_deg]]
     if {$worst eq "" || $s11 > $worst} {
         set worst $s11
     }

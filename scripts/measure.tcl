@@ -425,6 +425,25 @@ proc measure::reflection {folder} {
     }
     set voltage [column $table v(rf_in)]
     set current [column $table i(vsense)]
+
+    # The switches must run at f_LO through the window: one rise of phase 1 per LO period
+    if {![dict exists $params vdd]} {
+        fail "$folder/params.txt has no vdd"
+    }
+    set rises {}
+    foreach rise [crossings $times [column $table v(xdut.phb1)] [expr {0.5 * [dict get $params vdd]}] rise] {
+        if {$rise >= $start && $rise < $stop} {
+            lappend rises $rise
+        }
+    }
+    if {[llength $rises] != 20} {
+        fail "phase 1 rises [llength $rises] times in the window, not once in each of its 20 LO periods"
+    }
+    foreach early [lrange $rises 0 end-1] late [lrange $rises 1 end] {
+        if {abs(($late - $early) * $flo - 1.0) > 0.02} {
+            fail [format "phase 1 rises %.1f ps apart at %.4g s, not one LO period" [expr {1e12 * ($late - $early)}] $early]
+        }
+    }
     set reflected [lmap v $voltage i $current {expr {$v - $z0 * $i}}]
 
     # Incident and reflected phasors at RF
@@ -457,7 +476,7 @@ proc measure::reflection {folder} {
     }
     return [dict create frf $frf incident $incident reflected $reflected_rf \
         s11_db [db [expr {$reflected_rf / $incident}]] \
-        phase_deg [expr {180.0 / acos(-1.0) * (atan2($b_im, $b_re) - atan2($a_im, $a_re))}] \
+        phase_deg [expr {180.0 / acos(-1.0) * atan2($a_im * $b_re - $a_re * $b_im, $a_re * $b_re + $a_im * $b_im)}] \
         leak_db [db [expr {max($leak, 1e-15) / $incident}]]]
 }
 

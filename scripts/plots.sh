@@ -15,7 +15,9 @@ for plot in band match ripple wakeup; do
     data=doc/data/$plot.csv
     image=doc/$plot.png
     if [ ! -s "$data" ]; then
-        echo "plots: no $data (make $plot-data, or make band-corners for the band)"
+        target=$plot-data
+        [ "$plot" = band ] && target=band-corners
+        echo "plots: no $data, make $target writes it"
         status=1
         continue
     fi

@@ -269,4 +269,51 @@ test conversion-no-data "a run without its data file fails" -body {
     measure::conversion [file join $cases conversion_missing]
 } -returnCodes error -match glob -result "*no parameter file*"
 
+# Synthetic port run: a tone reflected by gamma at a phase, LO kickback at 15 f_LO, phase 1 at f_LO
+proc write_match_run {folder gamma phase kick {phase_period 1.0}} {
+    global pi
+    set out [open $folder/params.txt w]
+    puts $out "flo 7E+08\nemf 0.02\nz0 50\nvdd 1.2"
+    close $out
+    set out [open $folder/match.txt w]
+    puts $out " time v(rf_in) i(vsense) v(xdut.phb1)"
+    set flo 7e8
+    set frf [expr {15 * $flo + $flo / 20}]
+    for {set i 0} {$i <= 16000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        set incident [expr {0.01 * cos(2*$pi*$frf*$t)}]
+        set reflected [expr {$gamma * 0.01 * cos(2*$pi*$frf*$t + $phase) + $kick * cos(2*$pi*15*$flo*$t)}]
+        set clock [expr {fmod($t * $flo / $phase_period, 1.0) < 1.0 / 6 ? 1.2 : 0.0}]
+        puts $out [format "%.6e %.8e %.8e %.2f" $t [expr {$incident + $reflected}] [expr {($incident - $reflected) / 50}] $clock]
+    }
+    close $out
+}
+
+test reflection-known "S11 of a synthetic port run beside LO kickback" -setup {
+    set folder [makeDirectory match_case]
+    write_match_run $folder 0.1 0.7 0.005
+} -body {
+    set result [measure::reflection $folder]
+    format "%.2f %.1f" [dict get $result s11_db] [dict get $result phase_deg]
+} -cleanup {
+    removeDirectory match_case
+} -result "-20.00 40.1"
+
+test reflection-stopped-clock "a run whose phases divide wrongly gives no S11" -setup {
+    set folder [makeDirectory match_stopped]
+    write_match_run $folder 0.1 0.7 0.005 2.0
+} -body {
+    measure::reflection $folder
+} -cleanup {
+    removeDirectory match_stopped
+} -returnCodes error -match glob -result "*phase 1 rises 10 times*"
+
+test reflection-no-params "a run without its parameter file fails" -setup {
+    set folder [makeDirectory match_empty]
+} -body {
+    measure::reflection $folder
+} -cleanup {
+    removeDirectory match_empty
+} -returnCodes error -match glob -result "*no parameter file*"
+
 cleanupTests
