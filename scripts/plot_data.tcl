@@ -83,7 +83,7 @@ if {[catch {
             }
         }
         wakeup {
-            # Differential output every 20 ps from pd falling at 5 ns
+            # Differential output every 50 ps from pd falling at 5 ns
             set header "time_ns,vout_mv"
             if {[llength $folders] != 1} usage
             set folder [lindex $folders 0]
@@ -92,7 +92,7 @@ if {[catch {
             set table [measure::read_table $folder/spec/wakeup/$corner/wake.txt]
             set times [measure::column $table time]
             set values [measure::column $table vout]
-            for {set t 5e-9} {$t <= [lindex $times end]} {set t [expr {$t + 20e-12}]} {
+            for {set t 5e-9} {$t <= [lindex $times end]} {set t [expr {$t + 50e-12}]} {
                 lappend rows [format "%.3f,%.4f" [expr {1e9 * ($t - 5e-9)}] [expr {1e3 * [measure::value_at $times $values $t]}]]
             }
         }
