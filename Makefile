@@ -67,13 +67,14 @@ build/band/band-%.log: $(NETLISTS) build/layout/hf_core.gds benches/conversion.s
 		--out build/signoff/band-$* >$@ 2>&1 || echo "band: signoff sim exited with status $$?" >>$@
 
 # Run one sign-off bench at one corner into build/signoff/BENCH-CORNER, its figures in the .log beside it
-# The .commit file names the commit that the run started on, for the tables made from it.
-build/signoff/%.log: all
+# The .commit file names the commit that the run started on, for the tables made from it. A failed run
+# does not stop make, because its table keeps the failure.
+build/signoff/%.log: $(NETLISTS) build/layout/hf_core.gds $(wildcard benches/*.spice benches/*.tcl spice/*.spice) scripts/measure.tcl signoff/hamlet_fold.toml
 	@bench=$$(echo $* | sed 's/-[a-z_]*$$//'); corner=$$(echo $* | sed 's/.*-//'); \
 	echo "run: $$bench at $$corner"; \
 	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" >build/signoff/$*.commit; \
 	signoff sim -j 1 signoff/hamlet_fold.toml $$bench --corner $$corner --out build/signoff/$* >$@.part 2>&1; \
-	status=$$?; mv $@.part $@; cat $@; exit $$status
+	status=$$?; mv $@.part $@; cat $@; echo "run: $* exited with status $$status"
 
 # Tables for the datasheet plots, each from its own runs
 match-data: build/signoff/match-tt.log build/signoff/match-slow.log build/signoff/match-fast.log

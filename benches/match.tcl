@@ -30,7 +30,9 @@ set lines [lrange [split [read $in] "\n"] 1 end]
 close $in
 
 # Write and run one copy for each tone, in its own folder
+# A tone that fails is reported after the others, so the tones that ran still print their figures.
 set results {}
+set failures {}
 foreach {name flo} $tones {
     set run $folder/match_$name
     file mkdir $run
@@ -63,23 +65,23 @@ foreach {name flo} $tones {
     set status [catch {exec ngspice -b match.sp >& match.log} message options]
     cd $root
     if {$status && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
-        puts stderr "match: ngspice failed at f_LO $flo ($message), see $run/match.log"
-        exit 1
+        lappend failures "f_LO $flo: ngspice failed ($message), see $run/match.log"
+        continue
     }
     set log [open $run/match.log]
     set text [read $log]
     close $log
     if {[regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text line]} {
-        puts stderr "match: f_LO $flo: $line"
-        exit 1
+        lappend failures "f_LO $flo: $line"
+        continue
     }
     if {[regexp -line {Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
         puts "match: f_LO $flo took $seconds s of analysis"
     }
 
     if {[catch {measure::reflection $run} result]} {
-        puts stderr "match: f_LO $flo: $result"
-        exit 1
+        lappend failures "f_LO $flo: $result"
+        continue
     }
     dict set results $name $result
 }
@@ -95,5 +97,11 @@ dict for {name result} $results {
     if {$worst eq "" || $s11 > $worst} {
         set worst $s11
     }
+}
+if {[llength $failures]} {
+    foreach failure $failures {
+        puts stderr "match: $failure"
+    }
+    exit 1
 }
 puts [format "s11_db = %.3f" $worst]

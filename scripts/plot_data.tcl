@@ -58,18 +58,21 @@ set commits {}
 if {[catch {
     switch -- $kind {
         match {
-            set header "corner,rf_ghz,s11_db"
+            # Each tone from the bench's own output, so a tone that ran is kept beside one that failed
+            set header "corner,rf_ghz,s11_db,status,reason"
             foreach folder $folders {
                 set corner [corner_of $folder match]
                 lappend commits [run_commit $folder]
-                set values [figures $folder.log match $corner]
-                foreach name {9g 10g5 12g} {
-                    foreach key [list rf_${name}_ghz s11_${name}_db] {
-                        if {![dict exists $values $key]} {
-                            measure::fail "$folder.log has no $key"
-                        }
+                set text [read_file $folder/spec/match/$corner/command.log]
+                foreach {name flo} {9g 6e8 10g5 7e8 12g 8e8} {
+                    set rf [format %.4g [expr {15.05 * $flo * 1e-9}]]
+                    if {[regexp -line "^s11_${name}_db = (\\S+)$" $text -> value]} {
+                        lappend rows "$corner,$rf,$value,ok,"
+                    } elseif {[regexp -line "^match: f_LO $flo: (.*)$" $text -> reason]} {
+                        lappend rows "$corner,$rf,,failed,[string map {, ;} $reason]"
+                    } else {
+                        measure::fail "$folder gives neither a figure nor a failure at f_LO $flo"
                     }
-                    lappend rows "$corner,[dict get $values rf_${name}_ghz],[dict get $values s11_${name}_db]"
                 }
             }
         }

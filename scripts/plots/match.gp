@@ -4,7 +4,7 @@ set title "S11 at rf\\_in, clock running"
 set xlabel "RF (GHz)"
 set ylabel "S11 (dB)"
 set key top right
-at(corner) = (strcol(1) eq corner) ? column(3) : NaN
+at(corner) = (strcol(1) eq corner && strcol(4) eq "ok") ? column(3) : NaN
 plot data using 2:(at("tt")) with linespoints pt 7 title "tt", \
      data using 2:(at("slow")) with linespoints pt 5 title "slow", \
      data using 2:(at("fast")) with linespoints pt 9 title "fast", \
