@@ -65,7 +65,7 @@ if {[catch {
                 lappend commits [run_commit $folder]
                 set text [read_file $folder/spec/match/$corner/command.log]
                 foreach {name flo} {9g 6e8 10g5 7e8 12g 8e8} {
-                    set rf [format %.4g [expr {15.05 * $flo * 1e-9}]]
+                    set rf [format %.5g [expr {15.05 * $flo * 1e-9}]]
                     if {[regexp -line "^s11_${name}_db = (\\S+)$" $text -> value]} {
                         lappend rows "$corner,$rf,$value,ok,"
                     } elseif {[regexp -line "^match: f_LO $flo: (.*)$" $text -> reason]} {
