@@ -17,3 +17,5 @@ The band runs pass `--at temp` with the corner's own temperature, because the co
 The ripple plot has one bar for each corner. benches/ripple.spice fixes the ripple at 100 MHz and switches it on by a parameter of its own, so the rejection is not swept over ripple frequency.
 
 The other targets run `signoff sim` into build/signoff/BENCH-CORNER, with the printed figures in BENCH-CORNER.log and the starting commit in BENCH-CORNER.commit beside it.
+
+The band table of commit 230ec69 (three of its runs started on ed9fabe, which differs only in documents and plot scripts) has every point but one. At slow and f_LO 0.8 GHz the ring does not divide at clk 4.8 GHz, the output holds no IF tone, and the run stays in the table as failed. The match bench has no figure at that point for the same reason.

@@ -12,7 +12,7 @@ The incident and reflected waves are a = (v + 50 i)/2 and b = (v - 50 i)/2, and 
 - the bins of b at 15 f_LO ± 2 IF, which hold no product of the tone, are 20 dB below b or 40 dB below a, so that LO kickback still settling does not leak into the RF bin,
 - phase 1 rises once in each of the window's 20 LO periods, one LO period apart within 2 %.
 
-The bench prints s11_9g_db, s11_10g5_db and s11_12g_db, and s11_db as the worst of them for the input_match row (at most -10 dB). A tone that fails is reported after the others have printed, and the bench then exits with an error. Each run costs 130 to 190 s of ngspice analysis, about 8 minutes of CPU for the three.
+The bench prints s11_9g_db, s11_10g5_db and s11_12g_db, and s11_db as the worst of them for the input_match row (at most -10 dB). A tone that fails is reported after the others have printed, and the bench then exits with an error. Each run costs 130 to 220 s of ngspice analysis, so the three take 7.5 to 10 minutes of CPU (454 s at slow, 512 s at tt, 584 s at fast).
 
 Moving the window 2 ns earlier changed S11 at tt and 10.535 GHz by 0.004 dB, and 4 ns earlier by 0.27 dB.
 
