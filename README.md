@@ -31,8 +31,12 @@ The core (hf_core: switches, path capacitors, last phase buffers) is drawn, and 
 | if_bandwidth (project row) | at least 100 MHz | 151 MHz | 131 MHz | 179 MHz | yes |
 | squarer_input_range (project row) | at least 0 mV | | | 418 mV | yes |
 | phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch (stretch, sigma of 12 samples) | none | 2.25 ps, 0.286 %, 0.241 %, 0.621 % | | | printed |
-| harmonic_rejection_14, model_agreement, sequencer rows | | | | | not built |
-| input_match, noise_figure (stretch) | | | | | not built |
+| harmonic_rejection_14 (model under mismatch, every sample) | at least 25 dB | 19.6 to 23.6 dB, samples 1 to 3 | | 25.6 to 28.3 dB, samples 1 and 2 | no |
+| model_agreement (model against transistors) | at most 1 dB | 0.36 dB | 3.36 dB | 0.33 dB | no |
+| sequencer_bench, sequencer_reset (Icarus) | at most 0 | 0 failures, 0 unknown outputs | | | yes |
+| sequencer_route, sequencer_setup, sequencer_hold (stock flow, its slow and fast corners) | at most 0, at least 0 ns | 0 violations, setup 0.084 ns, hold 0.121 ns | | | yes |
+| input_match (stretch) | at most -10 dB | -22.2 dB | -7.8 dB at 10.5 GHz, none at 12 GHz | -19.5 dB | printed |
+| noise_figure (stretch, estimate) | at most 16 dB | 16.29 dB | | | printed |
 
 The drawn core alone (`signoff run signoff/hf_core.toml`, same CI run) ends SIGNOFF PASS: KLayout DRC clean, netgen LVS matched, 8685.5 um2, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.38, -3.39 and -1.55 dB at tt, slow and fast. The two planted faults were caught in the same run: one prescaler stage without its power-down reset by powerdown_current, and a shortened capacitor strap in the layout script by LVS. doc/layout.md describes the core, with its picture.
 
