@@ -78,7 +78,23 @@ model_mismatch simulates the analog top under the kit's mismatch models with fix
 | slow | 6.18 ps | 1.44 ps | 4.87 ps | 1.31 ps | 0.81 % |
 | fast | 2.18 ps | 0.95 ps | 1.69 ps | 0.26 ps | 0.19 % |
 
-The budget is missed at every corner, and the phase driver's three stages now take most of it. The kit draws a 2 nm length offset for every instance whatever its width, so the driver's small input inverters cannot be widened out of it. The miss stands in the pending list; harmonic_rejection_14, the row that judges it, comes with the real-number model.
+The budget is missed at every corner, and the phase driver's three stages now take most of it. The kit draws a 2 nm length offset for every instance whatever its width, so the driver's small input inverters cannot be widened out of it. The miss stands in the pending list, and harmonic_rejection_14, the row that judges it, is missed with it: the model under each sample's own edges, capacitors and transconductors puts the image 19.6 to 23.6 dB below the wanted tone in the first three samples at tt.
+
+### Model
+
+The real-number model (doc/model.md) gives each path's H_k from the tracking window, the decay inside it and the hold between windows, with H_eq from equation 3.7 of the thesis (finding R1). Its known answers run in `make test`: |H_-15| = 0.16977, 0.13455, 0.12335 and 0.0096224 and |H_-14| = 0.17110, each within 1 % of a direct integration. model_agreement takes its parameters from block runs at each corner and compares its gain with the conversion bench's, both from the matched port voltage:
+
+| Corner | Model | Transistors | gain_error_db |
+|---|---|---|---|
+| tt | 8.98 dB | 8.62 dB | 0.36 |
+| slow | 11.04 dB | 7.68 dB | 3.36 |
+| fast | 7.97 dB | 7.64 dB | 0.33 |
+
+These are `signoff sim` runs of model_agreement on commit f9edb97. The slow corner misses the limit: the model's static switch law does not follow the switches under the slow gate at ss and -40 C (note "Model agreement at the slow corner", doc/attempts/model-agreement-slow.md). With the plan's first-cut parameters, the model's input 1 dB compression point is -7.71 dBm at tt, and tones at 3 f_LO + IF and 9 f_LO + IF pass the paths with 12 dB and 4 dB more gain than the wanted tone, so the match must take them out (`make model-compression`, `make model-rejection`, commit 1d774a2).
+
+### Sequencer
+
+The sequencer's Icarus testbench (420 checks, among them a start from each of the 64 flop states with pd low) and its reset test run as the bench sequencer. The bench flow takes the RTL through the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate, and fills the block to the kit's density rules: 29 cells, 0 routing, antenna and DRC violations, setup slack 0.084 ns at the slow corner and hold slack 0.121 ns at the fast corner with seq_clk constrained at 800 MHz (doc/sequencer.md, commit 7b377d2).
 
 ### Clock path
 
@@ -118,7 +134,7 @@ Run the conversion bench at the typical corner, which builds the netlists first:
 
     make conversion
 
-Run the project's tests (measurement scripts and the sequencer's RTL testbench):
+Run the project's tests (measurement scripts, the model's known answers and the sequencer's RTL testbench):
 
     make test
 
@@ -132,10 +148,12 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 | spice/ | the levels above: hf_clockgen, hamlet_fold_analog, hamlet_fold, and the generated hf_sequencer |
 | layout/ | the Magic script that draws hf_core (`make layout`, and `make layout-png` for its picture) |
 | rtl/ | the wake-up sequencer in SystemVerilog, and its synthesis rule |
+| flow/ | the sequencer through the kit's stock OpenROAD flow, its SDC, settings and density fill (`sh flow/run.sh`) |
+| model/ | the real-number SystemVerilog model of the six paths and its make targets (`make model_test`, `make model-harmonics`, `make model-rejection`, `make model-compression`); doc/model.md |
 | benches/ | the sign-off benches (model_mismatch and the core's core_conversion among them), their shared ports, bias reference and next-stage load (stimulus.spice), and block testbenches in benches/blocks (`make block BENCH=... CORNER=tt`) |
 | scripts/ | measurements, the ring check, the block testbench runner and its sweeps (`make clock-sweep`, `make clock-release`, `make crossed-corners`), the sequencer's synthesis script |
 | signoff/ | the macro's sign-off configuration, the drawn core's (hf_core.toml), the specification's limits and the pending list |
-| doc/ | design review, clock path, crossed corners, the core's layout, mismatch, CPU budget, design notes, recorded attempts |
+| doc/ | the datasheet, design review, model, sequencer, input match, clock path, crossed corners, the core's layout, mismatch, CPU budget, design notes, recorded attempts; data tables and plots (`make plots`, doc/datasheet-plots.md) |
 
 ## Simulation cost
 

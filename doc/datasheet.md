@@ -95,7 +95,7 @@ Harmonic response of the paths and pairs, model with the plan's first-cut parame
 
 ![Harmonic response](model_harmonics.png)
 
-Differential output after pd falls, whole macro at tt and f_LO 0.7 GHz (`make wakeup-data`):
+Differential output after pd falls, whole macro at tt and f_LO 0.7 GHz (`make wakeup-data`). The tails come on at about 12 ns and the output steps to about -72 mV while the counter is still held. The counter is released at about 36 ns, and the IF tone is at its settled amplitude within the next IF period:
 
 ![Wake-up](wakeup.png)
 
