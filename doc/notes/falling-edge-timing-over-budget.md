@@ -19,3 +19,7 @@ model_mismatch at tt, slow and fast, 12 samples each, commit 39e8ad4, read with 
 ## On the committed circuit
 
 With the three-stage phase driver, the new ring clock gate and the drawn core (CI run of commit cb47057, 12 samples a corner), the falling-edge sigma is 2.95 ps at tt, 6.18 ps at slow and 2.18 ps at fast. The last buffer fell to 0.40 ps at tt, because it is wider and its two drawn halves are separate instances that draw their own offsets, and the ring flip-flop stayed near 1.25 ps. The phase driver now dominates with 2.25 ps at tt: its 2u/1u and 6u/3u inverters each add a stage with its own length offset. Widening them leaves the length term, so the next step is to split the driver's devices into several instances with a longer channel, or to take the falling edge from the ring clock through fewer stages. The budget stays open in the pending list.
+
+## Split devices
+
+Splitting the driver's and the flip-flop's falling-edge devices into separate instances of the same total size brought the sigma at tt to 2.13 ps (flip-flop 0.94, driver 1.65 ps), and a 0.2u channel on the driver's second-stage NMOS to 1.72 ps, at the cost of a 24 ps gap at tt. Neither meets the budget, and the split circuit lost one sample at slow to a doubled token, so the circuit was not changed. The runs and figures are in the attempts document on the falling-edge budget.
