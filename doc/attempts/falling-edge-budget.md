@@ -33,12 +33,13 @@ Attempt 2 keeps the tap on q at 3u of gate and every device's total width and le
 | conversion_gain | slow, 85 C | 3.92 dB | 3.77 dB | a2_conv_slow85 (f_LO 0.7 GHz only) |
 | conversion_gain | tt, 27 C | 8.55 dB | 8.49 dB | a2_conv_tt |
 | conversion_gain | tt, -40 C | 10.21 dB | 10.15 dB | a2_conv_tt |
+| conversion_gain | tt, 85 C | 6.88 dB | 6.83 dB | a2_conv_tt |
 | active_power | tt, 27 C | 10.20 mW | 10.19 mW | a2_conv_tt |
-| powerdown_current | fast | not finished when this was written | | a2_pd_fast |
+| powerdown_current | fast | 1.56 uA | 1.57 uA | a2_pd_fast |
 | harmonic_rejection_14 | slow | no value: sample 3 failed | every sample ran | a2_mm_slow |
 | harmonic_rejection_14 | fast | met: 25.4 to 39.7 dB in all 12 samples | not run here | a2_mm_fast |
 
-The committed circuit's figures are those of the README's gain table and the clock path document's phase gap (both from the CI run of commit cb47057). The run folders are build/signoff/NAME in the changed copy.
+The committed circuit's figures are those of the README's gain and row tables and the clock path document's phase gap (both from the CI run of commit cb47057). The run folders are build/signoff/NAME in the changed copy.
 
 The ring at slow with clk at 4.4 GHz from the real squarer still divides by 6, and at 4.62 GHz it fails with only 3 clk_ring edges, as the committed circuit fails there (`tclsh scripts/blocksim.tcl slow benches/blocks/clockgen_squarer.spice flo=7.33333e+08` and flo=7.7e+08, judged by scripts/ring_check.tcl). The other corners were not swept.
 
