@@ -76,7 +76,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l41 lab=q}
 C {lab_pin.sym} -20 520 0 0 {name=l42 lab=qb}
 C {lab_pin.sym} 20 490 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vdd}
-T {output inverter: next stage and one tap of 4.4 um} -20 565 0 0 0.12 0.12 {}
+T {output inverter: next stage and one tap of 3 um (the phase driver's input inverter)} -20 565 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MN6 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 490 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 240 520 0 0 {name=l46 lab=qb}
