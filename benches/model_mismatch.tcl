@@ -212,7 +212,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach n {1 2 3 4 5 6} {
             set resistance [expr {$resistance + [dict get $blocks r${n}_ohm] / 6.0}]
         }
-        set paths [params::paths [params::gates $folder [dict get $values vgate]] $values [lrepeat 6 $resistance]]
+        set paths [params::paths [params::gates $folder] $values [lrepeat 6 $resistance]]
         set gms [dict create a [dict get $values gm_a] b [dict get $values gm_b] c [dict get $values gm_c]]
         params::write $folder/model.txt $flo $blocks $paths $gms
         puts "model: running"

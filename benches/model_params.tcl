@@ -56,63 +56,68 @@ proc params::paths {gates values resistances} {
         dict set paths $n delay [dict get $gates $n delay]
         dict set paths $n rise [dict get $gates $n rise]
         dict set paths $n fall [dict get $gates $n fall]
+        dict set paths $n gate [dict get $gates $n level]
     }
     return $paths
 }
 
-# Last crossing before t, or first after it
-proc params::nearest {crossings t side what} {
-    set found ""
-    foreach crossing $crossings {
-        if {$side eq "before" && $crossing < $t} {
-            set found $crossing
-        } elseif {$side eq "after" && $crossing > $t} {
-            set found $crossing
-            break
-        }
-    }
-    if {$found eq ""} {
-        measure::fail "no $what $side [format %.4g $t] s"
-    }
-    return $found
-}
-
-# Gate edges of every phase from the clock-path run: 10 to 90 % times, width and falling-edge offset at 50 %
-proc params::gates {folder vgate} {
+# Gate edges of every phase from the clock-path run: each pulse's own peak, its 10 to 90 % times,
+# width and falling-edge offset at 50 % of that peak, averaged over the last LO periods
+# At the slow corner a phase can fall before it reaches the level of the others, or of its own
+# previous pulse, so each pulse is measured against its own peak.
+proc params::gates {folder} {
     set values [measure::read_params $folder/params.txt]
     set period [expr {1.0 / [dict get $values flo]}]
     set stop [dict get $values tstop]
     set start [expr {$stop - [dict get $values periods] * $period}]
+    set threshold [expr {0.3 * [dict get $values vdd]}]
     set table [measure::read_table $folder/edges.txt]
     set time [measure::column $table time]
     set gates [dict create]
     set offsets {}
     for {set n 1} {$n <= 6} {incr n} {
         set wave [measure::column $table ph$n]
-        foreach level {10 50 90} {
-            foreach direction {rise fall} {
-                set $direction$level [measure::crossings $time $wave [expr {$level * $vgate / 100.0}] $direction]
-            }
-        }
-        foreach name {rise fall width offset} {
+        foreach name {rise fall width offset level} {
             set $name {}
         }
-        foreach edge $fall50 {
-            if {$edge < $start || $edge > $stop - $period / 6.0} continue
-            set rise_low [nearest $rise10 $edge before "10 % rise of ph$n"]
-            set rise_high [nearest $rise90 $edge before "90 % rise of ph$n"]
-            set rise_mid [nearest $rise50 $edge before "50 % rise of ph$n"]
-            set fall_high [nearest $fall90 $edge before "90 % fall of ph$n"]
-            set fall_low [nearest $fall10 $edge after "10 % fall of ph$n"]
-            lappend rise [expr {$rise_high - $rise_low}]
-            lappend fall [expr {$fall_low - $fall_high}]
-            lappend width [expr {$edge - $rise_mid}]
-            lappend offset [expr {$edge - ($n - 1) * $period / 6.0}]
+        foreach end [measure::crossings $time $wave $threshold fall] {
+            if {$end < $start || $end > $stop - $period / 6.0} continue
+
+            # Take the pulse from a third of a period before its fall to a sixth after it
+            set first [expr {$end - $period / 3.0}]
+            set last [expr {$end + $period / 6.0}]
+            set times {}
+            set levels {}
+            foreach t $time v $wave {
+                if {$t >= $first && $t <= $last} {
+                    lappend times $t
+                    lappend levels $v
+                }
+            }
+            set peak [tcl::mathfunc::max {*}$levels]
+            foreach percent {10 50 90} {
+                foreach direction {rise fall} {
+                    set found [measure::crossings $times $levels [expr {$percent * $peak / 100.0}] $direction]
+                    if {[llength $found] == 0} {
+                        measure::fail "ph$n has no $percent % $direction around its fall at [format %.4g $end] s"
+                    }
+                    set $direction$percent [expr {$direction eq "rise" ? [lindex $found end] : [lindex $found 0]}]
+                }
+            }
+            foreach {name value} [list rise [expr {$rise90 - $rise10}] fall [expr {$fall10 - $fall90}] \
+                    width [expr {$fall50 - $rise50}]] {
+                if {$value <= 0 || $value >= $period / 2.0} {
+                    measure::fail "ph$n has a $name of [format %.4g $value] s around its fall at [format %.4g $end] s"
+                }
+                lappend $name $value
+            }
+            lappend offset [expr {$fall50 - ($n - 1) * $period / 6.0}]
+            lappend level $peak
         }
         if {[llength $offset] == 0} {
             measure::fail "ph$n does not fall in the last LO periods"
         }
-        foreach name {rise fall width} {
+        foreach name {rise fall width level} {
             dict set gates $n $name [expr {[tcl::mathop::+ {*}[set $name]] / double([llength [set $name]])}]
         }
         lappend offsets [lindex $offset 0]
@@ -152,7 +157,7 @@ proc params::write {path flo blocks paths gms} {
     puts $out [format "rs_ohm %.6g" [dict get $blocks zth_re]]
     puts $out [format "vth_gain %.6g" [expr {2.0 * [dict get $blocks vth_mag]}]]
     for {set n 1} {$n <= 6} {incr n} {
-        foreach name {r c tau delay rise fall} unit {ohm f s s s s} {
+        foreach name {r c tau delay rise fall gate} unit {ohm f s s s s v} {
             puts $out [format "%s%d_%s %.6g" $name $n $unit [dict get $paths $n $name]]
         }
     }
@@ -182,7 +187,7 @@ proc params::measure {folder header netlist flo path} {
     foreach pair {a b c} {
         dict set gms $pair [expr {2.0 * [dict get $blocks gain_$pair] / [dict get $blocks zload_ohm]}]
     }
-    write $path $flo $blocks [paths [gates $folder/clock [dict get $values vgate]] $values $resistances] $gms
+    write $path $flo $blocks [paths [gates $folder/clock] $values $resistances] $gms
     return $blocks
 }
 

@@ -19,7 +19,7 @@ module hamlet_fold_model;
   // Parameters
   real flo_hz, fif_hz, rs_ohm, vth_gain, zload_ohm;
   real r_ohm[1:6], c_f[1:6], tau_s[1:6], delay_s[1:6];
-  real rise_s[1:6], fall_s[1:6], vgate_v, vt_v;
+  real rise_s[1:6], fall_s[1:6], gate_v[1:6], vgate_v, vt_v;
   real gm_s[0:2], itail_a[0:2];
   real port_ohm, temp_c;
 
@@ -112,6 +112,7 @@ module hamlet_fold_model;
     add_optional("temp_c", 27.0);
     for (int n = 1; n <= 6; n++) add_optional($sformatf("rise%0d_s", n), 0.0);
     for (int n = 1; n <= 6; n++) add_optional($sformatf("fall%0d_s", n), 0.0);
+    for (int n = 1; n <= 6; n++) add_optional($sformatf("gate%0d_v", n), 0.0);
     add_optional("vgate_v", 1.2);
     add_optional("vt_v", 0.0);
     foreach (names[i]) all_names.push_back(names[i]);
@@ -195,7 +196,8 @@ module hamlet_fold_model;
     end
     foreach (optional_names[i])
       if (optional_names[i] != "temp_c" && optional_names[i] != "vt_v"
-          && optional_names[i].substr(0, 3) != "rise" && optional_names[i].substr(0, 3) != "fall")
+          && optional_names[i].substr(0, 3) != "rise" && optional_names[i].substr(0, 3) != "fall"
+          && optional_names[i].substr(0, 3) != "gate")
         positive(optional_names[i]);
     vgate_v = get("vgate_v");
     vt_v = get("vt_v");
@@ -208,6 +210,10 @@ module hamlet_fold_model;
       delay_s[n] = get($sformatf("delay%0d_s", n));
       rise_s[n] = get($sformatf("rise%0d_s", n));
       fall_s[n] = get($sformatf("fall%0d_s", n));
+      gate_v[n] = get($sformatf("gate%0d_v", n));
+      if (gate_v[n] < 0.0)
+        stop($sformatf("%s: gate%0d_v must not be negative", param_file, n));
+      if (gate_v[n] == 0.0) gate_v[n] = vgate_v;
       if (rise_s[n] < 0.0 || fall_s[n] < 0.0)
         stop($sformatf("%s: rise%0d_s and fall%0d_s must not be negative", param_file, n, n));
       if ((rise_s[n] + fall_s[n]) / 1.6 >= tau_s[n])
@@ -468,7 +474,7 @@ module hamlet_fold_model;
     return itail_a[p] * $tanh(gm_s[p] * vd / itail_a[p]);
   endfunction
 
-  // Gate of path n: a trapezoid whose edges cross half the gate level at the window's ends
+  // Gate of path n: a trapezoid up to its own level, whose edges cross half of it at the window's ends
   // A 10 to 90 % time is 0.8 of the whole ramp.
   function automatic real gate_level(input int n, input real t);
     real ts, half_rise, half_fall, s;
@@ -477,9 +483,9 @@ module hamlet_fold_model;
     half_fall = fall_s[n] / 1.6;
     s = t - ((n - 1) * ts / 6.0 + delay_s[n]) - half_fall;
     s = s - ts * $floor(s / ts) - ts + half_fall;
-    if (s >= -half_fall) return vgate_v * (0.5 - s / (2.0 * half_fall));
-    if (s > -tau_s[n] + half_rise) return vgate_v;
-    if (half_rise > 0.0 && s >= -tau_s[n] - half_rise) return vgate_v * (0.5 + (s + tau_s[n]) / (2.0 * half_rise));
+    if (s >= -half_fall) return gate_v[n] * (0.5 - s / (2.0 * half_fall));
+    if (s > -tau_s[n] + half_rise) return gate_v[n];
+    if (half_rise > 0.0 && s >= -tau_s[n] - half_rise) return gate_v[n] * (0.5 + (s + tau_s[n]) / (2.0 * half_rise));
     return 0.0;
   endfunction
 

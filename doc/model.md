@@ -41,7 +41,8 @@ A parameter file holds one `name value` pair a line, and `#` starts a comment. T
 | port_ohm | Ω | optional, port resistance for the input power (default 50) |
 | temp_c | °C | optional, switch temperature for the noise (default 27) |
 | rise1_s to rise6_s, fall1_s to fall6_s | s | optional, 10 to 90 % rise and fall time of each gate (default 0, the ideal window) |
-| vgate_v, vt_v | V | optional, full gate level and switch threshold for the gate edges (default 1.2 and 0) |
+| gate1_v to gate6_v | V | optional, the level each gate reaches (default vgate_v) |
+| vgate_v, vt_v | V | optional, the gate level at which r1_ohm to r6_ohm hold, and the switch threshold (default 1.2 and 0) |
 
 ## Running it
 
@@ -100,7 +101,7 @@ The benches model_agreement, model_mismatch and noise take the model's parameter
 
 | Parameter | Block run |
 |---|---|
-| path capacitance, gate edges, window and falling-edge offset, gate level | the clock-path run of model_mismatch (benches/model_mismatch.spice): the capacitance from a charge put into every path node in power-down, the edges of ph1 to ph6 at 10, 50 and 90 % of the gate level over the last two LO periods |
+| path capacitance, gate edges, window, falling-edge offset and each gate's level | the clock-path run of model_mismatch (benches/model_mismatch.spice): the capacitance from a charge put into every path node in power-down; for every pulse of ph1 to ph6 in the last two LO periods its peak and its edges at 10, 50 and 90 % of that peak, averaged over the pulses |
 | r1_ohm to r6_ohm, vt_v | benches/model/switch.spice: hf_core with every phase high at the measured gate level and at 70 % of it, sw at 0 V |
 | rs_ohm, vth_gain | benches/model/thevenin.spice: the match from a 50 Ω port into hf_core with every switch off, .ac at the RF; the real part of the impedance at sw, and the open-circuit voltage over half the EMF |
 | gm_a_s, gm_b_s, gm_c_s, zload_ohm | benches/model/baseband.spice: .ac at the IF of the bias, the three pairs, the load and the next stage; each pair's gain and the load's transimpedance |
