@@ -32,7 +32,6 @@ set status [catch {exec vvp -n $image 2>@1} output]
 set out [open $folder/sequencer_tb.log w]
 puts $out $output
 close $out
-puts $output
 if {![regexp -line {^(\d+) unknown outputs$} $output -> unknown]} {
     fail "no count of unknown outputs (see $folder/sequencer_tb.log)"
 }
@@ -46,5 +45,8 @@ if {$passed == 0} {
     fail "no check passed"
 }
 
+# Report the counts only; the testbench's own lines stay in its log, because its stop on a
+# failed check prints a line that reads as a simulator error
+puts "sequencer: $passed checks passed, $failed failed, $unknown unknown outputs (log: $folder/sequencer_tb.log)"
 puts "failures = $failed"
 puts "unknown_outputs = $unknown"
