@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - The printed harmonic kernel of a switched-RC path (equation 3.11 of the thesis) leaves out the value held between windows. At 100 ohm and 1 pF it gives \|H_-15\| = 0.021 where a direct integration gives 0.170, so a model built on it would read about 18 dB low.
      - fatal
      - The real-number model (model/hamlet_fold_model.sv) takes H_eq from equation 3.7 and builds H_k from the tracking window, the decay inside it and the hold between windows. Equation 3.11 as printed is not used.
-     - Closed. The known-answer tests run in CI (`make test`): \|H_-15\| = 0.16977, 0.13455, 0.12335 and 0.0096224, and \|H_-14\| = 0.17110, each within 1 % of the integration's figure and within 0.1 % of the model's own direct integration (doc/model.md). The model_agreement row compares the model with the conversion bench from block-run parameters: 0.36 dB at tt and 0.33 dB at fast, but 3.36 dB at slow, which stands in the pending list with its analysis (note "Model agreement at the slow corner").
+     - Closed. The known-answer tests run in CI (`make test`): \|H_-15\| = 0.16977, 0.13455, 0.12335 and 0.0096224, and \|H_-14\| = 0.17110, each within 1 % of the integration's figure and within 0.1 % of the model's own direct integration (doc/model.md). The model_agreement row compares the model with the conversion bench from block-run parameters: 0.37 dB at tt and 0.33 dB at fast, but 3.36 dB at slow (CI run of commit b001527), which stands in the pending list with its analysis (note "Model agreement at the slow corner").
    * - R2
      - harmonic_rejection_14 judges every sample. A falling-edge timing spread of 1.3 ps gives an rms residual of -30 dB, and all 36 samples then pass only 13 to 20% of the time.
      - serious
      - Budget a falling-edge timing sigma (skew plus duty error times T_LO) of at most 0.85 ps at every corner, for an rms residual of -33 dB. Skew is taken at falling edges.
-     - model_mismatch (12 fixed-seed samples at each corner) measures the budget: falling-edge sigma 2.95 ps at tt, 6.18 ps at slow and 2.18 ps at fast (CI run of commit cb47057), of which the phase driver gives 2.25, 4.87 and 1.69 ps. The budget is missed and stands in the pending list. The kit draws a 2 nm length offset for every instance whatever its width, so the next step is fewer stages on the falling edge, or the driver's devices split into more instances and given a longer channel. harmonic_rejection_14 now has its figure from the model under each sample's own edges, capacitors and transconductors, and it is missed as this finding predicts: 19.6 to 23.6 dB in the first three samples at tt (commit f9edb97).
+     - model_mismatch (12 fixed-seed samples at each corner) measures the budget: falling-edge sigma 2.95 ps at tt, 6.18 ps at slow and 2.18 ps at fast (CI run of commit cb47057), of which the phase driver gives 2.25, 4.87 and 1.69 ps. The budget is missed and stands in the pending list. The kit draws a 2 nm length offset for every instance whatever its width. Three attempts split the driver's and the flip-flop's devices into separate instances and lengthened the driver's channel; the best reached 1.72 ps at tt but widened the gap past 20 ps, and none met the budget (doc/attempts/falling-edge-budget.md). The fix left is to retime the falling edges from one shared clock edge through fewer devices. harmonic_rejection_14 now has its figure from the model under each sample's own edges, capacitors and transconductors, and it is missed as this finding predicts: in the CI run of commit b001527 it reads 18.1 to 40.5 dB at tt (7 of 12 samples below 25 dB), 3.9 to 24.3 dB at slow (all 12 below) and 23.2 to 38.4 dB at fast (3 below). It stands in the pending list.
    * - R3
      - With pd high at the fast corner and the clock stopped, TSPC nodes that only clk drives drift to mid-rail within a microsecond and draw crowbar current in the next gate (about 8 uA against a 2 uA limit). A bench that starts every node at a rail never sees it.
      - serious

@@ -16,7 +16,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It is a mixer-first
 
 ## Results
 
-The core (hf_core: switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only); every other block is simulated from its schematic. Every figure below comes from one run, the CI run on a clean clone of commit cb47057 ("Pending list: the fast_cold race and the core's phase load are met; slow clock margin stays open"), which ran `signoff run` on both configurations. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). signoff labels these figures "schematic" because most leaf cells have no layout. The pending list says why each open item stands.
+The core (hf_core: switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only); every other block is simulated from its schematic. The model rows come from the real-number model (doc/model.md) with parameters from block runs of that same view, and the sequencer rows from the RTL in Icarus and the stock flow. Every figure below comes from one run, the CI run on a clean clone of commit b001527, which ran `signoff run` on both configurations. The transistor figures are the same to the last digit as those of the CI runs of commits cb47057 and 43d9f94, because the circuit has not changed since cb47057. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). signoff labels these figures "schematic" because most leaf cells have no layout. The pending list says why each open item stands.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -31,14 +31,14 @@ The core (hf_core: switches, path capacitors, last phase buffers) is drawn, and 
 | if_bandwidth (project row) | at least 100 MHz | 151 MHz | 131 MHz | 179 MHz | yes |
 | squarer_input_range (project row) | at least 0 mV | | | 418 mV | yes |
 | phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch (stretch, sigma of 12 samples) | none | 2.25 ps, 0.286 %, 0.241 %, 0.621 % | | | printed |
-| harmonic_rejection_14 (model under mismatch, every sample) | at least 25 dB | 19.6 to 23.6 dB, samples 1 to 3 | | 25.6 to 28.3 dB, samples 1 and 2 | no |
-| model_agreement (model against transistors) | at most 1 dB | 0.36 dB | 3.36 dB | 0.33 dB | no |
+| harmonic_rejection_14 (model under mismatch, each of 12 samples) | at least 25 dB | 18.1 to 40.5 dB, 7 below | 3.9 to 24.3 dB, 12 below | 23.2 to 38.4 dB, 3 below | no |
+| model_agreement (model against transistors) | at most 1 dB | 0.37 dB | 3.36 dB | 0.33 dB | no |
 | sequencer_bench, sequencer_reset (Icarus) | at most 0 | 0 failures, 0 unknown outputs | | | yes |
 | sequencer_route, sequencer_setup, sequencer_hold (stock flow, its slow and fast corners) | at most 0, at least 0 ns | 0 violations, setup 0.084 ns, hold 0.121 ns | | | yes |
-| input_match (stretch) | at most -10 dB | -22.2 dB | -7.8 dB at 10.5 GHz, none at 12 GHz | -19.5 dB | printed |
-| noise_figure (stretch, estimate) | at most 16 dB | 16.29 dB | | | printed |
+| input_match (stretch) | at most -10 dB | -22.2 dB | -7.8 dB at 10.5 GHz, no figure at 12 GHz | -19.5 dB | printed, missed at slow |
+| noise_figure (stretch, estimate) | at most 16 dB | 16.29 dB | 15.76 dB | 16.23 dB | printed, missed at tt and fast |
 
-The drawn core alone (`signoff run signoff/hf_core.toml`, same CI run) ends SIGNOFF PASS: KLayout DRC clean, netgen LVS matched, 8685.5 um2, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.38, -3.39 and -1.55 dB at tt, slow and fast. The two planted faults were caught in the same run: one prescaler stage without its power-down reset by powerdown_current, and a shortened capacitor strap in the layout script by LVS. doc/layout.md describes the core, with its picture.
+The drawn core alone (`signoff run signoff/hf_core.toml`, same CI run) ends SIGNOFF PASS: KLayout DRC clean, netgen LVS matched, 8685.5 um2, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.38, -3.39 and -1.55 dB at tt, slow and fast. Of the four planted faults, three were caught in the same run: one prescaler stage without its power-down reset by powerdown_current, a shortened capacitor strap in the layout script by LVS, and bias_en decoded from armed alone by sequencer_bench. The fourth, path 1's last buffer at half width, moves path 1's falling edge 6.6 to 12.2 ps late at tt and pushes 8 samples at tt and 11 at fast below 25 dB (against 7 and 3 without it), but harmonic_rejection_14 fails without it too, so signoff counts it as catching nothing, and it stands in the pending list. doc/layout.md describes the core, with its picture.
 
 ### Gain per corner
 
@@ -66,11 +66,11 @@ Block runs of the signal path with bench phase sources (benches/blocks/signal_pa
 
 At the slow corner and 85 C the gain is the row's narrowest margin (0.77 dB). The sampling edge set it there: the switch's falling edge follows the rise of phb, and the drawn core puts about 17 fF of wire on each phase and 12 fF on each phase input. The phase driver has a 16u PMOS for that edge behind two inverters, and the last buffer's pull-down is 8u (note "Conversion gain at the slow corner: the sampling edge, not the gap", and doc/attempts/conversion-gain-slow-hot.md). The design target of 4.5 dB at every corner is not reached there.
 
-The band at the slow and fast corners is not run in CI (band_gain is judged at tt only). `signoff sim` of the conversion bench on commit f419fb3, with the schematic core, gave 11.46 / 7.40 dB at slow and 8.47 / 8.23 / 7.62 dB at fast at f_LO 0.6 / 0.7 / 0.8 GHz; at slow and 0.8 GHz the ring does not divide (clk 4.8 GHz) and the measurement refuses the output. These were not repeated on the drawn core.
+The band at the slow and fast corners is not run in CI (band_gain is judged at tt only). `make band-corners` ran the conversion bench on the drawn core at each corner and f_LO 0.6 to 0.8 GHz (doc/data/band.csv, runs started on commits ed9fabe and 230ec69, the same circuit): 10.22 / 8.17 / 6.38 / 5.05 dB at slow and 7.43 / 7.35 / 7.21 / 6.98 / 6.67 dB at fast at f_LO 0.6 / 0.65 / 0.7 / 0.75 / 0.8 GHz. At slow and 0.8 GHz the ring does not divide (clk 4.8 GHz) and the measurement refuses the output. doc/datasheet.md plots the band.
 
 ### Mismatch
 
-model_mismatch simulates the analog top under the kit's mismatch models with fixed seeds, 12 samples at each corner, and takes each phase's falling edge (the sampling instant) with each clock stage's share (doc/mismatch.md). Finding R2 budgets a falling-edge timing sigma of 0.85 ps. The CI run gives, pooled over the six phases and the 12 samples (scripts/mismatch_budget.tcl):
+model_mismatch simulates the analog top under the kit's mismatch models with fixed seeds, 12 samples at each corner, and takes each phase's falling edge (the sampling instant) with each clock stage's share (doc/mismatch.md). Finding R2 budgets a falling-edge timing sigma of 0.85 ps. The CI run gives, pooled over the six phases and the 12 samples (scripts/mismatch_budget.tcl, the same figures as in the CI run of commit cb47057):
 
 | Corner | Falling edge | Ring flip-flop | Phase driver | Last buffer | Duty |
 |---|---|---|---|---|---|
@@ -86,15 +86,13 @@ The real-number model (doc/model.md) gives each path's H_k from the tracking win
 
 | Corner | Model | Transistors | gain_error_db |
 |---|---|---|---|
-| tt | 8.98 dB | 8.62 dB | 0.36 |
-| slow | 11.04 dB | 7.68 dB | 3.36 |
-| fast | 7.97 dB | 7.64 dB | 0.33 |
-
-These are `signoff sim` runs of model_agreement on commit f9edb97. The slow corner misses the limit: the model's static switch law does not follow the switches under the slow gate at ss and -40 C (note "Model agreement at the slow corner", doc/attempts/model-agreement-slow.md). With the plan's first-cut parameters, the model's input 1 dB compression point is -7.71 dBm at tt, and tones at 3 f_LO + IF and 9 f_LO + IF pass the paths with 12 dB and 4 dB more gain than the wanted tone, so the match must take them out (`make model-compression`, `make model-rejection`, commit 1d774a2).
+| tt | 8.99 dB | 8.62 dB | 0.37 |
+| slow | 11.05 dB | 7.68 dB | 3.36 |
+| fast | 7.97 dB | 7.64 dB | 0.33 | The slow corner misses the limit: the model's static switch law does not follow the switches under the slow gate at ss and -40 C (note "Model agreement at the slow corner", doc/attempts/model-agreement-slow.md). With the plan's first-cut parameters, the model's input 1 dB compression point is -7.71 dBm at tt, and tones at 3 f_LO + IF and 9 f_LO + IF pass the paths with 12 dB and 4 dB more gain than the wanted tone, so the match must take them out (`make model-compression`, `make model-rejection`, commit 1d774a2).
 
 ### Sequencer
 
-The sequencer's Icarus testbench (420 checks, among them a start from each of the 64 flop states with pd low) and its reset test run as the bench sequencer. The bench flow takes the RTL through the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate, and fills the block to the kit's density rules: 29 cells, 0 routing, antenna and DRC violations, setup slack 0.084 ns at the slow corner and hold slack 0.121 ns at the fast corner with seq_clk constrained at 800 MHz (doc/sequencer.md, commit 7b377d2).
+The sequencer's Icarus testbench (420 checks, among them a start from each of the 64 flop states with pd low) and its reset test run as the bench sequencer. The bench flow takes the RTL through the kit's stock OpenROAD flow at its slow and fast corners with a 5 % derate, and fills the block to the kit's density rules: 29 cells, 0 routing, antenna and DRC violations, setup slack 0.084 ns at the slow corner and hold slack 0.121 ns at the fast corner with seq_clk constrained at 800 MHz (doc/sequencer.md). The planted logic fault, bias_en decoded from armed alone, fails sequencer_bench with 33 failed checks.
 
 ### Clock path
 
@@ -159,16 +157,20 @@ Both commands build what they need from source on a fresh machine: the leaf netl
 
 The measured CPU per timepoint is 27.5 ms for the whole macro (623 MOS, 10 ns at 1 ps steps, 10017 timepoints in 276 s) and 15.6 ms for the analog top (349 MOS, the conversion bench at 1 ps steps), about 45 us per MOS and timepoint. The steady-state benches use a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB at 2.5 ps (18496 timepoints, 339 s) and 7.887 dB at 1 ps (43585 timepoints, 681 s), so the coarser step costs 0.04 dB. Those runs were made on the circuit of 2026-12-19 and were not repeated on the rebuilt clock path.
 
-The table gives ngspice's analysis time per bench, summed over its runs, from the CI run on a clean clone of commit cb47057. Its `signoff run` of the macro took 27.8 minutes of wall time on 8 cores and the whole CI run 32.0 minutes (1920 s), over the 30-minute aim, because a crossed-corner sweep on two cores ran beside it for part of that time. A second CI run on a clean clone of commit a93a5d1 (documents only since cb47057), with nothing beside it, took 25.5 minutes (1528 s) and printed the same figures.
+The table gives ngspice's transient analysis time per bench, summed over its runs, from the CI run on a clean clone of commit b001527. That run took 48.8 minutes (2927 s) of wall time on 8 cores with nothing beside it: 28.7 minutes in the macro's spec check and 19.1 minutes in its planted faults, most of those in the fault on harmonic_rejection_14, which reruns the 36 mismatch samples. It is inside the 120-minute limit and over the 30-minute aim.
 
 | Bench | Runs | CPU |
 |---|---|---|
-| conversion | 9 | 37.9 min |
-| wakeup | 3, each a 105 ns whole-macro run and a 52 ns analog-top run side by side | 65.3 min |
-| model_mismatch | 36 samples | 34.4 min |
-| ripple | 3, each two 35 ns runs | 11.8 min |
-| powerdown | 1, and 1 more for the planted fault | 5.5 min, and 3.5 min for the fault |
-| phases | 3 | 4.0 min |
+| conversion | 9 | 40.8 min |
+| wakeup | 3, each a 105 ns whole-macro run and a 52 ns analog-top run side by side | 64.7 min |
+| model_mismatch | 36 samples, each with its block runs and the model | 28.9 min |
+| model_agreement | 3, each a clock-path run, block runs, the model and a conversion run | 17.2 min |
+| match | 3, each three tones | 27.9 min |
+| ripple | 3, each two 35 ns runs | 10.8 min |
+| powerdown | 1 | 5.7 min |
+| phases | 3 | 3.5 min |
+| noise | 3, each a clock-path run, block runs, .noise and the model | 2.6 min |
+| sequencer, flow | 1 each | seconds of Icarus; the flow about 75 s of wall time |
 | squarer_loop, if_bandwidth | 3 each, .ac | under 1 s each |
 
-The wake-up runs set the floor. doc/cpu.md keeps the figures of the earlier runs, and the wall time of the last CI run on a clean clone.
+The wake-up runs and the fault on harmonic_rejection_14 set the floor. doc/cpu.md keeps the figures of the earlier runs and the wall time of every CI run on a clean clone.

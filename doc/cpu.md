@@ -43,5 +43,27 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 | clean clone, empty HOME, 8 cores | 84ede21 | 1387 s | SIGNOFF OPEN |
 | clean clone, empty HOME, 8 cores, with model_mismatch (36 samples) and the drawn core | cb47057 | 1920 s (32.0 min), of which 1670 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core) |
 | the same, nothing else running | a93a5d1 (documents only since cb47057) | 1528 s (25.5 min), of which 1297 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core), the same figures |
+| clean clone with the model, sequencer, flow, match and noise benches and four planted faults, two helpers' simulations beside it | 43d9f94 | 3279 s (54.7 min) | SIGNOFF FAIL (macro: the logic fault's bench printed the testbench's stop line, and the buffer fault had no pending row), SIGNOFF PASS (hf_core) |
+| the same after those two were mended, nothing else running | b001527 | 2927 s (48.8 min), of which 1724 s in the spec check and 1146 s in the faults | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core) |
 
 The run on cb47057 is over the 30-minute aim by 2 minutes, because a crossed-corner sweep on two cores ran beside it for about 10 minutes. The run on a93a5d1, with nothing beside it, is inside the aim. The wake-up bench (65.3 CPU minutes for three corners) sets the floor, and model_mismatch added 34.4 CPU minutes.
+
+## With the model, the sequencer and the stretch benches
+
+The CI run on a clean clone of commit b001527, with nothing else running, adds the benches of the model, the sequencer and the stretch rows and two planted faults. The table gives ngspice's transient analysis time summed over each bench's runs. The block runs of the model (an operating point and two .ac runs a sample) print no analysis time; each takes a few seconds, most of it loading the models. The model itself takes about 6 s of Icarus a run (two transients of 2 IF periods at 1200 steps a LO period).
+
+| Bench | Runs | CPU |
+|---|---|---|
+| conversion | 9 | 40.8 min |
+| wakeup | 3 × 2 | 64.7 min |
+| model_mismatch | 36 samples, each with its block runs and the model | 28.9 min of transient |
+| model_agreement | 3, each a clock-path run, the block runs, the model and a conversion run | 17.2 min |
+| match | 3 × 3 tones | 27.9 min |
+| noise | 3, each a clock-path run, the block runs, .noise and the model | 2.6 min of transient |
+| ripple | 3 × 2 | 10.8 min |
+| powerdown | 1 | 5.7 min |
+| phases | 3 | 3.5 min |
+| sequencer, flow | 1 each, no corner | about 2 s of Icarus; the flow about 75 s of wall time on up to 4 cores |
+
+The run took 2927 s (48.8 minutes) of wall time on 8 cores with nothing beside it, well inside the 120-minute limit but over the 30-minute aim. The macro's spec check took 1724 s and its faults 1146 s, almost all of that the planted fault on harmonic_rejection_14, which reruns model_mismatch for its 36 samples. The earlier CI run on commit 43d9f94 took 3279 s, with two helpers' simulations beside it. To come back inside the aim, the fault on harmonic_rejection_14 could be judged on fewer samples once its row is met, and the match bench's three tones could share one run.
+

@@ -53,11 +53,11 @@ The RF input must be filtered ahead of the macro against tones at 3 f_LO + IF an
 
 The circuit is simulated as transistors at the three corners of the specification: tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, high R and C) and fast (ff, 1.32 V, 85 °C, low R and C). The core (switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only) with every other block from its schematic. That view is the column "extracted core". The column "schematic" is the same bench with the core from its schematic. The column "model" is the real-number model (doc/model.md) with parameters from block runs at the same corner.
 
-Unless a row says otherwise, the transistor figures come from the CI run on a clean clone of commit cb47057, whose circuit is the one described here.
+Unless a row says otherwise, the figures come from the CI run on a clean clone of commit b001527. Its circuit has not changed since commit cb47057, and the transistor figures of the CI runs of both commits are the same.
 
 | Figure | Limit | Corner | Extracted core | Schematic | Model |
 |---|---|---|---|---|---|
-| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.49 dB | 10.31 dB (1) | 8.85 dB (2) |
+| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.49 dB | 10.31 dB (1) | 8.86 dB (2) |
 | Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.15 / 6.83 dB | | |
 | | | slow | 6.38 / 3.77 dB | | |
 | | | fast | 10.40 / 7.21 dB | | |
@@ -69,21 +69,21 @@ Unless a row says otherwise, the transistor figures come from the CI run on a cl
 | Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0046 / 0.0018 / 0.0055 dB | | |
 | Squarer loop phase margin | at least 45° | tt / slow / fast | 80.7 / 90.2 / 86.1° | | |
 | Baseband bandwidth, -3 dB | at least 100 MHz | tt / slow / fast | 151 / 131 / 179 MHz | | |
-| Model agreement | at most 1 dB | tt / slow / fast | | | 0.36 / 3.36 / 0.33 dB (3) |
-| Image rejection at 14 f_LO + IF, every mismatch sample | at least 25 dB | tt | | | 19.6 to 23.6 dB, samples 1 to 3 (4) |
+| Model agreement | at most 1 dB | tt / slow / fast | | | 0.37 / 3.36 / 0.33 dB (3) |
+| Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | | 18.1 to 40.5 / 3.9 to 24.3 / 23.2 to 38.4 dB (4) |
 | Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -22.2 dB / missed / -19.5 dB (5) | | |
-| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt | | | 16.29 dB (6) |
+| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | | 16.29 / 15.76 / 16.23 dB (6) |
 | Input 1 dB compression | none | tt | | | -7.71 dBm (7) |
 
 1. The conversion deck at tt through scripts/blocksim.tcl, which takes every cell from its schematic, with the path nodes saved as well, on commit 55587a7 (the same circuit).
-2. model_agreement at tt, commit f9edb97: the model reads 8.98 dB from the matched port voltage, where the transistors read 8.62 dB; the port voltage is 0.13 dB above the matched one, so 8.85 dB from the port voltage.
-3. `signoff sim signoff/hamlet_fold.toml model_agreement --corner C`, commit f9edb97. The slow corner misses the limit (note "Model agreement at the slow corner").
-4. model_mismatch with the model's time-domain form under each sample's edges, capacitors and transconductors, commit f9edb97. The row is missed, because the falling-edge timing sigma of the phases is about 3 ps against the 0.85 ps that the row needs (doc/mismatch.md).
-5. Bench match, commit ed9fabe (doc/input-match.md). At slow, S11 is -10.8 dB at 9.03 GHz and -7.8 dB at 10.535 GHz, and at 12.04 GHz the clock does not divide.
-6. Bench noise with block-run parameters, commit f9edb97. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.
+2. model_agreement at tt: the model reads 8.99 dB from the matched port voltage, where the transistors read 8.62 dB; the port voltage is 0.13 dB above the matched one, so 8.86 dB from the port voltage.
+3. The slow corner misses the limit (note "Model agreement at the slow corner").
+4. model_mismatch with the model's time-domain form under each sample's edges, capacitors and transconductors. 7 samples at tt, 12 at slow and 3 at fast are below 25 dB, because the falling-edge timing sigma of the phases is about 3 ps at tt against the 0.85 ps that the row needs (doc/mismatch.md).
+5. Bench match (doc/input-match.md). At slow, S11 is -10.8 dB at 9.03 GHz and -7.8 dB at 10.535 GHz, and at 12.04 GHz the clock does not divide.
+6. Bench noise with block-run parameters. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.
 7. `make model-compression` with the plan's first-cut parameters, commit 1d774a2 (doc/model.md). Only the transconductors compress in the model.
 
-The drawn core alone passes its own checks (`signoff run signoff/hf_core.toml`, same CI run): KLayout DRC clean, netgen LVS matched, 8685.5 µm², and a passive conversion of -2.38, -3.39 and -1.55 dB at tt, slow and fast from phase sources.
+The drawn core alone passes its own checks (`signoff run signoff/hf_core.toml`, the same CI run): KLayout DRC clean, netgen LVS matched, 8685.5 µm², and a passive conversion of -2.38, -3.39 and -1.55 dB at tt, slow and fast from phase sources.
 
 ## Curves
 
@@ -115,7 +115,7 @@ The drawn core (`make layout-png`, doc/layout.md):
 
 These figures are open and stand in the pending list with their reasons:
 
-- The image rejection at 14 f_LO + IF is below 25 dB in some mismatch samples, because the falling-edge timing of the six phases spreads by about 3 ps (sigma) at tt.
+- The image rejection at 14 f_LO + IF is below 25 dB in many mismatch samples, and in every sample at the slow corner, because the falling-edge timing of the six phases spreads by about 3 ps (sigma) at tt and 6 ps at slow.
 - The model reads 3.4 dB above the transistors at the slow corner.
 - At the slow corner the clock divides up to 4.4 GHz, so f_LO above about 0.73 GHz does not work there, and S11 reaches -7.8 dB at 10.5 GHz.
-- The noise figure estimate is 16.3 dB at tt, against a 16 dB aim.
+- The noise figure estimate is 16.3 dB at tt and 16.2 dB at fast, against a 16 dB aim.

@@ -1,6 +1,6 @@
 # Mismatch
 
-The bench model_mismatch draws one fixed-seed sample of the kit's mismatch models and simulates the analog top (hamlet_fold_analog) under it: squarer, clock generator, core, supply filter, transconductors, load and bias, every leaf cell as transistors. From that one run it takes each phase's falling-edge timing with the share of each clock stage, each path's capacitance and each transconductor's transconductance. signoff runs it once for every sample and corner, and its four stretch rows (phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch) take the sigma over 12 samples at tt, slow and fast. The figure hr14_db for harmonic_rejection_14 comes with the real-number model, so that row stays on the pending list.
+The bench model_mismatch draws one fixed-seed sample of the kit's mismatch models and simulates the analog top (hamlet_fold_analog) under it: squarer, clock generator, core, supply filter, transconductors, load and bias, every leaf cell as transistors. From that one run it takes each phase's falling-edge timing with the share of each clock stage, each path's capacitance and each transconductor's transconductance. signoff runs it once for every sample and corner, and its four stretch rows (phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch) take the sigma over 12 samples at tt, slow and fast. From the same run it then measures the switches, the match and the baseband chain in block runs (benches/model_params.tcl) and runs the real-number model's time-domain form under the sample's own gate edges, path capacitances and transconductances, with every switch at the mean on-resistance. The model's image at 14 f_LO + IF below the wanted tone is hr14_db, the figure of harmonic_rejection_14 (doc/model.md).
 
 ## Running it
 
@@ -106,7 +106,6 @@ Analysis CPU per sample, from the ngspice logs of the runs above: 25 to 38 s at 
 
 ## Not done
 
-- hr14_db and the harmonic_rejection_14 row wait for the model.
 - Only f_LO 0.7 GHz was run.
 - The skew of the drawn core (gradients across the layout) is not in any sample, because the schematic carries no placement.
 

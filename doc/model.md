@@ -108,13 +108,13 @@ The benches model_agreement, model_mismatch and noise take the model's parameter
 
 The reactance of the match at sw (25 Ω at tt) is left out, because the model's source is resistive. model_agreement prints it.
 
-model_agreement then runs the conversion bench itself and compares the two gains from the matched port voltage, half the port's EMF. The runs below are `signoff sim signoff/hamlet_fold.toml model_agreement --corner C` on commit f9edb97.
+model_agreement then runs the conversion bench itself and compares the two gains from the matched port voltage, half the port's EMF. The figures below come from the CI run on a clean clone of commit b001527.
 
 | Corner | Model, time-domain form | Model, ideal edges | Transistors | gain_error_db |
 |---|---|---|---|---|
-| tt | 8.98 dB | 9.41 dB | 8.62 dB | 0.36 |
-| slow | 11.04 dB | 11.29 dB | 7.68 dB | 3.36 |
-| fast | 7.97 dB | 8.63 dB | 7.64 dB | 0.33 |
+| tt | 8.99 dB | 9.41 dB | 8.62 dB | 0.37 |
+| slow | 11.05 dB | 11.33 dB | 7.68 dB | 3.36 |
+| fast | 7.97 dB | 8.62 dB | 7.64 dB | 0.33 |
 
 The slow corner misses the 1 dB limit. The note "Model agreement at the slow corner" and doc/attempts/model-agreement-slow.md give the analysis and the three attempts.
 
@@ -166,7 +166,7 @@ A negative figure means the tone has more gain than the wanted one. Tones at 3 f
 
 The bench noise (benches/noise.tcl, a command bench) gives an estimate of the DSB noise figure from 1 to 100 MHz. It writes a deck behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the bias, the three pairs driven by noiseless sources at 0 V, the load and the next stage of benches/stimulus.spice, and runs .ac and .noise with the Sparse solver (the run fails when the log does not report it). The model then folds the source's thermal noise through the six-path kernel at every harmonic that lands on the IF (|k| up to 300, with a 1/k² tail), and each switch's noise through its own path. The DSB reference is the source noise on k = −15 and +15. The chain's gain from .ac scales the folded densities to the output, and the chain's own output noise comes from .noise. The kit's rppd was checked to make 4kTR of thermal noise first (note "Thermal noise of the kit's rppd").
 
-You run it with `signoff sim signoff/hamlet_fold.toml noise --corner tt --out build/signoff/model-noise-tt`. The model's parameters come from the block runs above. The first figures below used model/params/CORNER.txt (first-cut values) on the circuit of commit 1d774a2. With the block-run parameters of the drawn circuit the estimate at tt is 16.29 dB, 14.83 dB of it passive, with a 28.5 % chain share (commit f9edb97).
+You run it with `signoff sim signoff/hamlet_fold.toml noise --corner tt --out build/signoff/model-noise-tt`. The model's parameters come from the block runs above. The first figures below used model/params/CORNER.txt (first-cut values) on the circuit of commit 1d774a2. With the block-run parameters of the drawn circuit the estimate is 16.29 dB at tt, 15.76 dB at slow and 16.23 dB at fast, of which the passive part alone is 14.84, 14.82 and 14.41 dB, and the chain's share of the output noise 28.5, 19.4 and 34.3 % (CI run of commit b001527).
 
 | Corner | nf_dsb_db (estimate) | Passive part alone | Chain's share of the output noise |
 |---|---|---|---|
