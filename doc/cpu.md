@@ -45,6 +45,7 @@ The sum is 155.6 CPU minutes. The sign-off run took 34.4 minutes of wall time on
 | the same, nothing else running | a93a5d1 (documents only since cb47057) | 1528 s (25.5 min), of which 1297 s in the macro's spec check | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core), the same figures |
 | clean clone with the model, sequencer, flow, match and noise benches and four planted faults, two helpers' simulations beside it | 43d9f94 | 3279 s (54.7 min) | SIGNOFF FAIL (macro: the logic fault's bench printed the testbench's stop line, and the buffer fault had no pending row), SIGNOFF PASS (hf_core) |
 | the same after those two were mended, nothing else running | b001527 | 2927 s (48.8 min), of which 1724 s in the spec check and 1146 s in the faults | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core) |
+| the same, nothing else running | 87066e9 (documents and the pending list's reasons only since b001527) | 2734 s (45.6 min), of which 1656 s in the spec check and 1023 s in the faults | SIGNOFF OPEN (macro), SIGNOFF PASS (hf_core), the same figures |
 
 The run on cb47057 is over the 30-minute aim by 2 minutes, because a crossed-corner sweep on two cores ran beside it for about 10 minutes. The run on a93a5d1, with nothing beside it, is inside the aim. The wake-up bench (65.3 CPU minutes for three corners) sets the floor, and model_mismatch added 34.4 CPU minutes.
 
