@@ -37,6 +37,15 @@ xring4 clk_ring q3 q4 qb4 rel vdd vss hf_tspc
 xring5 clk_ring q4 q5 qb5 rel vdd vss hf_tspc
 xring6 clk_ring q5 q6 qb6 rel vdd vss hf_tspc
 
+* divide-by-3 ring, held at 100 with the six-stage ring and let go with it
+* w_p is high for the windows of phase p and phase p+3.
+xdiv1 clk_ring w3 w1 wb1 relb vdd vss hf_tspc_set
+xdiv2 clk_ring w1 w2 wb2 rel vdd vss hf_tspc
+xdiv3 clk_ring w2 w3 wb3 rel vdd vss hf_tspc
+Xcw1 w1 vss cparasitic C=5f
+Xcw2 w2 vss cparasitic C=5f
+Xcw3 w3 vss cparasitic C=5f
+
 * prescaler clock gate and stop
 * The stages are reset from the latched enable, which falls only while clk_pre
 * rests low, so the reset never fights a running clock.

@@ -7,7 +7,7 @@ Clock generator on the squarer clock, released at an offset
 .param flo=7e8 offset=0
 .param tclk={1/(6*flo)}
 .param trelease={3n + offset*tclk}
-.param tstop={trelease + 2.5n + 16*tclk}
+.param tstop={trelease + 5n + 16*tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
 .csparam vdd={vdd}

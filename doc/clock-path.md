@@ -11,6 +11,27 @@ The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset sync
 | Prescaler | hf_prescaler_gate and three hf_tspc | divide by 8 for seq_clk, stopped by pre_en through its own gate |
 | Phase drivers | six hf_phase_driver, from vdd_drv | a 2u/1u inverter on q, a 6u/3u inverter, then phb = not(qd and not pd) with a 16u PMOS for the sampling edge and a 7u NMOS stack whose delay is the non-overlap gap |
 
+## Clock load of the divide-by-3 ring
+
+The divide-by-3 ring that times the sampling edges runs on clk_ring beside the six-stage ring, so clk_ring carries the clock pins of nine flip-flops (108 um of gate against 72 um). Before any other cell changed, the three flip-flops were added with a 5 fF load on each output in place of the edge drivers, and the ring gate's second stage and driver were scaled for the load. `make clock-sweep` then ran on commit e157c73 with these changes uncommitted (the circuit of the next commit), from the real squarer:
+
+| Corner | Divides up to | Fails from | clk_ring high time at 4.4 GHz |
+|---|---|---|---|
+| tt | 6.0 GHz | none run | 43.5 % |
+| slow | 4.4 GHz | 4.62 GHz | 42.2 % |
+| fast | 6.0 GHz | none run | 46.9 % |
+| slow_hot | 4.4 GHz | 4.62 GHz | 52.0 % |
+| fast_low | 6.0 GHz | none run | 44.4 % |
+| fast_cold | 6.0 GHz | none run | 46.8 % |
+| slow_bcs | 4.2 GHz | 4.4 GHz | |
+| fast_wcs | 6.0 GHz | none run | 47.3 % |
+| sf_cold | 5.0 GHz | 5.3 GHz | 47.1 % |
+| fs_cold | 4.8 GHz | 5.0 GHz | 34.7 % |
+
+So the ring divides at 4.4 GHz at slow and at ss, 1.08 V, 85 C, which the added load required. slow_bcs keeps its earlier limit of 4.2 GHz, and fs_cold lost one step (4.8 against 5.3 GHz).
+
+Scaling the driver alone did not do it. With the original gate the ring at slow_hot lost its token at 4.4 GHz (clk_ring high for 56 %), and a 1.5 times larger driver behind the original 32u second-stage PMOS left drv at 0.86 V, so clk_ring never fell below 0.1 V and was high for 64 %. The driver now has 88u/40u behind a 180u header, the second stage 56u/40u with a 40u footer, and the first stage 26u/16u. The first stage's ratio sets the high time, and it moves by about 9 points from slow to slow_hot, so it was chosen to sit inside the window that an ideal clock showed (a scratch ring of the nine flip-flops on a pulse source with 35 ps edges divided at every high time from 40 to 60 % at both corners). The sweep's testbench now stops 5 ns rather than 2.5 ns after the release, because at slow_hot the squarer reaches full swing only about 6.5 ns after power-down ends, and the earlier window held only 9 ring edges of the 12 that the check needs.
+
 ## Release
 
 When cnt_rst_n rises, rel rises two clk periods later and the ring's set and reset let go while clk_ring rests low. After clk falls, run rises on clkb. The latch, which is transparent while clk is high and closes on clk itself, cannot see run until the next high phase. It then raises en_gate, the footer of the gate's second stage turns on while the first stage holds drv high, and the first clk_ring pulse is a whole pulse about one period after the set and reset let go. A lost or doubled token stays until the next pd cycle, so pd must be asserted while the LO is retuned or interrupted.
