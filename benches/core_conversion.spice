@@ -11,26 +11,34 @@ Passive conversion of the drawn core at 15 f_LO + IF
 
 vdd vdd 0 {vdd}
 
-* Six phase inputs from 100 ohm, low for one sixth of the LO period less the gap
-* The last buffers invert them, so phase n switches on while phbn is low.
-vphb1 src1 0 pulse({vdd} 0 {0*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-vphb2 src2 0 pulse({vdd} 0 {1*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-vphb3 src3 0 pulse({vdd} 0 {2*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-vphb4 src4 0 pulse({vdd} 0 {3*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-vphb5 src5 0 pulse({vdd} 0 {4*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-vphb6 src6 0 pulse({vdd} 0 {5*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo})
-rphb1 src1 phb1 100
-rphb2 src2 phb2 100
-rphb3 src3 phb3 100
-rphb4 src4 phb4 100
-rphb5 src5 phb5 100
-rphb6 src6 phb6 100
+* Edge inputs from 100 ohm, low for one sixth of the LO period less the gap, in the windows
+* of phase p and phase p+3; the last stages invert them through the NOR
+ve1 src1 0 pulse({vdd} 0 {0*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo/2})
+ve2 src2 0 pulse({vdd} 0 {1*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo/2})
+ve3 src3 0 pulse({vdd} 0 {2*tlo/6} {edge} {edge} {tlo/6 - gap - edge} {tlo/2})
+re1 src1 e1 100
+re2 src2 e2 100
+re3 src3 e3 100
+
+* Steering from 100 ohm: s_p high for half an LO period around the window of phase p
+vs1 srcs1 0 pulse(0 {vdd} {5*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+vs2 srcs2 0 pulse(0 {vdd} {0*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+vs3 srcs3 0 pulse(0 {vdd} {1*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+vsb1 srcb1 0 pulse({vdd} 0 {5*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+vsb2 srcb2 0 pulse({vdd} 0 {0*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+vsb3 srcb3 0 pulse({vdd} 0 {1*tlo/6} {edge} {edge} {tlo/2 - edge} {tlo})
+rs1 srcs1 s1 100
+rs2 srcs2 s2 100
+rs3 srcs3 s3 100
+rsb1 srcb1 sb1 100
+rsb2 srcb2 sb2 100
+rsb3 srcb3 sb3 100
 
 * RF tone from 50 ohm onto the switch node, which sits at 0 V DC as the shunt coil of the match holds it
 vrf source 0 sin(0 10m {frf})
 rrf source rf_in 50
 
-xcore rf_in phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+xcore rf_in e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
 
 * Transconductor inputs as the next stage, 0.2 pF of gate each as kit capacitors
 xgm1 bb1 0 cap_cmim w=11.4u l=11.4u

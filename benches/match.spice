@@ -50,13 +50,13 @@ xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 ham
 .options method=gear reltol=1e-4 rshunt=1e12 noopiter
 .control
 set num_threads=1
-save v(rf_in) i(vsense) v(xdut.phb1)
+save v(rf_in) i(vsense) v(xdut.xcore.ph1)
 tran 1p $&tstop 0 2.5p
-linearize v(rf_in) i(vsense) v(xdut.phb1)
+linearize v(rf_in) i(vsense) v(xdut.xcore.ph1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata match.txt v(rf_in) i(vsense) v(xdut.phb1)
+wrdata match.txt v(rf_in) i(vsense) v(xdut.xcore.ph1)
 echo "flo $&flo" > params.txt
 echo "emf $&emf" >> params.txt
 echo "z0 50" >> params.txt

@@ -22,7 +22,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=clkn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {first stage; its ratio to MIP trims the gclk high time, 42 % at ss and -40 C, 51 % at ss and 85 C, 4.4 GHz} 240 45 0 0 0.12 0.12 {}
+T {first stage; its ratio to MIP trims the gclk high time, 42 % at ss and -40 C, 52 % at ss and 85 C, 4.4 GHz} 240 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MSP l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=drv}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=clkn}

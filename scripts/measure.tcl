@@ -431,7 +431,7 @@ proc measure::reflection {folder} {
         fail "$folder/params.txt has no vdd"
     }
     set rises {}
-    foreach rise [crossings $times [column $table v(xdut.phb1)] [expr {0.5 * [dict get $params vdd]}] rise] {
+    foreach rise [crossings $times [column $table v(xdut.xcore.ph1)] [expr {0.5 * [dict get $params vdd]}] rise] {
         if {$rise >= $start && $rise < $stop} {
             lappend rises $rise
         }

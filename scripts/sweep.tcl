@@ -40,7 +40,7 @@ foreach corner $corners {
         }
         crossed {
             lappend runs [list $clock_bench $corner flo=7e8]
-            foreach deck {benches/blocks/squarer_duty.spice benches/blocks/phase_driver_gap.spice benches/squarer_loop.spice benches/if_bandwidth.spice} {
+            foreach deck {benches/blocks/squarer_duty.spice benches/squarer_loop.spice benches/if_bandwidth.spice} {
                 lappend runs [list $deck $corner]
             }
         }

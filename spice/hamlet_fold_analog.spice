@@ -19,16 +19,16 @@ Xcw_match match_top vss cparasitic C=10f
 * Input match
 Xmatch rf_in sw vss hf_match
 
-* Filtered supply for the phase drivers and the last phase buffers
+* Filtered supply for the edge drivers, the steering latches and the last stages
 * A supply edge on the switch gates changes the charge that each path takes at turn-off, one path after the next.
 Xfilter vdd vdd_clk vss hf_supply_filter
 
 * Switches, path capacitors and last phase buffers
-Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd_clk vss hf_core
+Xcore sw e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 bb1 bb2 bb3 bb4 bb5 bb6 vdd_clk vss hf_core
 
 * Clock path
 Xsquarer lo_in pd clk vdd vss hf_squarer
-Xclockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd_clk vdd vss hf_clockgen
+Xclockgen clk pd cnt_rst_n pre_en e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 seq_clk vdd_clk vdd vss hf_clockgen
 
 * Path differences: path n against path n+3
 Xgm_a bb1 bb4 pbias drain_p drain_n vdd vss hf_gm

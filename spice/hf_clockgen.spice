@@ -1,6 +1,6 @@
 * hf_clockgen six-phase clock generator
 
-.subckt hf_clockgen clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd_drv vdd vss
+.subckt hf_clockgen clk pd cnt_rst_n pre_en e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 seq_clk vdd_drv vdd vss
 
 * power-down decode
 XMpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -42,9 +42,17 @@ xring6 clk_ring q5 q6 qb6 rel vdd vss hf_tspc
 xdiv1 clk_ring w3 w1 wb1 relb vdd vss hf_tspc_set
 xdiv2 clk_ring w1 w2 wb2 rel vdd vss hf_tspc
 xdiv3 clk_ring w2 w3 wb3 rel vdd vss hf_tspc
-Xcw1 w1 vss cparasitic C=5f
-Xcw2 w2 vss cparasitic C=5f
-Xcw3 w3 vss cparasitic C=5f
+
+* sampling edges, one driver for each pair
+xedge1 w1 pd e1 vdd_drv vss hf_edge_driver
+xedge2 w2 pd e2 vdd_drv vss hf_edge_driver
+xedge3 w3 pd e3 vdd_drv vss hf_edge_driver
+
+* steering latches, set by q(p-1) and reset by q(p+2)
+* s_p selects phase p and sb_p phase p+3. In power-down q1 holds latch 2 set.
+xsteer1 q6 q3 s1 sb1 vdd_drv vss hf_steer
+xsteer2 q1 q4 s2 sb2 vdd_drv vss hf_steer
+xsteer3 q2 q5 s3 sb3 vdd_drv vss hf_steer
 
 * prescaler clock gate and stop
 * The stages are reset from the latched enable, which falls only while clk_pre
@@ -67,14 +75,6 @@ XMsb1n seqx pre3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMsb2p seq_clk seqx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMsb2n seq_clk seqx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-* phase drivers, each the one tap on its q
-xdrv1 q1 pd phb1 vdd_drv vss hf_phase_driver
-xdrv2 q2 pd phb2 vdd_drv vss hf_phase_driver
-xdrv3 q3 pd phb3 vdd_drv vss hf_phase_driver
-xdrv4 q4 pd phb4 vdd_drv vss hf_phase_driver
-xdrv5 q5 pd phb5 vdd_drv vss hf_phase_driver
-xdrv6 q6 pd phb6 vdd_drv vss hf_phase_driver
-
 * wire loads
 Xcclk clk vss cparasitic C=10f
 Xcring clk_ring vss cparasitic C=10f
@@ -91,4 +91,16 @@ Xcclkb clkb_ring vss cparasitic C=3f
 Xcsr srst_n vss cparasitic C=1f
 Xcpr pre_rst_n vss cparasitic C=2f
 Xcseq seq_clk vss cparasitic C=5f
+Xcw1 w1 vss cparasitic C=2f
+Xcw2 w2 vss cparasitic C=2f
+Xcw3 w3 vss cparasitic C=2f
+Xce1 e1 vss cparasitic C=10f
+Xce2 e2 vss cparasitic C=10f
+Xce3 e3 vss cparasitic C=10f
+Xcs1 s1 vss cparasitic C=5f
+Xcs2 s2 vss cparasitic C=5f
+Xcs3 s3 vss cparasitic C=5f
+Xcsb1 sb1 vss cparasitic C=5f
+Xcsb2 sb2 vss cparasitic C=5f
+Xcsb3 sb3 vss cparasitic C=5f
 .ends

@@ -276,7 +276,7 @@ proc write_match_run {folder gamma phase kick {phase_period 1.0}} {
     puts $out "flo 7E+08\nemf 0.02\nz0 50\nvdd 1.2"
     close $out
     set out [open $folder/match.txt w]
-    puts $out " time v(rf_in) i(vsense) v(xdut.phb1)"
+    puts $out " time v(rf_in) i(vsense) v(xdut.xcore.ph1)"
     set flo 7e8
     set frf [expr {15 * $flo + $flo / 20}]
     for {set i 0} {$i <= 16000} {incr i} {

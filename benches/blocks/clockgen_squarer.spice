@@ -26,8 +26,8 @@ xlo lo_in lo_port flo={flo}
 
 * clock path into the core, switches loaded by the match
 xsq lo_in pd clk vdd 0 hf_squarer
-xcg clk pd cnt_rst_n pre_en phb1 phb2 phb3 phb4 phb5 phb6 seq_clk vdd vdd 0 hf_clockgen
-xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+xcg clk pd cnt_rst_n pre_en e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 seq_clk vdd vdd 0 hf_clockgen
+xcore sw e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
 xmatch rf_in sw 0 hf_match
 rrf rf_in 0 50
 

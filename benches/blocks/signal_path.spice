@@ -9,20 +9,24 @@ Signal path with bench phase sources
 .csparam tstop=tstop
 vdd vdd 0 {vdd}
 
-* Phases from the bench: phb low for T_LO/6 less 35 ps, 15 ps edges
-vp1 phb1 0 pulse({vdd} 0 {0*tlo/6} 15p 15p {tlo/6-35p} {tlo})
-vp2 phb2 0 pulse({vdd} 0 {1*tlo/6} 15p 15p {tlo/6-35p} {tlo})
-vp3 phb3 0 pulse({vdd} 0 {2*tlo/6} 15p 15p {tlo/6-35p} {tlo})
-vp4 phb4 0 pulse({vdd} 0 {3*tlo/6} 15p 15p {tlo/6-35p} {tlo})
-vp5 phb5 0 pulse({vdd} 0 {4*tlo/6} 15p 15p {tlo/6-35p} {tlo})
-vp6 phb6 0 pulse({vdd} 0 {5*tlo/6} 15p 15p {tlo/6-35p} {tlo})
+* Edges and steering from the bench: e_p low for T_LO/6 less 35 ps in the windows of
+* phase p and phase p+3, 15 ps edges; s_p high for half an LO period around window p
+ve1 e1 0 pulse({vdd} 0 {0*tlo/6} 15p 15p {tlo/6-35p} {tlo/2})
+ve2 e2 0 pulse({vdd} 0 {1*tlo/6} 15p 15p {tlo/6-35p} {tlo/2})
+ve3 e3 0 pulse({vdd} 0 {2*tlo/6} 15p 15p {tlo/6-35p} {tlo/2})
+vs1 s1 0 pulse(0 {vdd} {5*tlo/6} 15p 15p {tlo/2-15p} {tlo})
+vs2 s2 0 pulse(0 {vdd} {0*tlo/6} 15p 15p {tlo/2-15p} {tlo})
+vs3 s3 0 pulse(0 {vdd} {1*tlo/6} 15p 15p {tlo/2-15p} {tlo})
+vsb1 sb1 0 pulse({vdd} 0 {5*tlo/6} 15p 15p {tlo/2-15p} {tlo})
+vsb2 sb2 0 pulse({vdd} 0 {0*tlo/6} 15p 15p {tlo/2-15p} {tlo})
+vsb3 sb3 0 pulse({vdd} 0 {1*tlo/6} 15p 15p {tlo/2-15p} {tlo})
 
 * RF port, -40 dBm available from 50 ohm
 vrf rf_source 0 sin(0 6.325m {frf})
 rrf rf_source rf_in 50
 
 Xmatch rf_in sw 0 hf_match
-Xcore sw phb1 phb2 phb3 phb4 phb5 phb6 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+Xcore sw e1 e2 e3 s1 s2 s3 sb1 sb2 sb3 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
 Xgm_a bb1 bb4 pbias drain_p drain_n vdd 0 hf_gm
 Xgm_b bb3 bb6 pbias drain_p drain_n vdd 0 hf_gm
 Xgm_c bb5 bb2 pbias drain_p drain_n vdd 0 hf_gm

@@ -11,7 +11,7 @@ Switch conductance of every path at two gate levels
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vgate}
 vsw sw 0 0
-xcore sw 0 0 0 0 0 0 bb1 bb2 bb3 bb4 bb5 bb6 vbuf 0 hf_core
+xcore sw 0 0 0 0 0 0 0 0 0 bb1 bb2 bb3 bb4 bb5 bb6 vbuf 0 hf_core
 i1 bb1 0 {itest}
 i2 bb2 0 {itest}
 i3 bb3 0 {itest}

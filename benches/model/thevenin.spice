@@ -7,7 +7,7 @@ Match Thevenin at the switch node, every switch off
 
 * Supply with every phase low
 vdd vdd 0 {vdd}
-xcore sw vdd vdd vdd vdd vdd vdd bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
+xcore sw vdd vdd vdd 0 0 0 0 0 0 bb1 bb2 bb3 bb4 bb5 bb6 vdd 0 hf_core
 
 * Port from 50 ohm, unit EMF; current source into sw for the impedance
 vrf source 0 dc 0 ac 1
