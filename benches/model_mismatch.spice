@@ -45,13 +45,16 @@ ipath4 0 xdut.bb4 pwl(0 0 50p 0 60p {icharge} 200p {icharge} 210p {-icharge} 350
 ipath5 0 xdut.bb5 pwl(0 0 50p 0 60p {icharge} 200p {icharge} 210p {-icharge} 350p {-icharge} 360p 0)
 ipath6 0 xdut.bb6 pwl(0 0 50p 0 60p {icharge} 200p {icharge} 210p {-icharge} 350p {-icharge} 360p 0)
 
-* Counter at one-hot, as the hold sets it before the release
+* Both rings at one-hot, as the hold sets them before the release
 .ic v(xdut.xclockgen.q1)={vdd} v(xdut.xclockgen.qb1)=0
 .ic v(xdut.xclockgen.q2)=0 v(xdut.xclockgen.qb2)={vdd}
 .ic v(xdut.xclockgen.q3)=0 v(xdut.xclockgen.qb3)={vdd}
 .ic v(xdut.xclockgen.q4)=0 v(xdut.xclockgen.qb4)={vdd}
 .ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
 .ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
+.ic v(xdut.xclockgen.w1)={vdd} v(xdut.xclockgen.wb1)=0
+.ic v(xdut.xclockgen.w2)=0 v(xdut.xclockgen.wb2)={vdd}
+.ic v(xdut.xclockgen.w3)=0 v(xdut.xclockgen.wb3)={vdd}
 
 * Path capacitors at the switch node's DC, where the running ring holds them
 .ic v(xdut.bb1)=0 v(xdut.bb2)=0 v(xdut.bb3)=0 v(xdut.bb4)=0 v(xdut.bb5)=0 v(xdut.bb6)=0
@@ -73,8 +76,8 @@ stop when time gt 4e-10
 
 * Save the path nodes and the clock path's edges
 save v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(xdut.bb6)
-save v(xdut.xclockgen.clk_ring) v(xdut.xclockgen.q1) v(xdut.xclockgen.q2) v(xdut.xclockgen.q3) v(xdut.xclockgen.q4) v(xdut.xclockgen.q5) v(xdut.xclockgen.q6)
-save v(xdut.phb1) v(xdut.phb2) v(xdut.phb3) v(xdut.phb4) v(xdut.phb5) v(xdut.phb6)
+save v(xdut.xclockgen.clk_ring) v(xdut.xclockgen.w1) v(xdut.xclockgen.w2) v(xdut.xclockgen.w3)
+save v(xdut.e1) v(xdut.e2) v(xdut.e3)
 save v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6)
 tran 1p $&tstop 0 2.5p
 
@@ -106,18 +109,12 @@ end
 
 * Write the edges for the script
 let clk_ring = v(xdut.xclockgen.clk_ring)
-let q1 = v(xdut.xclockgen.q1)
-let q2 = v(xdut.xclockgen.q2)
-let q3 = v(xdut.xclockgen.q3)
-let q4 = v(xdut.xclockgen.q4)
-let q5 = v(xdut.xclockgen.q5)
-let q6 = v(xdut.xclockgen.q6)
-let phb1 = v(xdut.phb1)
-let phb2 = v(xdut.phb2)
-let phb3 = v(xdut.phb3)
-let phb4 = v(xdut.phb4)
-let phb5 = v(xdut.phb5)
-let phb6 = v(xdut.phb6)
+let w1 = v(xdut.xclockgen.w1)
+let w2 = v(xdut.xclockgen.w2)
+let w3 = v(xdut.xclockgen.w3)
+let e1 = v(xdut.e1)
+let e2 = v(xdut.e2)
+let e3 = v(xdut.e3)
 let ph1 = v(xdut.xcore.ph1)
 let ph2 = v(xdut.xcore.ph2)
 let ph3 = v(xdut.xcore.ph3)
@@ -126,7 +123,7 @@ let ph5 = v(xdut.xcore.ph5)
 let ph6 = v(xdut.xcore.ph6)
 set wr_singlescale
 set wr_vecnames
-wrdata edges.txt clk_ring q1 q2 q3 q4 q5 q6 phb1 phb2 phb3 phb4 phb5 phb6 ph1 ph2 ph3 ph4 ph5 ph6
+wrdata edges.txt clk_ring w1 w2 w3 e1 e2 e3 ph1 ph2 ph3 ph4 ph5 ph6
 echo "vdd $&vdd" > params.txt
 echo "flo $&flo" >> params.txt
 echo "tstop $&tstop" >> params.txt

@@ -33,7 +33,8 @@ proc mismatch::pair_contrast {values} {
 }
 
 # Stage delays of each phase's falling edge over the last whole LO periods
-# Each edge is traced back through the chain: ph falls after phb rises, after q falls, after clk_ring rises.
+# Each edge is traced back through the chain: ph falls after e rises, after w falls, after clk_ring rises.
+# Phase n and phase n+3 share w and e, so only the last stage is their own.
 proc mismatch::edges {folder} {
     set params [measure::read_params $folder/params.txt]
     foreach name {vdd flo tstop periods} {
@@ -44,6 +45,7 @@ proc mismatch::edges {folder} {
     }
     set periods [expr {int(round($periods))}]
     set tlo [expr {1.0 / $flo}]
+    set tclk [expr {$tlo / 6}]
     set table [measure::read_table $folder/edges.txt]
     set time [measure::column $table time]
     if {[lindex $time end] < $tstop * (1 - 1e-9)} {
@@ -55,8 +57,9 @@ proc mismatch::edges {folder} {
     set start [expr {$tstop - $periods * $tlo}]
     set result [dict create]
     for {set n 1} {$n <= 6} {incr n} {
-        set q_falls [measure::crossings $time [measure::column $table q$n] $half fall]
-        set phb_rises [measure::crossings $time [measure::column $table phb$n] $half rise]
+        set pair [expr {($n - 1) % 3 + 1}]
+        set w_falls [measure::crossings $time [measure::column $table w$pair] $half fall]
+        set e_rises [measure::crossings $time [measure::column $table e$pair] $half rise]
         set ph [measure::column $table ph$n]
         set ph_rises [measure::crossings $time $ph $switch rise]
         set ph_falls {}
@@ -68,20 +71,26 @@ proc mismatch::edges {folder} {
         if {[llength $ph_falls] != $periods} {
             measure::fail "ph$n falls [llength $ph_falls] times in the last $periods LO periods, not $periods"
         }
-        foreach name {ff driver buffer total high} {
+        foreach name {ff driver last total high} {
             set $name {}
         }
         foreach fall $ph_falls {
-            set phb_rise [before $phb_rises $fall "rise of phb$n"]
-            set q_fall [before $q_falls $phb_rise "fall of q$n"]
-            set edge [before $clock $q_fall "rise of clk_ring"]
+            set e_rise [before $e_rises $fall "rise of e$pair"]
+            set w_fall [before $w_falls $e_rise "fall of w$pair"]
+            set edge [before $clock $w_fall "rise of clk_ring"]
             set ph_rise [before $ph_rises $fall "rise of ph$n"]
-            if {$fall - $edge > $tlo / 6 * 2 || $fall - $ph_rise > $tlo / 2} {
-                measure::fail "ph$n fall at [format %.4g $fall] s is not one clk_ring period from its edge"
+            foreach {stage delay limit} [list "divide-by-3 flip-flop" [expr {$w_fall - $edge}] $tclk \
+                    "edge driver" [expr {$e_rise - $w_fall}] [expr {2 * $tclk}] "last stage" [expr {$fall - $e_rise}] $tclk] {
+                if {$delay >= $limit} {
+                    measure::fail [format "ph$n fall at %.4g s: the %s takes %.1f ps, more than %.1f ps" $fall $stage [expr {1e12 * $delay}] [expr {1e12 * $limit}]]
+                }
             }
-            lappend ff [expr {$q_fall - $edge}]
-            lappend driver [expr {$phb_rise - $q_fall}]
-            lappend buffer [expr {$fall - $phb_rise}]
+            if {$fall - $ph_rise > $tlo / 2} {
+                measure::fail "ph$n fall at [format %.4g $fall] s follows no rise within half an LO period"
+            }
+            lappend ff [expr {$w_fall - $edge}]
+            lappend driver [expr {$e_rise - $w_fall}]
+            lappend last [expr {$fall - $e_rise}]
             lappend total [expr {$fall - $edge}]
             lappend high [expr {($fall - $ph_rise) / $tlo}]
         }
@@ -94,7 +103,7 @@ proc mismatch::edges {folder} {
             }
         }
         dict set result $n fall [lindex $ph_falls 0]
-        foreach name {ff driver buffer total high} {
+        foreach name {ff driver last total high} {
             dict set result $n $name [mean [set $name]]
         }
     }
@@ -144,8 +153,8 @@ proc mismatch::report {edges values} {
         lappend lines [format "gm_%s_ms = %.5f" $name [expr {1e3 * [dict get $values gm_$name]}]]
     }
 
-    # Falling-edge stage shares
-    foreach name {ff driver buffer} {
+    # Falling-edge stage shares; the flip-flop and the edge driver are common to each pair
+    foreach name {ff driver last} {
         set delays {}
         for {set n 1} {$n <= 6} {incr n} {
             lappend delays [dict get $edges $n $name]
@@ -171,11 +180,11 @@ proc mismatch::report {edges values} {
 # Stage delays of every phase, for the budget over samples
 proc mismatch::write_stages {folder edges} {
     set out [open $folder/stages.txt w]
-    puts $out "phase ff_ps driver_ps buffer_ps total_ps high_pct"
+    puts $out "phase ff_ps driver_ps last_ps total_ps high_pct"
     for {set n 1} {$n <= 6} {incr n} {
         puts $out [format "%d %.4f %.4f %.4f %.4f %.5f" $n \
             [expr {1e12 * [dict get $edges $n ff]}] [expr {1e12 * [dict get $edges $n driver]}] \
-            [expr {1e12 * [dict get $edges $n buffer]}] [expr {1e12 * [dict get $edges $n total]}] \
+            [expr {1e12 * [dict get $edges $n last]}] [expr {1e12 * [dict get $edges $n total]}] \
             [expr {100 * [dict get $edges $n high]}]]
     }
     close $out

@@ -1,4 +1,4 @@
-Phase gap after release, ring started from 000000
+Phase gap and phase top after release, rings started from all zeros
 .include ../spice/hamlet_fold_analog.spice
 .include ../spice/hf_clockgen.spice
 .include stimulus.spice
@@ -33,13 +33,16 @@ xnext out_p out_n next_stage
 
 xdut rf_in lo_in out_p out_n ibias pd bias_en cnt_rst_n pre_en seq_clk vdd 0 hamlet_fold_analog
 
-* Counter from 000000; the hold sets 100000 before the release
+* Both rings from all zeros; the hold sets 100000 and 100 before the release
 .ic v(xdut.xclockgen.q1)=0 v(xdut.xclockgen.qb1)={vdd}
 .ic v(xdut.xclockgen.q2)=0 v(xdut.xclockgen.qb2)={vdd}
 .ic v(xdut.xclockgen.q3)=0 v(xdut.xclockgen.qb3)={vdd}
 .ic v(xdut.xclockgen.q4)=0 v(xdut.xclockgen.qb4)={vdd}
 .ic v(xdut.xclockgen.q5)=0 v(xdut.xclockgen.qb5)={vdd}
 .ic v(xdut.xclockgen.q6)=0 v(xdut.xclockgen.qb6)={vdd}
+.ic v(xdut.xclockgen.w1)=0 v(xdut.xclockgen.wb1)={vdd}
+.ic v(xdut.xclockgen.w2)=0 v(xdut.xclockgen.wb2)={vdd}
+.ic v(xdut.xclockgen.w3)=0 v(xdut.xclockgen.wb3)={vdd}
 
 * Path capacitors at the switch node's DC, where the running ring holds them
 .ic v(xdut.bb1)=0 v(xdut.bb2)=0 v(xdut.bb3)=0 v(xdut.bb4)=0 v(xdut.bb5)=0 v(xdut.bb6)=0

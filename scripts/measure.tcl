@@ -199,6 +199,59 @@ proc measure::phase_gap {times phases level start} {
     return $worst
 }
 
+# Shortest time that any pulse of any phase spends above a level
+# A pulse runs from its rise through low to its fall through low; one that never reaches high counts as 0.
+proc measure::phase_top {times phases high low start} {
+    if {[llength $phases] == 0} {
+        fail "a phase top needs at least one phase"
+    }
+    set worst ""
+    set n 0
+    foreach phase $phases {
+        incr n
+        set rises [crossings $times $phase $low rise]
+        set falls [crossings $times $phase $low fall]
+        set ups [crossings $times $phase $high rise]
+        set downs [crossings $times $phase $high fall]
+        set pulses 0
+        foreach rise $rises {
+            if {$rise < $start} continue
+            set fall ""
+            foreach candidate $falls {
+                if {$candidate > $rise} {
+                    set fall $candidate
+                    break
+                }
+            }
+            if {$fall eq ""} continue
+            incr pulses
+
+            # Time above high inside this pulse, from its first up-crossing to its last down-crossing
+            set first ""
+            set last ""
+            foreach up $ups {
+                if {$up > $rise && $up < $fall} {
+                    set first $up
+                    break
+                }
+            }
+            foreach down $downs {
+                if {$down > $rise && $down < $fall} {
+                    set last $down
+                }
+            }
+            set top [expr {$first ne "" && $last ne "" && $last > $first ? $last - $first : 0.0}]
+            if {$worst eq "" || $top < $worst} {
+                set worst $top
+            }
+        }
+        if {$pulses == 0} {
+            fail "phase $n has no whole pulse after $start s"
+        }
+    }
+    return $worst
+}
+
 # Peak-to-peak of the difference of two runs, on the first run's time points
 proc measure::difference_pp {times_a values_a times_b values_b start stop} {
     set low ""
@@ -385,8 +438,11 @@ proc measure::phases {folder} {
     for {set n 1} {$n <= 6} {incr n} {
         lappend phases [column $table ph$n]
     }
-    set gap [phase_gap [column $table time] $phases [expr {0.3 * [dict get $params vdd]}] [dict get $params tsettle]]
+    set vdd [dict get $params vdd]
+    set gap [phase_gap [column $table time] $phases [expr {0.3 * $vdd}] [dict get $params tsettle]]
     puts [format "gap_ps = %.3f" [expr {1e12 * $gap}]]
+    set top [phase_top [column $table time] $phases [expr {0.9 * $vdd}] [expr {0.3 * $vdd}] [dict get $params tsettle]]
+    puts [format "top_ps = %.3f" [expr {1e12 * $top}]]
 }
 
 # Supply ripple at the output: difference of the runs with and without ripple

@@ -7,7 +7,7 @@ if {[llength $argv] < 1} {
     exit 2
 }
 
-set columns {ff_ps driver_ps buffer_ps total_ps high_pct}
+set columns {ff_ps driver_ps last_ps total_ps high_pct}
 
 # Read one sample's stage table into {column {phase1 .. phase6}}, with each rising edge from its LO period
 proc read_stages {path} {
@@ -87,9 +87,9 @@ foreach folder $argv {
         exit 1
     }
     puts "mismatch_budget: $folder, [llength $samples] samples"
-    puts "| run | samples | falling edge, ps | rising edge, ps | duty, % | ring flip-flop, ps | phase driver, ps | last buffer, ps |"
+    puts "| run | samples | falling edge, ps | rising edge, ps | duty, % | divide-by-3 flip-flop, ps | edge driver, ps | last stage, ps |"
     set line [format "| %s | %d |" [file tail [file dirname [file dirname $folder]]] [llength $samples]]
-    foreach name {total_ps rise_ps high_pct ff_ps driver_ps buffer_ps} {
+    foreach name {total_ps rise_ps high_pct ff_ps driver_ps last_ps} {
         append line [format " %.2f |" [pooled_sigma $samples $name]]
     }
     puts $line

@@ -118,6 +118,56 @@ test gap-one-phase "a single phase fails" -body {
     measure::phase_gap {0 1} [list {0 1}] 0.36 0
 } -returnCodes error -match glob -result "*at least two phases*"
 
+# Three phases of trapezoids with 10 ps edges: a pulse from rise to fall stays above 0.9 of 1.2 V
+# from rise + 9 ps to fall + 1 ps
+proc top_case {falls} {
+    set times {}
+    foreach name {p1 p2 p3} {set $name {}}
+    for {set i 0} {$i <= 4800} {incr i} {
+        set t [expr {$i * 0.5e-12}]
+        lappend times $t
+        foreach name {p1 p2 p3} rise {0.010e-9 0.410e-9 0.810e-9} fall $falls {
+            lappend $name [phase_wave $t $rise $fall 1.2e-9]
+        }
+    }
+    return [list $times [list $p1 $p2 $p3]]
+}
+
+test top-known "time above 0.9 vdd of equal pulses" -body {
+    lassign [top_case {0.390e-9 0.790e-9 1.190e-9}] times phases
+    format %.2f [expr {1e12 * [measure::phase_top $times $phases 1.08 0.36 0]}]
+} -result 372.00
+
+test top-shortest-first "shortest top found when it comes first" -body {
+    lassign [top_case {0.150e-9 0.790e-9 1.190e-9}] times phases
+    format %.2f [expr {1e12 * [measure::phase_top $times $phases 1.08 0.36 0]}]
+} -result 132.00
+
+test top-shortest-last "shortest top found when it comes last" -body {
+    lassign [top_case {0.390e-9 0.790e-9 0.950e-9}] times phases
+    format %.2f [expr {1e12 * [measure::phase_top $times $phases 1.08 0.36 0]}]
+} -result 132.00
+
+test top-low-pulse "a pulse that never reaches the level counts as no top" -body {
+    set times {}
+    set p1 {}
+    for {set i 0} {$i <= 4800} {incr i} {
+        set t [expr {$i * 0.5e-12}]
+        lappend times $t
+        lappend p1 [expr {0.8 * [phase_wave $t 0.010e-9 0.390e-9 1.2e-9]}]
+    }
+    format %.2f [expr {1e12 * [measure::phase_top $times [list $p1] 1.08 0.36 0]}]
+} -result 0.00
+
+test top-no-pulse "a phase with no pulse after the start fails" -body {
+    lassign [top_case {0.390e-9 0.790e-9 1.190e-9}] times phases
+    measure::phase_top $times $phases 1.08 0.36 3e-9
+} -returnCodes error -match glob -result "*no whole pulse*"
+
+test top-no-phase "no phases fails" -body {
+    measure::phase_top {0 1} {} 1.08 0.36 0
+} -returnCodes error -match glob -result "*at least one phase*"
+
 test difference-pp "difference of two runs on different grids" -body {
     lassign [sampled 2e-9 1e-12 {expr {0.3 + 0.001 * sin(2*acos(-1)*1e9*$t)}}] ta va
     lassign [sampled 2e-9 1.5e-12 {expr {0.3}}] tb vb

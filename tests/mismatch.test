@@ -30,9 +30,10 @@ proc wave {t edges level} {
     return [expr {$high ? $vdd : 0.0}]
 }
 
-# Write edges.txt and params.txt for a ring with known stage delays
-# Phase n's falling edge is set by the clk_ring edge n - 1 of each LO period; a phase in stopped runs for one period only.
-proc write_run {folder ff driver buffer {stopped {}}} {
+# Write edges.txt and params.txt for a clock path with known stage delays
+# Phase n's window ends at clk_ring edge n - 1 of each LO period, and phase n and phase n+3 share
+# w and e; a phase in stopped runs for one period only.
+proc write_run {folder ff driver last {stopped {}}} {
     global flo tlo tclk vdd
     set periods 2
     set tstop [expr {4 * $tlo}]
@@ -41,26 +42,30 @@ proc write_run {folder ff driver buffer {stopped {}}} {
         lappend clk [list [expr {$k * $tclk + 20e-12}] rise] [list [expr {($k + 0.5) * $tclk + 20e-12}] fall]
     }
     set waves [dict create clk_ring [list $clk [expr {$vdd / 2}]]]
+    foreach name {w1 w2 w3 e1 e2 e3 ph1 ph2 ph3 ph4 ph5 ph6} {
+        set $name {}
+    }
     for {set n 1} {$n <= 6} {incr n} {
-        foreach name {q phb ph} {
-            set $name {}
-        }
+        set pair [expr {($n - 1) % 3 + 1}]
         for {set m 0} {$m < 4} {incr m} {
-            set up [expr {($m * 6 + $n - 2) * $tclk + 20e-12 + [lindex $ff [expr {($n + 4) % 6}]]}]
-            set down [expr {($m * 6 + $n - 1) * $tclk + 20e-12 + [lindex $ff [expr {$n - 1}]]}]
             if {$n in $stopped && $m > 0} {
                 continue
             }
-            set phb_rise [expr {$down + [lindex $driver [expr {$n - 1}]]}]
-            lappend q [list $up rise] [list $down fall]
-            lappend phb [list [expr {$up + 40e-12}] fall] [list $phb_rise rise]
-            lappend ph [list [expr {$up + 60e-12}] rise] [list [expr {$phb_rise + [lindex $buffer [expr {$n - 1}]]}] fall]
+            set up [expr {($m * 6 + $n - 2) * $tclk + 20e-12 + 85e-12}]
+            set down [expr {($m * 6 + $n - 1) * $tclk + 20e-12 + [lindex $ff [expr {$n - 1}]]}]
+            set e_rise [expr {$down + [lindex $driver [expr {$n - 1}]]}]
+            lappend w$pair [list $up rise] [list $down fall]
+            lappend e$pair [list [expr {$up + 40e-12}] fall] [list $e_rise rise]
+            lappend ph$n [list [expr {$up + 60e-12}] rise] [list [expr {$e_rise + [lindex $last [expr {$n - 1}]]}] fall]
         }
-        dict set waves q$n [list $q [expr {$vdd / 2}]]
-        dict set waves phb$n [list $phb [expr {$vdd / 2}]]
-        dict set waves ph$n [list $ph [expr {0.3 * $vdd}]]
     }
-    set names {clk_ring q1 q2 q3 q4 q5 q6 phb1 phb2 phb3 phb4 phb5 phb6 ph1 ph2 ph3 ph4 ph5 ph6}
+    foreach name {w1 w2 w3 e1 e2 e3} {
+        dict set waves $name [list [set $name] [expr {$vdd / 2}]]
+    }
+    foreach name {ph1 ph2 ph3 ph4 ph5 ph6} {
+        dict set waves $name [list [set $name] [expr {0.3 * $vdd}]]
+    }
+    set names {clk_ring w1 w2 w3 e1 e2 e3 ph1 ph2 ph3 ph4 ph5 ph6}
     set out [open $folder/edges.txt w]
     puts $out "time [join $names]"
     set times {}
@@ -84,31 +89,31 @@ proc write_run {folder ff driver buffer {stopped {}}} {
 set folder [makeDirectory mismatch_run]
 set ff {93e-12 92e-12 91e-12 90e-12 89e-12 88e-12}
 set driver {45e-12 46e-12 45e-12 44e-12 45e-12 45e-12}
-set buffer {55e-12 54e-12 56e-12 56e-12 55e-12 55e-12}
+set last {55e-12 54e-12 56e-12 56e-12 55e-12 55e-12}
 
 test edges-stages "stage delays of each phase are found again" -body {
-    write_run $folder $ff $driver $buffer
+    write_run $folder $ff $driver $last
     set edges [mismatch::edges $folder]
     set found {}
     foreach n {1 4 6} {
         lappend found [format "%.2f/%.2f/%.2f" [expr {1e12 * [dict get $edges $n ff]}] \
-            [expr {1e12 * [dict get $edges $n driver]}] [expr {1e12 * [dict get $edges $n buffer]}]]
+            [expr {1e12 * [dict get $edges $n driver]}] [expr {1e12 * [dict get $edges $n last]}]]
     }
     set found
 } -result {93.00/45.00/55.00 90.00/44.00/56.00 88.00/45.00/55.00}
 
 test edges-figures "the stage contrasts add up to the skew" -body {
-    write_run $folder $ff $driver $buffer
+    write_run $folder $ff $driver $last
     set values [dict create gm_a 5e-3 gm_b 5e-3 gm_c 5e-3 gm_time 4e-10]
     foreach n {1 2 3 4 5 6} {
         dict set values cap$n 5e-13
     }
     set lines [mismatch::report [mismatch::edges $folder] $values]
-    lsearch -all -inline -regexp $lines {^(skew1|skew6|ff|driver|buffer|skew|duty|cap|gm)_(ps|pct) }
-} -result {{skew1_ps = 2.3333} {skew6_ps = -2.6667} {ff_ps = -3.6742} {driver_ps = -0.8165} {buffer_ps = 0.4082} {skew_ps = -4.0825} {duty_pct = -0.2000} {cap_pct = 0.00000} {gm_pct = 0.00000}}
+    lsearch -all -inline -regexp $lines {^(skew1|skew6|ff|driver|last|skew|duty|cap|gm)_(ps|pct) }
+} -result {{skew1_ps = 2.3333} {skew6_ps = -2.6667} {ff_ps = -3.6742} {driver_ps = -0.8165} {last_ps = 0.4082} {skew_ps = -4.0825} {duty_pct = -0.2858} {cap_pct = 0.00000} {gm_pct = 0.00000}}
 
 test edges-stopped "a phase that stops falling fails" -body {
-    write_run $folder $ff $driver $buffer 5
+    write_run $folder $ff $driver $last 5
     mismatch::edges $folder
 } -returnCodes error -match glob -result "*ph5 falls 0 times in the last 2 LO periods*"
 
