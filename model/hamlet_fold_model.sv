@@ -12,6 +12,7 @@ module hamlet_fold_model;
   localparam real boltzmann = 1.380649e-23;
   localparam real t0_kelvin = 290.0;
   localparam real rejection_cap_db = 200.0;
+  localparam int twoport_points = 16;
 
   string param_file;
   string mode;
@@ -22,6 +23,16 @@ module hamlet_fold_model;
   real rise_s[1:6], fall_s[1:6], gate_v[1:6], vgate_v, vt_v;
   real gm_s[0:2], itail_a[0:2];
   real port_ohm, temp_c;
+
+  // Two-port from rf_in to the switches as ABCD, one entry a frequency
+  int twoport_count;
+  real twoport_hz[1:16];
+  complex_t twoport_a[1:16], twoport_b[1:16], twoport_c[1:16], twoport_d[1:16];
+
+  // Source of the tone in hand: open-circuit sw voltage per volt of EMF, and impedance at sw
+  int source_point;
+  complex_t source_vth, source_zth;
+  real flat_rs_ohm, flat_vth_gain;
 
   // Transconductor pairs: gm_a = bb1 - bb4, gm_b = bb3 - bb6, gm_c = bb5 - bb2
   int plus_path[0:2];
@@ -90,13 +101,17 @@ module hamlet_fold_model;
     optional_defaults.push_back(default_value);
   endtask
 
+  string twoport_parts[0:3];
+
   // Build the name lists
   task automatic list_names();
+    twoport_parts[0] = "a";
+    twoport_parts[1] = "b";
+    twoport_parts[2] = "c";
+    twoport_parts[3] = "d";
     // Icarus crashes on array literals here, so the lists are built one entry at a time
     names.push_back("flo_hz");
     names.push_back("fif_hz");
-    names.push_back("rs_ohm");
-    names.push_back("vth_gain");
     for (int n = 1; n <= 6; n++) names.push_back($sformatf("r%0d_ohm", n));
     for (int n = 1; n <= 6; n++) names.push_back($sformatf("c%0d_f", n));
     for (int n = 1; n <= 6; n++) names.push_back($sformatf("tau%0d_s", n));
@@ -115,6 +130,17 @@ module hamlet_fold_model;
     for (int n = 1; n <= 6; n++) add_optional($sformatf("gate%0d_v", n), 0.0);
     add_optional("vgate_v", 1.2);
     add_optional("vt_v", 0.0);
+
+    // Either a resistive source at sw, or a two-port from which the model takes it
+    add_optional("rs_ohm", 0.0);
+    add_optional("vth_gain", 0.0);
+    for (int n = 1; n <= twoport_points; n++) begin
+      add_optional($sformatf("twoport%0d_hz", n), 0.0);
+      foreach (twoport_parts[part]) begin
+        add_optional($sformatf("twoport%0d_%s_re", n, twoport_parts[part]), 0.0);
+        add_optional($sformatf("twoport%0d_%s_im", n, twoport_parts[part]), 0.0);
+      end
+    end
     foreach (names[i]) all_names.push_back(names[i]);
     foreach (optional_names[i]) all_names.push_back(optional_names[i]);
     foreach (all_names[i]) begin
@@ -176,6 +202,10 @@ module hamlet_fold_model;
     return values[find(name)];
   endfunction
 
+  function automatic bit given(input string name);
+    return seen[find(name)];
+  endfunction
+
   task automatic positive(input string name);
     if (!(get(name) > 0.0)) stop($sformatf("%s: %s must be positive, got %g", param_file, name, get(name)));
   endtask
@@ -183,22 +213,19 @@ module hamlet_fold_model;
   task automatic take_params();
     flo_hz = get("flo_hz");
     fif_hz = get("fif_hz");
-    rs_ohm = get("rs_ohm");
-    vth_gain = get("vth_gain");
     zload_ohm = get("zload_ohm");
     port_ohm = get("port_ohm");
     temp_c = get("temp_c");
     foreach (names[i]) begin
-      if (names[i] == "rs_ohm" || names[i] == "fif_hz" || names[i] == "flo_hz" || names[i] == "zload_ohm"
+      if (names[i] == "fif_hz" || names[i] == "flo_hz" || names[i] == "zload_ohm"
           || names[i].substr(0, 0) == "r" || names[i].substr(0, 0) == "c" || names[i].substr(0, 2) == "tau"
           || names[i].substr(0, 1) == "gm")
         positive(names[i]);
     end
     foreach (optional_names[i])
-      if (optional_names[i] != "temp_c" && optional_names[i] != "vt_v"
-          && optional_names[i].substr(0, 3) != "rise" && optional_names[i].substr(0, 3) != "fall"
-          && optional_names[i].substr(0, 3) != "gate")
+      if (optional_names[i].substr(0, 4) == "itail" || optional_names[i] == "port_ohm" || optional_names[i] == "vgate_v")
         positive(optional_names[i]);
+    take_source();
     vgate_v = get("vgate_v");
     vt_v = get("vt_v");
     if (!(vt_v >= 0.0 && vt_v < vgate_v))
@@ -227,6 +254,82 @@ module hamlet_fold_model;
     itail_a[0] = get("itail_a_a");
     itail_a[1] = get("itail_b_a");
     itail_a[2] = get("itail_c_a");
+  endtask
+
+  // Take the source: rs_ohm and vth_gain, or a two-port whose entries are each given whole
+  // Static, because Icarus crashes on string locals in automatic scopes
+  string entry_name;
+  int entry_parts;
+
+  task take_source();
+    twoport_count = 0;
+    for (int n = 1; n <= twoport_points; n++) begin
+      entry_parts = given($sformatf("twoport%0d_hz", n));
+      foreach (twoport_parts[part]) begin
+        entry_parts += given($sformatf("twoport%0d_%s_re", n, twoport_parts[part]));
+        entry_parts += given($sformatf("twoport%0d_%s_im", n, twoport_parts[part]));
+      end
+      if (entry_parts == 0) continue;
+      if (entry_parts != 9) stop($sformatf("%s: two-port entry %0d has %0d of its 9 values", param_file, n, entry_parts));
+      twoport_count++;
+      entry_name = $sformatf("twoport%0d_hz", n);
+      positive(entry_name);
+      twoport_hz[twoport_count] = get(entry_name);
+      twoport_a[twoport_count] = cx(get($sformatf("twoport%0d_a_re", n)), get($sformatf("twoport%0d_a_im", n)));
+      twoport_b[twoport_count] = cx(get($sformatf("twoport%0d_b_re", n)), get($sformatf("twoport%0d_b_im", n)));
+      twoport_c[twoport_count] = cx(get($sformatf("twoport%0d_c_re", n)), get($sformatf("twoport%0d_c_im", n)));
+      twoport_d[twoport_count] = cx(get($sformatf("twoport%0d_d_re", n)), get($sformatf("twoport%0d_d_im", n)));
+      for (int i = 1; i < twoport_count; i++)
+        if ($abs(twoport_hz[i] - twoport_hz[twoport_count]) <= 1e-6 * twoport_hz[i])
+          stop($sformatf("%s: two-port entry %0d repeats %g Hz", param_file, n, twoport_hz[i]));
+    end
+    if (twoport_count > 0) begin
+      if (given("rs_ohm") || given("vth_gain"))
+        stop($sformatf("%s: rs_ohm and vth_gain come from the two-port, so give one or the other", param_file));
+    end else begin
+      if (!given("rs_ohm") || !given("vth_gain"))
+        stop($sformatf("%s: parameter rs_ohm and vth_gain, or a two-port, is missing", param_file));
+      positive("rs_ohm");
+      positive("vth_gain");
+      flat_rs_ohm = get("rs_ohm");
+      flat_vth_gain = get("vth_gain");
+    end
+  endtask
+
+  // Entry of the two-port at frequency f
+  function automatic int twoport_at(input real f);
+    for (int i = 1; i <= twoport_count; i++)
+      if ($abs(twoport_hz[i] - f) <= 1e-6 * f) return i;
+    return 0;
+  endfunction
+
+  // Thevenin at sw for a tone at f: V_th = E / (A + Z0 C), Z_th = (B + Z0 D) / (A + Z0 C)
+  // The paths see its real part in series with each switch. Without a two-port the source is flat.
+  task automatic set_source(input real f);
+    complex_t denominator;
+    if (twoport_count == 0) begin
+      source_point = 0;
+      rs_ohm = flat_rs_ohm;
+      vth_gain = flat_vth_gain;
+      source_vth = cx(vth_gain / 2.0, 0.0);
+      source_zth = cx(rs_ohm, 0.0);
+      return;
+    end
+    source_point = twoport_at(f);
+    if (source_point == 0)
+      stop($sformatf("%s: no two-port entry at %.10g Hz, which the model needs at f_LO %g Hz", param_file, f, flo_hz));
+    denominator = cadd(twoport_a[source_point], cscale(twoport_c[source_point], port_ohm));
+    source_vth = cdiv(one(), denominator);
+    source_zth = cdiv(cadd(twoport_b[source_point], cscale(twoport_d[source_point], port_ohm)), denominator);
+    if (!(re(source_zth) > 0.0))
+      stop($sformatf("%s: the two-port gives a source resistance of %g ohm at sw at %g Hz", param_file, re(source_zth), f));
+    rs_ohm = re(source_zth);
+    vth_gain = 2.0 * cabs(source_vth);
+  endtask
+
+  // Wanted tone's source, which the sweeps and the noise take at every frequency
+  task automatic set_wanted_source();
+    set_source(15.0 * flo_hz + fif_hz);
   endtask
 
   // Move to another LO frequency: IF = f_LO / 20, and each window keeps its gap to the next
@@ -313,21 +416,81 @@ module hamlet_fold_model;
     return "0";
   endfunction
 
-  task automatic report_gain();
-    real wanted, image;
-    wanted = cabs(port_to_output(-15, 15.0 * flo_hz + fif_hz));
-    image = cabs(port_to_output(-14, 14.0 * flo_hz + fif_hz));
-    $display("gain_db = %.8f", db(wanted));
-    $display("h15 = %.10g", cabs(h_path(-15, 15.0 * flo_hz + fif_hz, 1)));
-    $display("h14 = %.10g", cabs(h_path(-14, 14.0 * flo_hz + fif_hz, 1)));
+  // Current into the switches at f per volt of V_th: path n carries j 2 pi f C_n H_0,n, its
+  // capacitor current at the input frequency, and k = 0 takes no phase from the path's place
+  function automatic complex_t core_current(input real f);
+    complex_t sum;
+    sum = cx(0.0, 0.0);
+    for (int n = 1; n <= 6; n++) sum = cadd(sum, cmul(cx(0.0, 2.0 * pi * f * c_f[n]), h_path(0, f, n)));
+    return sum;
+  endfunction
 
-    // Report a cancelled image at the cap rather than as an infinity
-    if (image <= wanted * 10.0 ** (-rejection_cap_db / 20.0))
-      $display("hr14_db = %.6f", rejection_cap_db);
+  // Port and sw voltages and the port's impedance, per volt of EMF, from the switches' current per volt of V_th
+  task automatic solve_port(input complex_t current, output complex_t vport, output complex_t vsw, output complex_t zin);
+    complex_t isw, iport;
+    isw = cmul(current, source_vth);
+    vsw = csub(source_vth, cmul(source_zth, isw));
+    vport = cadd(cmul(twoport_a[source_point], vsw), cmul(twoport_b[source_point], isw));
+    iport = cadd(cmul(twoport_c[source_point], vsw), cmul(twoport_d[source_point], isw));
+    zin = cdiv(vport, iport);
+  endtask
+
+  function automatic real s11_db(input complex_t zin);
+    return 20.0 * $log10(cabs(cdiv(csub(zin, cx(port_ohm, 0.0)), cadd(zin, cx(port_ohm, 0.0)))));
+  endfunction
+
+  // Print the port figures of the wanted tone; the output is per volt of matched port voltage, half the EMF
+  task automatic report_port(input string suffix, input real output_per_matched, input complex_t current);
+    complex_t vport, vsw, zin, ycore;
+    solve_port(current, vport, vsw, zin);
+    ycore = cdiv(cmul(current, source_vth), vsw);
+    $display("port_gain%s_db = %.8f", suffix, db(output_per_matched / 2.0 / cabs(vport)));
+    $display("vport%s = %.10g", suffix, cabs(vport));
+    $display("vport%s_re = %.10g", suffix, re(vport));
+    $display("vport%s_im = %.10g", suffix, im(vport));
+    $display("vsw%s = %.10g", suffix, cabs(vsw));
+    $display("vsw%s_re = %.10g", suffix, re(vsw));
+    $display("vsw%s_im = %.10g", suffix, im(vsw));
+    $display("ycore%s_re = %.10g", suffix, re(ycore));
+    $display("ycore%s_im = %.10g", suffix, im(ycore));
+    $display("zin%s_re = %.8g", suffix, re(zin));
+    $display("zin%s_im = %.8g", suffix, im(zin));
+    $display("s11%s_db = %.6f", suffix, s11_db(zin));
+  endtask
+
+  // Wanted over another tone, a cancelled one reported at the cap rather than as an infinity
+  task automatic report_ratio(input string name, input real wanted, input real tone);
+    if (tone <= wanted * 10.0 ** (-rejection_cap_db / 20.0))
+      $display("%s = %.6f", name, rejection_cap_db);
     else
-      $display("hr14_db = %.8f", db(wanted / image));
+      $display("%s = %.8f", name, db(wanted / tone));
+  endtask
+
+  // Output per volt of matched port voltage of a tone at f that reaches the IF through k, under its own source
+  task automatic tone_output(input int k, input real f, output real level);
+    set_source(f);
+    level = cabs(port_to_output(k, f));
+  endtask
+
+  task automatic report_gain();
+    real wanted, image_14, image_13, image_17;
+    tone_output(-14, 14.0 * flo_hz + fif_hz, image_14);
+    tone_output(-13, 13.0 * flo_hz + fif_hz, image_13);
+    tone_output(-17, 17.0 * flo_hz + fif_hz, image_17);
+    tone_output(-15, 15.0 * flo_hz + fif_hz, wanted);
+    $display("gain_db = %.8f", db(wanted));
+    $display("h13 = %.10g", cabs(h_path(-13, 13.0 * flo_hz + fif_hz, 1)));
+    $display("h14 = %.10g", cabs(h_path(-14, 14.0 * flo_hz + fif_hz, 1)));
+    $display("h15 = %.10g", cabs(h_path(-15, 15.0 * flo_hz + fif_hz, 1)));
+    $display("h17 = %.10g", cabs(h_path(-17, 17.0 * flo_hz + fif_hz, 1)));
+    if (twoport_count > 0) report_port("", wanted, core_current(15.0 * flo_hz + fif_hz));
+    report_ratio("hr14_db", wanted, image_14);
+    report_ratio("hr13_db", wanted, image_13);
+    report_ratio("hr17_db", wanted, image_17);
     $display("sum15 = %.10g", cabs(pair_sum(-15, 15.0 * flo_hz + fif_hz)));
     $display("sum14 = %.10g", cabs(pair_sum(-14, 14.0 * flo_hz + fif_hz)));
+    $display("sum13 = %.10g", cabs(pair_sum(-13, 13.0 * flo_hz + fif_hz)));
+    $display("sum17 = %.10g", cabs(pair_sum(-17, 17.0 * flo_hz + fif_hz)));
   endtask
 
   // Each k takes the input tone that lands on the IF, f = IF - k f_LO
@@ -417,12 +580,14 @@ module hamlet_fold_model;
   endfunction
 
   // Direct integration of one path driven by e^(j 2 pi f t), then the Fourier coefficient at f + k f_LO
-  task automatic direct_path(input int k, input real f, input int n, output real magnitude);
+  // The current (x - v)/R at each step's middle gives the coefficient of the path's current at f.
+  task automatic direct_path(input int k, input real f, input int n, output real magnitude, output complex_t current);
     real ts, rc, tau, step, t, v_re, v_im, x0_re, x0_im, x1_re, x1_im;
-    real sum_re, sum_im, weight, phase, settle_periods;
+    real sum_re, sum_im, weight, phase, settle_periods, r_path, mid_re, mid_im, i_re, i_im, current_re, current_im;
     int periods, steps_window, steps_period;
     ts = 1.0 / flo_hz;
-    rc = (rs_ohm + r_ohm[n]) * c_f[n];
+    r_path = rs_ohm + r_ohm[n];
+    rc = r_path * c_f[n];
     tau = tau_s[n];
     steps_window = 250;
     step = tau / steps_window;
@@ -449,6 +614,8 @@ module hamlet_fold_model;
     // Integrate v e^(-j 2 pi (f + k f_LO) t) over the next period by the trapezoid rule
     sum_re = 0.0;
     sum_im = 0.0;
+    current_re = 0.0;
+    current_im = 0.0;
     step = ts / steps_period;
     t = periods * ts;
     for (int i = 0; i <= steps_period; i++) begin
@@ -457,6 +624,16 @@ module hamlet_fold_model;
         x0_im = $sin(2.0 * pi * f * (t - step));
         x1_re = $cos(2.0 * pi * f * t);
         x1_im = $sin(2.0 * pi * f * t);
+
+        // Current at the step's middle, from the path's state half a step on
+        mid_re = path_step(v_re, x0_re, $cos(2.0 * pi * f * (t - 0.5 * step)), 0.5 * step, rc);
+        mid_im = path_step(v_im, x0_im, $sin(2.0 * pi * f * (t - 0.5 * step)), 0.5 * step, rc);
+        i_re = ($cos(2.0 * pi * f * (t - 0.5 * step)) - mid_re) / r_path;
+        i_im = ($sin(2.0 * pi * f * (t - 0.5 * step)) - mid_im) / r_path;
+        phase = -2.0 * pi * f * (t - 0.5 * step);
+        current_re += (i_re * $cos(phase) - i_im * $sin(phase)) * step;
+        current_im += (i_re * $sin(phase) + i_im * $cos(phase)) * step;
+
         v_re = path_step(v_re, x0_re, x1_re, step, rc);
         v_im = path_step(v_im, x0_im, x1_im, step, rc);
       end
@@ -467,6 +644,7 @@ module hamlet_fold_model;
       t += step;
     end
     magnitude = $sqrt(sum_re * sum_re + sum_im * sum_im) / steps_period;
+    current = cx(current_re / ts, current_im / ts);
   endtask
 
   // Large-signal pair: the tail current bounds the output current, small-signal slope gm
@@ -498,11 +676,13 @@ module hamlet_fold_model;
   endfunction
 
   // Time-step the six paths and the pairs under a real tone at the port; IF amplitude by single-bin DFT
-  // A path with edges takes its conductance at the middle of each step.
-  task automatic transient(input real amplitude, input real f, output real output_amplitude);
+  // A path with edges takes its conductance at the middle of each step. The switches' current at f
+  // comes from each path's charge step, per volt of V_th.
+  task automatic transient(input real amplitude, input real f, output real output_amplitude, output complex_t current);
     real ts, step, t, t_next, start, v[1:6], w_start, w_end, a, b, rc;
-    real x_a, x_b, out, sum_re, sum_im, max_rc_ratio, g;
-    int settle_if, steps_if, per_lo;
+    real x_a, x_b, out, sum_re, sum_im, max_rc_ratio, g, charge, charge_re, charge_im, was;
+    int settle_lo, steps_if, per_lo;
+    bit collect;
     ts = 1.0 / flo_hz;
     per_lo = 1200;
 
@@ -511,20 +691,22 @@ module hamlet_fold_model;
       stop($sformatf("%s: the time-domain form needs f_LO / IF to be a whole number, got %g", param_file, flo_hz / fif_hz));
     step = ts / per_lo;
 
-    // Settle for whole IF periods, long enough for the slowest path to forget its start
+    // Settle for whole LO periods, long enough for the slowest path to forget its start
     max_rc_ratio = 0.0;
     for (int n = 1; n <= 6; n++)
       if ((rs_ohm + r_ohm[n]) * c_f[n] / tau_s[n] > max_rc_ratio) max_rc_ratio = (rs_ohm + r_ohm[n]) * c_f[n] / tau_s[n];
-    settle_if = $rtoi($ceil((30.0 * max_rc_ratio + 2.0) / (flo_hz / fif_hz)));
-    if (settle_if < 1) settle_if = 1;
+    settle_lo = $rtoi($ceil(30.0 * max_rc_ratio + 2.0));
     steps_if = $rtoi(flo_hz / fif_hz + 0.5) * per_lo;
     for (int n = 1; n <= 6; n++) v[n] = 0.0;
     sum_re = 0.0;
     sum_im = 0.0;
+    charge_re = 0.0;
+    charge_im = 0.0;
     t = 0.0;
-    start = settle_if / fif_hz;
-    for (int i = 0; i < (settle_if + 1) * steps_if; i++) begin
+    start = settle_lo * ts;
+    for (int i = 0; i < settle_lo * per_lo + steps_if; i++) begin
       t_next = (i + 1) * step;
+      collect = t_next > start + 0.5 * step;
 
       // Advance each path over the part of this step inside its window
       for (int n = 1; n <= 6; n++) begin
@@ -533,7 +715,13 @@ module hamlet_fold_model;
           if (g > 0.0) begin
             x_a = vth_gain * amplitude * $cos(2.0 * pi * f * t);
             x_b = vth_gain * amplitude * $cos(2.0 * pi * f * t_next);
+            was = v[n];
             v[n] = path_step(v[n], x_a, x_b, step, (rs_ohm + 1.0 / g) * c_f[n]);
+            if (collect) begin
+              charge = c_f[n] * (v[n] - was);
+              charge_re += charge * $cos(2.0 * pi * f * (t + 0.5 * step));
+              charge_im -= charge * $sin(2.0 * pi * f * (t + 0.5 * step));
+            end
           end
           continue;
         end
@@ -551,7 +739,13 @@ module hamlet_fold_model;
             rc = (rs_ohm + r_ohm[n]) * c_f[n];
             x_a = vth_gain * amplitude * $cos(2.0 * pi * f * a);
             x_b = vth_gain * amplitude * $cos(2.0 * pi * f * b);
+            was = v[n];
             v[n] = path_step(v[n], x_a, x_b, b - a, rc);
+            if (collect) begin
+              charge = c_f[n] * (v[n] - was);
+              charge_re += charge * $cos(pi * f * (a + b));
+              charge_im -= charge * $sin(pi * f * (a + b));
+            end
           end
           w_end = w_end + ts;
           w_start = w_start + ts;
@@ -568,11 +762,20 @@ module hamlet_fold_model;
       end
     end
     output_amplitude = 2.0 * $sqrt(sum_re * sum_re + sum_im * sum_im) / steps_if;
+    current = cscale(cx(charge_re, charge_im), 2.0 * fif_hz / (vth_gain * amplitude));
+  endtask
+
+  // Output amplitude of the tone at IF - k f_LO, under its own source
+  task automatic tone_transient(input real amplitude, input int k, output real output_amplitude);
+    complex_t current;
+    set_source(fif_hz - k * flo_hz);
+    transient(amplitude, fif_hz - k * flo_hz, output_amplitude, current);
   endtask
 
   // Input 1 dB compression: sweep the available port power in 1 dB steps
   task automatic report_compression(input real pmin_dbm, input real pmax_dbm);
     real f, p_dbm, amplitude, out, small_gain, gain, last_gain, last_p, p1db;
+    complex_t current;
     bit found;
     f = 15.0 * flo_hz + fif_hz;
     found = 0;
@@ -581,7 +784,7 @@ module hamlet_fold_model;
     last_gain = 0.0;
     for (p_dbm = pmin_dbm; p_dbm <= pmax_dbm + 1e-9; p_dbm += 1.0) begin
       amplitude = $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (p_dbm / 10.0));
-      transient(amplitude, f, out);
+      transient(amplitude, f, out, current);
       gain = db(out / amplitude);
       if (p_dbm == pmin_dbm) begin
         small_gain = gain;
@@ -614,6 +817,7 @@ module hamlet_fold_model;
 
   int kmin, kmax, points;
   real flo, fmin, fmax, pmin, pmax, magnitude, amplitude, image;
+  complex_t current;
   string pairing;
 
   initial begin
@@ -639,6 +843,7 @@ module hamlet_fold_model;
     end
 
     $display("model: %s, mode %s, f_LO %g Hz, IF %g Hz, pairing %s", param_file, mode, flo_hz, fif_hz, pairing);
+    set_wanted_source();
     report_gain();
     if (mode == "gain") begin
     end else if (mode == "harmonics") begin
@@ -650,22 +855,32 @@ module hamlet_fold_model;
       report_rejection(kmax);
     end else if (mode == "direct") begin
       $display("model: integrating path 1 in time");
-      direct_path(-15, 15.0 * flo_hz + fif_hz, 1, magnitude);
+      direct_path(-15, 15.0 * flo_hz + fif_hz, 1, magnitude, current);
       $display("h15_td = %.10g", magnitude);
-      direct_path(-14, 14.0 * flo_hz + fif_hz, 1, magnitude);
+      $display("current15_td_re = %.10g", re(current));
+      $display("current15_td_im = %.10g", im(current));
+      current = cmul(cx(0.0, 2.0 * pi * (15.0 * flo_hz + fif_hz) * c_f[1]), h_path(0, 15.0 * flo_hz + fif_hz, 1));
+      $display("current15_re = %.10g", re(current));
+      $display("current15_im = %.10g", im(current));
+      direct_path(-14, 14.0 * flo_hz + fif_hz, 1, magnitude, current);
       $display("h14_td = %.10g", magnitude);
-    end else if (mode == "transient") begin
+    end else if (mode == "transient" || mode == "port") begin
       if (!$value$plusargs("pin=%f", pmin)) pmin = -40.0;
       amplitude = $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0));
-      transient(amplitude, 15.0 * flo_hz + fif_hz, magnitude);
+      transient(amplitude, 15.0 * flo_hz + fif_hz, magnitude, current);
       $display("gain_td_db = %.6f", db(magnitude / amplitude));
+      if (twoport_count > 0) report_port("_td", magnitude / amplitude, current);
 
-      // The image tone at 14 f_LO + IF, the same power
-      transient(amplitude, 14.0 * flo_hz + fif_hz, image);
-      if (image <= magnitude * 10.0 ** (-rejection_cap_db / 20.0))
-        $display("hr14_td_db = %.6f", rejection_cap_db);
-      else
-        $display("hr14_td_db = %.6f", db(magnitude / image));
+      // Tones at 14, 13 and 17 f_LO + IF, each at the same power under its own source
+      if (mode == "transient") begin
+        tone_transient(amplitude, -14, image);
+        report_ratio("hr14_td_db", magnitude, image);
+        tone_transient(amplitude, -13, image);
+        report_ratio("hr13_td_db", magnitude, image);
+        tone_transient(amplitude, -17, image);
+        report_ratio("hr17_td_db", magnitude, image);
+        set_wanted_source();
+      end
     end else if (mode == "compression") begin
       if (!$value$plusargs("pmin=%f", pmin)) pmin = -30.0;
       if (!$value$plusargs("pmax=%f", pmax)) pmax = 5.0;

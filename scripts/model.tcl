@@ -6,11 +6,12 @@ namespace eval model {
     variable sources {model/complex_math.sv model/hamlet_fold_model.sv}
 
     # Figures every run prints, and those of each mode
-    variable always {gain_db h15 h14 hr14_db sum15 sum14}
+    variable always {gain_db h13 h14 h15 h17 hr14_db hr13_db hr17_db sum15 sum14 sum13 sum17}
     variable by_mode {
         gain {}
-        direct {h15_td h14_td}
-        transient {gain_td_db hr14_td_db}
+        direct {h15_td h14_td current15_re current15_im current15_td_re current15_td_im}
+        transient {gain_td_db hr14_td_db hr13_td_db hr17_td_db}
+        port {gain_td_db}
         compression {gain_td_db p1db_dbm}
         rejection {flo_hz worst_k worst_rejection_db rejection_p15_db}
         harmonics {}
@@ -116,4 +117,12 @@ proc model::run {params args} {
         }
     }
     return $figures
+}
+
+# One figure of a run, or an error that names it
+proc model::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "model: the run printed no $name"
+    }
+    return [dict get $figures $name]
 }

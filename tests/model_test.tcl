@@ -23,6 +23,11 @@ proc close_to {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
+# Two complex figures agree within a share of the expected one's magnitude
+proc complex_close {re im expected_re expected_im tolerance} {
+    return [expr {hypot($re - $expected_re, $im - $expected_im) <= $tolerance * hypot($expected_re, $expected_im)}]
+}
+
 # Run a case, or count the run itself as a failure
 proc figures {name params args} {
     global failed
@@ -59,6 +64,62 @@ foreach {case h15 h14} $known {
         check "$case |H_-14| closed form" [close_to $formula $h14 0.01] "$formula against $h14"
         check "$case |H_-14| direct integration" [close_to $direct $h14 0.01] "$direct against $h14"
     }
+}
+
+# Current of one path at the input frequency, from the 100 ohm, 1 pF case: the closed form
+# j 2 pi f C H_0 against the direct route's (x - v)/R at each step's middle, per volt at the source
+puts "model_test: path current"
+set result [figures current [file join $cases known_100_1p.txt] +mode=direct]
+if {$result ne {}} {
+    dict with result {}
+    check "path current at 15 f_LO + IF, closed form" [complex_close $current15_re $current15_im 1.593e-3 0.2412e-3 0.01] \
+        "$current15_re + j$current15_im S against 1.593e-3 + j0.2412e-3 S"
+    check "path current at 15 f_LO + IF, routes agree" [complex_close $current15_td_re $current15_td_im $current15_re $current15_im 0.001] \
+        "$current15_td_re + j$current15_td_im S against $current15_re + j$current15_im S"
+}
+
+# Known two-ports on six paths of that case, each against the direct route's path current I:
+# through, where the port voltage is the sw voltage, 1 - 50 * 6 I per volt of EMF;
+# 50 ohm in series, where sw is at 1 - 100 * 6 I and the port halfway between it and the EMF
+puts "model_test: known two-ports"
+foreach {case series} {through 0 series_50 50} {
+    set result [figures $case [file join $cases $case.txt] +mode=direct]
+    if {$result eq {}} continue
+    dict with result {}
+    set current_re [expr {6 * $current15_td_re}]
+    set current_im [expr {6 * $current15_td_im}]
+    set sw_re [expr {1 - (50 + $series) * $current_re}]
+    set sw_im [expr {-(50 + $series) * $current_im}]
+    set port_re [expr {1 - 50 * $current_re}]
+    set port_im [expr {-50 * $current_im}]
+    if {$series == 0} {
+        check "through: the port voltage is the sw voltage" [expr {$vport_re == $vsw_re && $vport_im == $vsw_im}] \
+            "$vport_re + j$vport_im against $vsw_re + j$vsw_im"
+    }
+    check "$case: sw voltage" [complex_close $vsw_re $vsw_im $sw_re $sw_im 0.002] \
+        "$vsw_re + j$vsw_im against $sw_re + j$sw_im"
+    check "$case: port voltage" [complex_close $vport_re $vport_im $port_re $port_im 0.002] \
+        "$vport_re + j$vport_im against $port_re + j$port_im"
+    set denominator [expr {$current_re * $current_re + $current_im * $current_im}]
+    set z_re [expr {($port_re * $current_re + $port_im * $current_im) / $denominator}]
+    set z_im [expr {($port_im * $current_re - $port_re * $current_im) / $denominator}]
+    check "$case: port impedance" [complex_close $zin_re $zin_im $z_re $z_im 0.002] \
+        "$zin_re + j$zin_im ohm against $z_re + j$z_im ohm"
+    set reflection [expr {10 * log10((($z_re - 50) ** 2 + $z_im ** 2) / (($z_re + 50) ** 2 + $z_im ** 2))}]
+    check "$case: S11" [expr {abs($s11_db - $reflection) < 0.05}] "$s11_db dB against $reflection dB"
+    check "$case: gain from the port voltage" [expr {abs($port_gain_db - ($gain_db - 20 * log10(2 * $vport))) < 1e-6}] \
+        "$port_gain_db dB against [expr {$gain_db - 20 * log10(2 * $vport)}] dB"
+}
+
+# Time-domain form's port figures against the frequency form's, through the known two-port
+set result [figures through_td [file join $cases through.txt] +mode=port]
+if {$result ne {}} {
+    dict with result {}
+    check "time-domain gain from the port voltage matches the frequency form" [expr {abs($port_gain_td_db - $port_gain_db) < 0.05}] \
+        "$port_gain_td_db dB against $port_gain_db dB"
+    check "time-domain S11 matches the frequency form" [expr {abs($s11_td_db - $s11_db) < 0.1}] "$s11_td_db dB against $s11_db dB"
+    check "time-domain port voltage matches the frequency form" [complex_close $vport_td_re $vport_td_im $vport_re $vport_im 0.002] \
+        "$vport_td_re + j$vport_td_im against $vport_re + j$vport_im"
 }
 
 # Six identical paths on the design pairing: k = -15 six times one path, k = -14 cancelled
@@ -98,17 +159,41 @@ if {$result ne {}} {
     }
 }
 
-# One path's sampling edge 1 ps late: the image leaks by 2 pi 14 f_LO 1 ps
-set result [figures skew [file join $cases skew_1ps.txt]]
-if {$result ne {}} {
-    set estimate [expr {20 * log10(6 * [dict get $result h15] / ([dict get $result h14] * 2 * acos(-1) * 14 * 0.7e9 * 1e-12))}]
-    check "1 ps skew on path 4 gives the small-angle image" [expr {abs([dict get $result hr14_db] - $estimate) < 0.1}] \
+# Sampling edges 1 ps late. A delay d turns path n's phasor at harmonic k by 2 pi k f_LO d. At
+# k = -14 paths n and n+3 carry the same phasor, so a delay common to both leaves the image
+# cancelled, while on path n alone it leaves h14 * 2 pi 14 f_LO d of it, and the wanted tone is
+# 6 h15: hr14 = 20 log10(6 h15 / (h14 2 pi 14 f_LO d)) = 39.71 dB on the 100 ohm, 1 pF paths.
+# At k = -13 and -17 each pair passes 2 h_k and the three pairs cancel, so the common delay turns
+# pair a's 2 h_k and leaves 2 h_k 2 pi k f_LO d: hr13 = 35.04 dB and hr17 = 35.05 dB.
+puts "model_test: skew"
+set theta [expr {2 * acos(-1) * 0.7e9 * 1e-12}]
+foreach {case label} {skew_1ps "path 4 alone" skew_path1_1ps "path 1 alone"} {
+    set result [figures $case [file join $cases $case.txt]]
+    if {$result eq {}} continue
+    set estimate [expr {20 * log10(6 * [dict get $result h15] / ([dict get $result h14] * 14 * $theta))}]
+    check "1 ps skew on $label gives the small-angle image" [expr {abs([dict get $result hr14_db] - $estimate) < 0.1}] \
         "hr14_db [dict get $result hr14_db] against $estimate"
+    check "1 ps skew on $label: the estimate is 39.71 dB" [expr {abs($estimate - 39.71) < 0.01}] $estimate
+}
+set result [figures skew_pair [file join $cases skew_pair_1ps.txt] +mode=transient]
+if {$result ne {}} {
+    check "1 ps skew common to paths 1 and 4 leaves the image cancelled" [expr {[dict get $result hr14_db] == 200.0}] \
+        "hr14_db [dict get $result hr14_db]"
+    check "the same in the time-domain form" [expr {[dict get $result hr14_td_db] == 200.0}] "hr14_td_db [dict get $result hr14_td_db]"
+    foreach {k expected} {13 35.04 17 35.05} {
+        set estimate [expr {20 * log10(6 * [dict get $result h15] / (2 * [dict get $result h$k] * $k * $theta))}]
+        check "1 ps skew common to paths 1 and 4 gives the small-angle hr$k" \
+            [expr {abs([dict get $result hr${k}_db] - $estimate) < 0.1 && abs($estimate - $expected) < 0.01}] \
+            "hr${k}_db [dict get $result hr${k}_db] against $estimate, estimate against $expected"
+        check "hr$k of the time-domain form matches the frequency form" \
+            [expr {abs([dict get $result hr${k}_td_db] - [dict get $result hr${k}_db]) < 0.1}] \
+            "[dict get $result hr${k}_td_db] dB against [dict get $result hr${k}_db] dB"
+    }
 }
 
 # Time-domain form against the frequency form, at -40 dBm on the first-cut typical parameters
 puts "model_test: transient"
-set result [figures transient [file join $root model params tt.txt] +mode=transient +pin=-40]
+set result [figures transient [file join $root model params tt.txt] +mode=port +pin=-40]
 if {$result ne {}} {
     check "time-domain gain matches the frequency form" \
         [expr {abs([dict get $result gain_td_db] - [dict get $result gain_db]) < 0.05}] \
@@ -125,6 +210,9 @@ foreach {case pattern} {
     garbled_missing_name {garbled_missing_name.txt: parameter tau4_s is missing}
     garbled_negative_resistance {garbled_negative_resistance.txt: r2_ohm must be positive}
     garbled_extra_word {garbled_extra_word.txt line 31: expected 'name value', got 3 words}
+    garbled_twoport_partial {garbled_twoport_partial.txt: two-port entry 2 has 8 of its 9 values}
+    garbled_twoport_and_rs {garbled_twoport_and_rs.txt: rs_ohm and vth_gain come from the two-port}
+    garbled_twoport_missing_tone {garbled_twoport_missing_tone.txt: no two-port entry at 9835000000 Hz}
 } {
     set status [catch {exec vvp -n $image +params=[file join $cases $case.txt] 2>@1} output options]
     set code [expr {$status ? [lindex [dict get $options -errorcode] 0] : "NONE"}]
