@@ -13,12 +13,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
         # Run the clock path and the blocks for the model's parameters
         set blocks [params::measure $folder $header $netlist $flo $folder/model.txt]
+        puts [format "zth_re_ohm = %.3f" [dict get $blocks zth_re]]
         puts [format "zth_im_ohm = %.3f" [dict get $blocks zth_im]]
 
-        # Run the model's time-domain form, which follows each gate's edges
+        # Run the model's time-domain form, which follows each gate's edges, and again at each match tone's f_LO
         puts "model: running"
-        set model [model::run $folder/model.txt +mode=transient]
-        set model_db [dict get $model gain_td_db]
+        set model [model::run $folder/model.txt +mode=port]
+        set s11 [dict create]
+        foreach {name lo} $params::match_tones {
+            puts "model: running at f_LO $lo Hz"
+            dict set s11 $name [model::figure [model::run $folder/model.txt +mode=port +flo=$lo] s11_td_db]
+        }
 
         # Run the transistors' conversion bench
         file mkdir $folder/conversion
@@ -28,13 +33,28 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set text [exec tclsh $root/scripts/measure.tcl conversion $folder/conversion]
         set conversion [deck::figures $text {if_out_mv rf_port_mv gain_db}]
 
-        # Compare both from the matched port voltage, half the port's EMF
-        set matched [expr {1e3 * [params::emf] / 2.0}]
-        set transistor_db [measure::db [expr {[dict get $conversion if_out_mv] / $matched}]]
+        # Compare both from the voltage across the port, then both from half the port's EMF
+        set emf [params::emf]
+        set model_db [model::figure $model port_gain_td_db]
+        set transistor_db [dict get $conversion gain_db]
         puts [format "model_gain_db = %.4f" $model_db]
-        puts [format "model_ideal_edges_gain_db = %.4f" [dict get $model gain_db]]
+        puts [format "model_ideal_edges_gain_db = %.4f" [model::figure $model port_gain_db]]
         puts [format "transistor_gain_db = %.4f" $transistor_db]
-        puts [format "transistor_port_gain_db = %.4f" [dict get $conversion gain_db]]
+        puts [format "model_port_mv = %.5f" [expr {1e3 * $emf * [model::figure $model vport_td]}]]
+        puts [format "transistor_port_mv = %.5f" [dict get $conversion rf_port_mv]]
+        puts [format "model_matched_gain_db = %.4f" [model::figure $model gain_td_db]]
+        puts [format "transistor_matched_gain_db = %.4f" \
+            [measure::db [expr {[dict get $conversion if_out_mv] / (1e3 * $emf / 2.0)}]]]
+
+        # Print the model's S11 at each tone of the match bench, and the worst
+        set worst ""
+        dict for {name value} $s11 {
+            puts [format "model_s11_%s_db = %.3f" $name $value]
+            if {$worst eq "" || $value > $worst} {
+                set worst $value
+            }
+        }
+        puts [format "model_s11_db = %.3f" $worst]
         puts [format "gain_error_db = %.4f" [expr {abs($model_db - $transistor_db)}]]
     } message]} {
         puts stderr "model_agreement: $message"

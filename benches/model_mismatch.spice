@@ -85,6 +85,14 @@ let gm_c = (@n.xdut.xgm_c.xm1.nsg13_lv_pmos[gm] + @n.xdut.xgm_c.xm2.nsg13_lv_pmo
 echo "gm_a $&gm_a" > values.txt
 echo "gm_b $&gm_b" >> values.txt
 echo "gm_c $&gm_c" >> values.txt
+
+* Read each pair's tail current at the same stop
+let tail_a = abs(@n.xdut.xgm_a.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xgm_a.xm2.nsg13_lv_pmos[ids])
+let tail_b = abs(@n.xdut.xgm_b.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xgm_b.xm2.nsg13_lv_pmos[ids])
+let tail_c = abs(@n.xdut.xgm_c.xm1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xgm_c.xm2.nsg13_lv_pmos[ids])
+echo "tail_a $&tail_a" >> values.txt
+echo "tail_b $&tail_b" >> values.txt
+echo "tail_c $&tail_c" >> values.txt
 let stopped = time[length(time) - 1]
 echo "gm_time $&stopped" >> values.txt
 * The stop stays armed after it fires, so delete it before resuming.

@@ -104,7 +104,7 @@ proc mismatch::edges {folder} {
 # Read the transconductances and path capacitances that the deck wrote
 proc mismatch::path_values {folder {release 0.5e-9}} {
     set values [measure::read_params $folder/values.txt]
-    foreach name {gm_a gm_b gm_c gm_time cap1 cap2 cap3 cap4 cap5 cap6} {
+    foreach name {gm_a gm_b gm_c gm_time cap1 cap2 cap3 cap4 cap5 cap6 tail_a tail_b tail_c} {
         if {![dict exists $values $name]} {
             measure::fail "$folder/values.txt has no $name"
         }
@@ -116,6 +116,145 @@ proc mismatch::path_values {folder {release 0.5e-9}} {
         measure::fail "the transconductances were read at [dict get $values gm_time] s, after power-down ended"
     }
     return $values
+}
+
+# Switches of each path: every NMOS of the core with its channel between sw and bbN
+# The extracted core renumbers its devices, so they are found by their nets.
+proc mismatch::switches {netlist} {
+    if {[catch {open $netlist} in]} {
+        measure::fail "cannot read $netlist"
+    }
+    set text [string tolower [read $in]]
+    close $in
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "hf_core"}]
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $words 0]] || [lindex $words 5] ne "sg13_lv_nmos"} continue
+        set channel [lsort [list [lindex $words 1] [lindex $words 3]]]
+        for {set n 1} {$n <= 6} {incr n} {
+            if {$channel eq [lsort [list sw bb$n]]} {
+                dict lappend result $n [lindex $words 0]
+            }
+        }
+    }
+    for {set n 1} {$n <= 6} {incr n} {
+        if {![dict exists $result $n]} {
+            measure::fail "the core in $netlist has no switch between sw and bb$n"
+        }
+    }
+    return $result
+}
+
+# Instance name of the core in the analog top
+proc mismatch::core_instance {} {
+    set path [file join $params::root spice hamlet_fold_analog.spice]
+    if {[catch {open $path} in]} {
+        measure::fail "cannot read $path"
+    }
+    set found {}
+    foreach line [split [read $in] "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]] && [lindex $words end] eq "hf_core"} {
+            lappend found [lindex $words 0]
+        }
+    }
+    close $in
+    if {[llength $found] != 1} {
+        measure::fail "$path holds [llength $found] instances of hf_core, not one"
+    }
+    return [lindex $found 0]
+}
+
+# Lines that save each path's summed switch conductance and write it to switches.txt
+proc mismatch::probes {netlist} {
+    set core [core_instance]
+    set saves {}
+    set control [list "* Write each path's switch conductance" "set wr_singlescale" "set wr_vecnames"]
+    set names {}
+    set switches [switches $netlist]
+    for {set n 1} {$n <= 6} {incr n} {
+        set terms {}
+        foreach instance [dict get $switches $n] {
+            set vector "@n.xdut.$core.$instance.nsg13_lv_nmos\[gds\]"
+            lappend saves ".save $vector"
+            lappend terms $vector
+        }
+        lappend control "let switch$n = [join $terms { + }]"
+        lappend names switch$n
+    }
+    lappend control "wrdata switches.txt [join $names]"
+    return [list $saves $control]
+}
+
+# Each path's own switch resistance at the gate level vgate: its conductance at the peak of each
+# pulse in the last LO periods, through the switch law g = (v - V_T) / (r (V_G - V_T)) at the
+# path's own gate level
+proc mismatch::switch_resistances {folder gates vgate vt} {
+    set params [measure::read_params $folder/params.txt]
+    set stop [dict get $params tstop]
+    set start [expr {$stop - [dict get $params periods] / [dict get $params flo]}]
+    set table [measure::read_table $folder/switches.txt]
+    set time [measure::column $table time]
+    if {[lindex $time end] < $stop * (1 - 1e-9)} {
+        measure::fail "switches.txt stops at [lindex $time end] s, before $stop s"
+    }
+    set result {}
+    for {set n 1} {$n <= 6} {incr n} {
+        set wave [measure::column $table switch$n]
+        set highest 0
+        set lowest ""
+        foreach t $time g $wave {
+            if {$t >= $start} {
+                set highest [expr {max($highest, $g)}]
+                set lowest [expr {$lowest eq "" ? $g : min($lowest, $g)}]
+            }
+        }
+        if {$lowest eq "" || $highest <= 0 || $lowest > 0.01 * $highest} {
+            measure::fail "switch $n does not switch in the last LO periods"
+        }
+
+        # Peaks of the pulses that begin and end inside the window
+        set peaks {}
+        set state before
+        foreach t $time g $wave {
+            if {$t < $start} continue
+            set high [expr {$g > 0.1 * $highest}]
+            if {$state eq "before"} {
+                set state [expr {$high ? "skip" : "low"}]
+            } elseif {$state eq "skip" && !$high} {
+                set state low
+            } elseif {$state eq "low" && $high} {
+                set state pulse
+                set peak $g
+            } elseif {$state eq "pulse"} {
+                if {$high} {
+                    set peak [expr {max($peak, $g)}]
+                } else {
+                    lappend peaks $peak
+                    set state low
+                }
+            }
+        }
+        if {[llength $peaks] == 0} {
+            measure::fail "switch $n has no whole pulse in the last LO periods"
+        }
+        set level [dict get $gates $n level]
+        if {$level <= $vt} {
+            measure::fail "gate $n reaches [format %.3f $level] V, not above the threshold [format %.3f $vt] V"
+        }
+        lappend result [expr {($level - $vt) / ([mean $peaks] * ($vgate - $vt))}]
+    }
+    return $result
 }
 
 # Figures as 'name = number' lines
@@ -191,11 +330,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set overrides flo $flo
         }
 
-        # Write and run the sample
+        # Write and run the sample, with each switch's conductance saved
         puts "model_mismatch: seed $seed, corner $corner, in $folder"
         deck::write $root/benches/model_mismatch.spice $folder/mismatch.sp $header $netlist $overrides
+        deck::add $folder/mismatch.sp {*}[mismatch::probes $netlist]
         cd $folder
-        file delete -force edges.txt values.txt params.txt stages.txt
+        file delete -force edges.txt values.txt params.txt stages.txt switches.txt
         deck::simulate $folder/mismatch.sp
         puts "model_mismatch: measuring"
 
@@ -205,20 +345,35 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch::write_stages $folder $edges
         puts [join [mismatch::report $edges $values] "\n"]
 
-        # Run the blocks and the model's time-domain form under the sample's own edges, capacitors and transconductors
-        # Every path takes the mean switch resistance: each block deck is a draw of its own, not this sample.
+        # Take the switches from this run, each at its own gate's peak, and the threshold from the switch block
         set blocks [params::blocks $folder $header $netlist $flo [dict get $values vgate]]
-        set resistance 0
-        foreach n {1 2 3 4 5 6} {
-            set resistance [expr {$resistance + [dict get $blocks r${n}_ohm] / 6.0}]
+        set gates [params::gates $folder]
+        set resistances [mismatch::switch_resistances $folder $gates [dict get $values vgate] [dict get $blocks vt_v]]
+        for {set n 1} {$n <= 6} {incr n} {
+            puts [format "switch%d_ohm = %.4f" $n [lindex $resistances [expr {$n - 1}]]]
         }
-        set paths [params::paths [params::gates $folder] $values [lrepeat 6 $resistance]]
+        set block_mean 0
+        foreach n {1 2 3 4 5 6} {
+            set block_mean [expr {$block_mean + [dict get $blocks r${n}_ohm] / 6.0}]
+        }
+        puts [format "switch_block_ohm = %.4f" $block_mean]
+        puts [format "switch_pct = %.5f" [expr {100 * [mismatch::pair_contrast $resistances] * sqrt(2.0) / [mismatch::mean $resistances]}]]
+        puts "model_mismatch: from this run: gate edges, levels and windows, path capacitors, switch resistances, transconductances, tail currents"
+        puts "model_mismatch: from block runs of their own draw: switch threshold, two-port of the match and core, load; each is common to the six paths"
+
+        # Run the model's time-domain form under the sample's own paths and pairs
+        set paths [params::paths $gates $values $resistances]
         set gms [dict create a [dict get $values gm_a] b [dict get $values gm_b] c [dict get $values gm_c]]
-        params::write $folder/model.txt $flo $blocks $paths $gms
+        set tails [dict create a [dict get $values tail_a] b [dict get $values tail_b] c [dict get $values tail_c]]
+        params::write $folder/model.txt $flo $blocks $paths $gms $tails
         puts "model: running"
         set model [model::run $folder/model.txt +mode=transient]
-        puts [format "hr14_db = %.4f" [dict get $model hr14_td_db]]
-        puts [format "hr14_ideal_edges_db = %.4f" [dict get $model hr14_db]]
+        foreach tone {14 13 17} {
+            puts [format "hr%d_db = %.4f" $tone [dict get $model hr${tone}_td_db]]
+        }
+        foreach tone {14 13 17} {
+            puts [format "hr%d_ideal_edges_db = %.4f" $tone [dict get $model hr${tone}_db]]
+        }
     } message]} {
         puts stderr "model_mismatch: $message"
         exit 1

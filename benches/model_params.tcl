@@ -4,6 +4,12 @@ source [file join [file dirname [info script]] .. scripts deck.tcl]
 
 namespace eval params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # LO frequencies of the match bench's tones, by the names it prints them under
+    variable match_tones {9g 6e8 10g5 7e8 12g 8e8}
+
+    # Harmonics whose tones the model takes through the two-port: the wanted, the image and their neighbours
+    variable harmonics {13 14 15 17}
 }
 
 # Run one block deck in its own folder under the run folder
@@ -16,8 +22,9 @@ proc params::block {folder name header netlist overrides names} {
     return [deck::figures [deck::simulate $deck] $names]
 }
 
-# Switch resistance, the match's Thevenin at sw, pair gains and load transimpedance
+# Switch resistance, the match's two-port, pair gains and load transimpedance
 proc params::blocks {folder header netlist flo vgate} {
+    variable match_tones
     set result [dict create]
     set names {r1_ohm r2_ohm r3_ohm r4_ohm r5_ohm r6_ohm low1_ohm low2_ohm low3_ohm low4_ohm low5_ohm low6_ohm}
     set switch [block $folder switch $header $netlist [dict create vgate $vgate] $names]
@@ -36,14 +43,124 @@ proc params::blocks {folder header netlist flo vgate} {
     }
     dict set result vt_v $vt
     dict set result vgate_v $vgate
-    set result [dict merge $result [block $folder thevenin $header $netlist [dict create flo $flo] {vth_mag zth_re zth_im}]]
+
+    # Match and the core's load at sw, at the bench's f_LO and at each of the match bench's
+    set overrides [dict create flo $flo]
+    set index 0
+    foreach {name lo} $match_tones {
+        dict set overrides tone[incr index] $lo
+    }
+    block $folder twoport $header $netlist $overrides {}
+    set twoport [twoport $folder/twoport [concat $flo [dict values $match_tones]]]
+    dict set result twoport $twoport
+    set result [dict merge $result [thevenin $twoport [expr {15 * $flo + $flo / 20.0}]]]
+
     set result [dict merge $result [block $folder baseband $header $netlist [dict create flo $flo] {gain_a gain_b gain_c zload_ohm}]]
     foreach name [dict keys $result] {
-        if {[dict get $result $name] <= 0 && $name ne "zth_im"} {
+        if {$name ni {twoport zth_im} && [dict get $result $name] <= 0} {
             measure::fail "$name is [dict get $result $name]"
         }
     }
     return $result
+}
+
+# Complex numbers as {re im}
+proc params::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc params::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc params::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc params::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {double($br * $br + $bi * $bi)}]
+    if {$d == 0} {
+        measure::fail "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# ABCD from rf_in to the switches at each harmonic of each LO frequency, from the rows of twoport.txt
+# The deck drives rf_in and sw in turn with the other shorted (Y parameters). The core's admittance
+# is a shunt at sw, so it joins the match as [[1, 0], [Y, 1]] on the switches' side.
+proc params::twoport {folder los} {
+    variable harmonics
+    set path $folder/twoport.txt
+    if {![file readable $path]} {
+        measure::fail "no two-port table $path"
+    }
+    set in [open $path]
+    set lines [split [string trim [read $in]] "\n"]
+    close $in
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 8 || [lindex $words 0] ni {rf_in sw}} {
+            measure::fail "$path: '$line' is no two-port row"
+        }
+        foreach word [lrange $words 1 end] {
+            if {![string is double -strict $word]} {
+                measure::fail "$path: '$word' is not a number"
+            }
+        }
+        lappend rows $words
+    }
+
+    # Each frequency that the model needs, from its own pair of rows
+    set result [dict create]
+    foreach lo $los {
+        foreach harmonic $harmonics {
+            set hz [expr {$harmonic * $lo + $lo / 20.0}]
+            set key [format %.10g $hz]
+            if {[dict exists $result $key]} continue
+            foreach side {rf_in sw} {
+                set found {}
+                foreach row $rows {
+                    if {[lindex $row 0] eq $side && abs([lindex $row 1] - $hz) <= 1e-5 * $hz} {
+                        set found $row
+                    }
+                }
+                if {$found eq {}} {
+                    measure::fail "$path has no row for $side at [format %.6g $hz] Hz"
+                }
+                set $side $found
+            }
+            set y11 [lrange $rf_in 2 3]
+            set y21 [lrange $rf_in 4 5]
+            set y12 [lrange $sw 2 3]
+            set y22 [lrange $sw 4 5]
+            set core [lrange $rf_in 6 7]
+            set minus {-1 0}
+            set a [cdiv [cmul $minus $y22] $y21]
+            set b [cdiv $minus $y21]
+            set c [cdiv [cmul $minus [csub [cmul $y11 $y22] [cmul $y12 $y21]]] $y21]
+            set d [cdiv [cmul $minus $y11] $y21]
+            dict set result $key [list [cadd $a [cmul $b $core]] $b [cadd $c [cmul $d $core]] $d]
+        }
+    }
+    return $result
+}
+
+# Thevenin at sw from a 50 ohm port at frequency hz: V_th = E / (A + 50 C), Z_th = (B + 50 D) / (A + 50 C)
+proc params::thevenin {twoport hz} {
+    set key [format %.10g $hz]
+    if {![dict exists $twoport $key]} {
+        measure::fail "the two-port has no entry at $key Hz"
+    }
+    lassign [dict get $twoport $key] a b c d
+    set denominator [cadd $a [cmul {50 0} $c]]
+    set vth [cdiv {1 0} $denominator]
+    set zth [cdiv [cadd $b [cmul {50 0} $d]] $denominator]
+    return [dict create vth_mag [expr {hypot([lindex $vth 0], [lindex $vth 1])}] zth_re [lindex $zth 0] zth_im [lindex $zth 1]]
 }
 
 # Path parameters: switch resistance, capacitance and the gate's edges
@@ -149,13 +266,11 @@ proc params::emf {} {
 }
 
 # Write the model's parameter file
-# The match's reactance at sw is left out: the model's source is resistive.
-proc params::write {path flo blocks paths gms} {
+# The tails are optional: without them the model keeps its own default.
+proc params::write {path flo blocks paths gms {tails {}}} {
     set out [open $path w]
     puts $out "# Model parameters from block runs"
     puts $out [format "flo_hz %.8g\nfif_hz %.8g" $flo [expr {$flo / 20.0}]]
-    puts $out [format "rs_ohm %.6g" [dict get $blocks zth_re]]
-    puts $out [format "vth_gain %.6g" [expr {2.0 * [dict get $blocks vth_mag]}]]
     for {set n 1} {$n <= 6} {incr n} {
         foreach name {r c tau delay rise fall gate} unit {ohm f s s s s v} {
             puts $out [format "%s%d_%s %.6g" $name $n $unit [dict get $paths $n $name]]
@@ -164,8 +279,19 @@ proc params::write {path flo blocks paths gms} {
     foreach pair {a b c} {
         puts $out [format "gm_%s_s %.6g" $pair [dict get $gms $pair]]
     }
+    dict for {pair current} $tails {
+        puts $out [format "itail_%s_a %.6g" $pair $current]
+    }
     puts $out [format "zload_ohm %.6g" [dict get $blocks zload_ohm]]
     puts $out [format "vgate_v %.6g\nvt_v %.6g" [dict get $blocks vgate_v] [dict get $blocks vt_v]]
+    set index 0
+    dict for {hz abcd} [dict get $blocks twoport] {
+        incr index
+        puts $out [format "twoport%d_hz %s" $index $hz]
+        foreach name {a b c d} value $abcd {
+            puts $out [format "twoport%d_%s_re %.10g\ntwoport%d_%s_im %.10g" $index $name [lindex $value 0] $index $name [lindex $value 1]]
+        }
+    }
     close $out
 }
 
@@ -187,7 +313,8 @@ proc params::measure {folder header netlist flo path} {
     foreach pair {a b c} {
         dict set gms $pair [expr {2.0 * [dict get $blocks gain_$pair] / [dict get $blocks zload_ohm]}]
     }
-    write $path $flo $blocks [paths [gates $folder/clock] $values $resistances] $gms
+    set tails [dict create a [dict get $values tail_a] b [dict get $values tail_b] c [dict get $values tail_c]]
+    write $path $flo $blocks [paths [gates $folder/clock] $values $resistances] $gms $tails
     return $blocks
 }
 

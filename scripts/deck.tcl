@@ -93,3 +93,22 @@ proc deck::figures {text names} {
     }
     return $result
 }
+
+# Add lines to a written deck: netlist lines ahead of its .control, control lines ahead of its .endc
+proc deck::add {deck netlist_lines control_lines} {
+    set in [open $deck]
+    set lines [split [read $in] "\n"]
+    close $in
+    foreach {name pattern} {control {^\s*\.control\s*$} end {^\s*\.endc\s*$}} {
+        set found [lsearch -all -regexp -nocase $lines $pattern]
+        if {[llength $found] != 1} {
+            measure::fail "$deck has [llength $found] [string map {control .control end .endc} $name] lines, not one"
+        }
+        set $name [lindex $found 0]
+    }
+    set lines [linsert $lines $end {*}$control_lines]
+    set lines [linsert $lines $control {*}$netlist_lines]
+    set out [open $deck w]
+    puts -nonewline $out [join $lines "\n"]
+    close $out
+}

@@ -122,7 +122,7 @@ test contrast-scale "one path late by 1 gives a contrast of 1 over root 6" -body
 
 test values-late "transconductances read after power-down fail" -body {
     set out [open $folder/values.txt w]
-    puts $out "gm_a 5e-3\ngm_b 5e-3\ngm_c 5e-3\ngm_time 1e-9"
+    puts $out "gm_a 5e-3\ngm_b 5e-3\ngm_c 5e-3\ngm_time 1e-9\ntail_a 6e-4\ntail_b 6e-4\ntail_c 6e-4"
     foreach n {1 2 3 4 5 6} {
         puts $out "cap$n 5e-13"
     }
@@ -136,5 +136,15 @@ test values-missing "a missing path capacitance fails" -body {
     close $out
     mismatch::path_values $folder
 } -returnCodes error -match glob -result "*has no cap2*"
+
+test values-tail "a missing tail current fails" -body {
+    set out [open $folder/values.txt w]
+    puts $out "gm_a 5e-3\ngm_b 5e-3\ngm_c 5e-3\ngm_time 4e-10\ntail_a 6e-4\ntail_c 6e-4"
+    foreach n {1 2 3 4 5 6} {
+        puts $out "cap$n 5e-13"
+    }
+    close $out
+    mismatch::path_values $folder
+} -returnCodes error -match glob -result "*has no tail_b*"
 
 cleanupTests
