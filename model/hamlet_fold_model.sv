@@ -416,20 +416,23 @@ module hamlet_fold_model;
     return "0";
   endfunction
 
-  // Current into the switches at f per volt of V_th: path n carries j 2 pi f C_n H_0,n, its
-  // capacitor current at the input frequency, and k = 0 takes no phase from the path's place
-  function automatic complex_t core_current(input real f);
-    complex_t sum;
-    sum = cx(0.0, 0.0);
-    for (int n = 1; n <= 6; n++) sum = cadd(sum, cmul(cx(0.0, 2.0 * pi * f * c_f[n]), h_path(0, f, n)));
-    return sum;
-  endfunction
+  // Admittance of the switches alone at f, driven from an ideal voltage at sw: path n carries
+  // j 2 pi f C_n H_0,n with R_n = r_n, its capacitor current at the input frequency, and k = 0 takes
+  // no phase from the path's place
+  task automatic core_admittance(input real f, output complex_t admittance);
+    real source;
+    source = rs_ohm;
+    rs_ohm = 0.0;
+    admittance = cx(0.0, 0.0);
+    for (int n = 1; n <= 6; n++) admittance = cadd(admittance, cmul(cx(0.0, 2.0 * pi * f * c_f[n]), h_path(0, f, n)));
+    rs_ohm = source;
+  endtask
 
-  // Port and sw voltages and the port's impedance, per volt of EMF, from the switches' current per volt of V_th
-  task automatic solve_port(input complex_t current, output complex_t vport, output complex_t vsw, output complex_t zin);
+  // Port and sw voltages per volt of EMF and the port's impedance, with the switches' admittance at sw
+  task automatic solve_port(input complex_t admittance, output complex_t vport, output complex_t vsw, output complex_t zin);
     complex_t isw, iport;
-    isw = cmul(current, source_vth);
-    vsw = csub(source_vth, cmul(source_zth, isw));
+    vsw = cdiv(source_vth, cadd(one(), cmul(source_zth, admittance)));
+    isw = cmul(admittance, vsw);
     vport = cadd(cmul(twoport_a[source_point], vsw), cmul(twoport_b[source_point], isw));
     iport = cadd(cmul(twoport_c[source_point], vsw), cmul(twoport_d[source_point], isw));
     zin = cdiv(vport, iport);
@@ -440,10 +443,9 @@ module hamlet_fold_model;
   endfunction
 
   // Print the port figures of the wanted tone; the output is per volt of matched port voltage, half the EMF
-  task automatic report_port(input string suffix, input real output_per_matched, input complex_t current);
-    complex_t vport, vsw, zin, ycore;
-    solve_port(current, vport, vsw, zin);
-    ycore = cdiv(cmul(current, source_vth), vsw);
+  task automatic report_port(input string suffix, input real output_per_matched, input complex_t admittance);
+    complex_t vport, vsw, zin;
+    solve_port(admittance, vport, vsw, zin);
     $display("port_gain%s_db = %.8f", suffix, db(output_per_matched / 2.0 / cabs(vport)));
     $display("vport%s = %.10g", suffix, cabs(vport));
     $display("vport%s_re = %.10g", suffix, re(vport));
@@ -451,8 +453,8 @@ module hamlet_fold_model;
     $display("vsw%s = %.10g", suffix, cabs(vsw));
     $display("vsw%s_re = %.10g", suffix, re(vsw));
     $display("vsw%s_im = %.10g", suffix, im(vsw));
-    $display("ycore%s_re = %.10g", suffix, re(ycore));
-    $display("ycore%s_im = %.10g", suffix, im(ycore));
+    $display("ycore%s_re = %.10g", suffix, re(admittance));
+    $display("ycore%s_im = %.10g", suffix, im(admittance));
     $display("zin%s_re = %.8g", suffix, re(zin));
     $display("zin%s_im = %.8g", suffix, im(zin));
     $display("s11%s_db = %.6f", suffix, s11_db(zin));
@@ -474,6 +476,7 @@ module hamlet_fold_model;
 
   task automatic report_gain();
     real wanted, image_14, image_13, image_17;
+    complex_t admittance;
     tone_output(-14, 14.0 * flo_hz + fif_hz, image_14);
     tone_output(-13, 13.0 * flo_hz + fif_hz, image_13);
     tone_output(-17, 17.0 * flo_hz + fif_hz, image_17);
@@ -483,7 +486,10 @@ module hamlet_fold_model;
     $display("h14 = %.10g", cabs(h_path(-14, 14.0 * flo_hz + fif_hz, 1)));
     $display("h15 = %.10g", cabs(h_path(-15, 15.0 * flo_hz + fif_hz, 1)));
     $display("h17 = %.10g", cabs(h_path(-17, 17.0 * flo_hz + fif_hz, 1)));
-    if (twoport_count > 0) report_port("", wanted, core_current(15.0 * flo_hz + fif_hz));
+    if (twoport_count > 0) begin
+      core_admittance(15.0 * flo_hz + fif_hz, admittance);
+      report_port("", wanted, admittance);
+    end
     report_ratio("hr14_db", wanted, image_14);
     report_ratio("hr13_db", wanted, image_13);
     report_ratio("hr17_db", wanted, image_17);
@@ -677,7 +683,7 @@ module hamlet_fold_model;
 
   // Time-step the six paths and the pairs under a real tone at the port; IF amplitude by single-bin DFT
   // A path with edges takes its conductance at the middle of each step. The switches' current at f
-  // comes from each path's charge step, per volt of V_th.
+  // comes from each path's charge step, per volt of the drive.
   task automatic transient(input real amplitude, input real f, output real output_amplitude, output complex_t current);
     real ts, step, t, t_next, start, v[1:6], w_start, w_end, a, b, rc;
     real x_a, x_b, out, sum_re, sum_im, max_rc_ratio, g, charge, charge_re, charge_im, was;
@@ -816,7 +822,7 @@ module hamlet_fold_model;
   endtask
 
   int kmin, kmax, points;
-  real flo, fmin, fmax, pmin, pmax, magnitude, amplitude, image;
+  real flo, fmin, fmax, pmin, pmax, magnitude, amplitude, image, source;
   complex_t current;
   string pairing;
 
@@ -857,11 +863,17 @@ module hamlet_fold_model;
       $display("model: integrating path 1 in time");
       direct_path(-15, 15.0 * flo_hz + fif_hz, 1, magnitude, current);
       $display("h15_td = %.10g", magnitude);
+
+      // Path 1's current at the input frequency, driven through its switch alone
+      source = rs_ohm;
+      rs_ohm = 0.0;
+      direct_path(-15, 15.0 * flo_hz + fif_hz, 1, magnitude, current);
       $display("current15_td_re = %.10g", re(current));
       $display("current15_td_im = %.10g", im(current));
       current = cmul(cx(0.0, 2.0 * pi * (15.0 * flo_hz + fif_hz) * c_f[1]), h_path(0, 15.0 * flo_hz + fif_hz, 1));
       $display("current15_re = %.10g", re(current));
       $display("current15_im = %.10g", im(current));
+      rs_ohm = source;
       direct_path(-14, 14.0 * flo_hz + fif_hz, 1, magnitude, current);
       $display("h14_td = %.10g", magnitude);
     end else if (mode == "transient" || mode == "port") begin
@@ -869,7 +881,15 @@ module hamlet_fold_model;
       amplitude = $sqrt(2.0 * port_ohm * 1e-3 * 10.0 ** (pmin / 10.0));
       transient(amplitude, 15.0 * flo_hz + fif_hz, magnitude, current);
       $display("gain_td_db = %.6f", db(magnitude / amplitude));
-      if (twoport_count > 0) report_port("_td", magnitude / amplitude, current);
+
+      // Switches' admittance from a second run with an ideal source at sw
+      if (mode == "port" && twoport_count > 0) begin
+        source = rs_ohm;
+        rs_ohm = 0.0;
+        transient(amplitude, 15.0 * flo_hz + fif_hz, image, current);
+        rs_ohm = source;
+        report_port("_td", magnitude / amplitude, current);
+      end
 
       // Tones at 14, 13 and 17 f_LO + IF, each at the same power under its own source
       if (mode == "transient") begin

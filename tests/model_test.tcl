@@ -28,6 +28,19 @@ proc complex_close {re im expected_re expected_im tolerance} {
     return [expr {hypot($re - $expected_re, $im - $expected_im) <= $tolerance * hypot($expected_re, $expected_im)}]
 }
 
+proc complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {double($br * $br + $bi * $bi)}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
 # Run a case, or count the run itself as a failure
 proc figures {name params args} {
     global failed
@@ -66,49 +79,51 @@ foreach {case h15 h14} $known {
     }
 }
 
-# Current of one path at the input frequency, from the 100 ohm, 1 pF case: the closed form
-# j 2 pi f C H_0 against the direct route's (x - v)/R at each step's middle, per volt at the source
+# Current of one path at the input frequency, driven through its 50 ohm switch alone: the closed
+# form j 2 pi f C H_0 against the direct route's (x - v)/R at each step's middle, per volt at sw
 puts "model_test: path current"
 set result [figures current [file join $cases known_100_1p.txt] +mode=direct]
 if {$result ne {}} {
     dict with result {}
-    check "path current at 15 f_LO + IF, closed form" [complex_close $current15_re $current15_im 1.593e-3 0.2412e-3 0.01] \
-        "$current15_re + j$current15_im S against 1.593e-3 + j0.2412e-3 S"
+    check "path current at 15 f_LO + IF, closed form" [complex_close $current15_re $current15_im 2.948e-3 0.8712e-3 0.01] \
+        "$current15_re + j$current15_im S against 2.948e-3 + j0.8712e-3 S"
     check "path current at 15 f_LO + IF, routes agree" [complex_close $current15_td_re $current15_td_im $current15_re $current15_im 0.001] \
         "$current15_td_re + j$current15_td_im S against $current15_re + j$current15_im S"
 }
 
-# Known two-ports on six paths of that case, each against the direct route's path current I:
-# through, where the port voltage is the sw voltage, 1 - 50 * 6 I per volt of EMF;
-# 50 ohm in series, where sw is at 1 - 100 * 6 I and the port halfway between it and the EMF
+# Known two-ports from a 50 ohm port into six such paths, whose admittance Y is six times the
+# direct route's path current: through, where the port voltage is the sw voltage, 1 / (1 + 50 Y)
+# per volt of EMF and the port sees 1/Y; 50 ohm in series, where sw is at 1 / (1 + 100 Y), the port
+# sees 50 ohm + 1/Y and divides as 1/Y against 50 ohm
 puts "model_test: known two-ports"
 foreach {case series} {through 0 series_50 50} {
     set result [figures $case [file join $cases $case.txt] +mode=direct]
     if {$result eq {}} continue
     dict with result {}
-    set current_re [expr {6 * $current15_td_re}]
-    set current_im [expr {6 * $current15_td_im}]
-    set sw_re [expr {1 - (50 + $series) * $current_re}]
-    set sw_im [expr {-(50 + $series) * $current_im}]
-    set port_re [expr {1 - 50 * $current_re}]
-    set port_im [expr {-50 * $current_im}]
+    set admittance [list [expr {6 * $current15_td_re}] [expr {6 * $current15_td_im}]]
+    set inverse [complex_divide {1 0} $admittance]
+    set sw [complex_divide {1 0} [list [expr {1 + (50 + $series) * [lindex $admittance 0]}] [expr {(50 + $series) * [lindex $admittance 1]}]]]
+    set impedance [list [expr {$series + [lindex $inverse 0]}] [lindex $inverse 1]]
+    set port [complex_multiply $sw [complex_divide $impedance $inverse]]
     if {$series == 0} {
         check "through: the port voltage is the sw voltage" [expr {$vport_re == $vsw_re && $vport_im == $vsw_im}] \
             "$vport_re + j$vport_im against $vsw_re + j$vsw_im"
     }
-    check "$case: sw voltage" [complex_close $vsw_re $vsw_im $sw_re $sw_im 0.002] \
-        "$vsw_re + j$vsw_im against $sw_re + j$sw_im"
-    check "$case: port voltage" [complex_close $vport_re $vport_im $port_re $port_im 0.002] \
-        "$vport_re + j$vport_im against $port_re + j$port_im"
-    set denominator [expr {$current_re * $current_re + $current_im * $current_im}]
-    set z_re [expr {($port_re * $current_re + $port_im * $current_im) / $denominator}]
-    set z_im [expr {($port_im * $current_re - $port_re * $current_im) / $denominator}]
-    check "$case: port impedance" [complex_close $zin_re $zin_im $z_re $z_im 0.002] \
-        "$zin_re + j$zin_im ohm against $z_re + j$z_im ohm"
+    check "$case: sw voltage" [complex_close $vsw_re $vsw_im {*}$sw 0.002] "$vsw_re + j$vsw_im against [join $sw { + j}]"
+    check "$case: port voltage" [complex_close $vport_re $vport_im {*}$port 0.002] "$vport_re + j$vport_im against [join $port { + j}]"
+    check "$case: port impedance" [complex_close $zin_re $zin_im {*}$impedance 0.002] "$zin_re + j$zin_im ohm against [join $impedance { + j}] ohm"
+    lassign $impedance z_re z_im
     set reflection [expr {10 * log10((($z_re - 50) ** 2 + $z_im ** 2) / (($z_re + 50) ** 2 + $z_im ** 2))}]
     check "$case: S11" [expr {abs($s11_db - $reflection) < 0.05}] "$s11_db dB against $reflection dB"
     check "$case: gain from the port voltage" [expr {abs($port_gain_db - ($gain_db - 20 * log10(2 * $vport))) < 1e-6}] \
         "$port_gain_db dB against [expr {$gain_db - 20 * log10(2 * $vport)}] dB"
+    set port_impedance($case) [list $zin_re $zin_im]
+}
+if {[info exists port_impedance(through)] && [info exists port_impedance(series_50)]} {
+    lassign $port_impedance(through) through_re through_im
+    check "the series resistor adds exactly 50 ohm at the port" \
+        [complex_close {*}$port_impedance(series_50) [expr {$through_re + 50}] $through_im 1e-6] \
+        "[join $port_impedance(series_50) { + j}] ohm against [expr {$through_re + 50}] + j$through_im ohm"
 }
 
 # Time-domain form's port figures against the frequency form's, through the known two-port
