@@ -82,13 +82,15 @@ The budget is missed at every corner, and the phase driver's three stages now ta
 
 ### Model
 
-The real-number model (doc/model.md) gives each path's H_k from the tracking window, the decay inside it and the hold between windows, with H_eq from equation 3.7 of the thesis (finding R1). Its known answers run in `make test`: |H_-15| = 0.16977, 0.13455, 0.12335 and 0.0096224 and |H_-14| = 0.17110, each within 1 % of a direct integration. model_agreement takes its parameters from block runs at each corner and compares its gain with the conversion bench's, both from the matched port voltage:
+The real-number model (doc/model.md) gives each path's H_k from the tracking window, the decay inside it and the hold between windows, with H_eq from equation 3.7 of the thesis (finding R1). Its known answers run in `make test`: |H_-15| = 0.16977, 0.13455, 0.12335 and 0.0096224 and |H_-14| = 0.17110, each within 1 % of a direct integration. model_agreement takes its parameters from block runs at each corner, among them the match's two-port, and compares the model's gain from its own port voltage with the conversion bench's gain_db, as the specification defines conversion gain (finding F3). The table in Results holds the earlier comparison from half the port's EMF, from the CI run of commit b001527. The figures below come from `signoff sim` of model_agreement at each corner on commit 5e55da1, the same circuit:
 
-| Corner | Model | Transistors | gain_error_db |
-|---|---|---|---|
-| tt | 8.99 dB | 8.62 dB | 0.37 |
-| slow | 11.05 dB | 7.68 dB | 3.36 |
-| fast | 7.97 dB | 7.64 dB | 0.33 | The slow corner misses the limit: the model's static switch law does not follow the switches under the slow gate at ss and -40 C (note "Model agreement at the slow corner", doc/attempts/model-agreement-slow.md). With the plan's first-cut parameters, the model's input 1 dB compression point is -7.71 dBm at tt, and tones at 3 f_LO + IF and 9 f_LO + IF pass the paths with 12 dB and 4 dB more gain than the wanted tone, so the match must take them out (`make model-compression`, `make model-rejection`, commit 1d774a2).
+| Corner | Model | Transistors | gain_error_db | Model S11, 9.03 / 10.535 / 12.04 GHz |
+|---|---|---|---|---|
+| tt | 8.71 dB | 8.49 dB | 0.21 | −20.4 / −24.7 / −25.2 dB |
+| slow | 9.78 dB | 6.38 dB | 3.41 | −12.6 / −11.9 / −11.7 dB |
+| fast | 7.31 dB | 7.21 dB | 0.10 | −14.9 / −16.4 / −17.1 dB |
+
+The model's port voltage lies within 0.25 dB of the transistors' at every corner. The slow corner misses the limit in the output: the model's static switch law does not follow the switches under the slow gate at ss and -40 C (note "Model agreement at the slow corner", doc/attempts/model-agreement-slow.md). With the plan's first-cut parameters, the model's input 1 dB compression point is -7.71 dBm at tt, and tones at 3 f_LO + IF and 9 f_LO + IF pass the paths with 12 dB and 4 dB more gain than the wanted tone, so the match must take them out (`make model-compression`, `make model-rejection`, commit 1d774a2).
 
 ### Sequencer
 

@@ -57,7 +57,7 @@ Unless a row says otherwise, the figures come from the CI run on a clean clone o
 
 | Figure | Limit | Corner | Extracted core | Schematic | Model |
 |---|---|---|---|---|---|
-| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.49 dB | 10.31 dB (1) | 8.86 dB (2) |
+| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.49 dB | 10.31 dB (1) | 8.71 dB (2) |
 | Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.15 / 6.83 dB | | |
 | | | slow | 6.38 / 3.77 dB | | |
 | | | fast | 10.40 / 7.21 dB | | |
@@ -69,15 +69,15 @@ Unless a row says otherwise, the figures come from the CI run on a clean clone o
 | Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0046 / 0.0018 / 0.0055 dB | | |
 | Squarer loop phase margin | at least 45° | tt / slow / fast | 80.7 / 90.2 / 86.1° | | |
 | Baseband bandwidth, -3 dB | at least 100 MHz | tt / slow / fast | 151 / 131 / 179 MHz | | |
-| Model agreement | at most 1 dB | tt / slow / fast | | | 0.37 / 3.36 / 0.33 dB (3) |
+| Model agreement | at most 1 dB | tt / slow / fast | | | 0.21 / 3.41 / 0.10 dB (3) |
 | Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | | 18.1 to 40.5 / 3.9 to 24.3 / 23.2 to 38.4 dB (4) |
 | Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -22.2 dB / missed / -19.5 dB (5) | | |
 | DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | | 16.29 / 15.76 / 16.23 dB (6) |
 | Input 1 dB compression | none | tt | | | -7.71 dBm (7) |
 
 1. The conversion deck at tt through scripts/blocksim.tcl, which takes every cell from its schematic, with the path nodes saved as well, on commit 55587a7 (the same circuit).
-2. model_agreement at tt: the model reads 8.99 dB from the matched port voltage, where the transistors read 8.62 dB; the port voltage is 0.13 dB above the matched one, so 8.86 dB from the port voltage.
-3. The slow corner misses the limit (note "Model agreement at the slow corner").
+2. model_agreement at tt, `signoff sim` on commit 5e55da1 (the same circuit): the model's gain from its own port voltage, which it puts at 3.267 mV where the transistors give 3.208 mV.
+3. The model's gain from its own port voltage against the conversion bench's gain_db, `signoff sim` of model_agreement at each corner on commit 5e55da1. The slow corner misses the limit (note "Model agreement at the slow corner").
 4. model_mismatch with the model's time-domain form under each sample's edges, capacitors and transconductors. 7 samples at tt, 12 at slow and 3 at fast are below 25 dB, because the falling-edge timing sigma of the phases is about 3 ps at tt against the 0.85 ps that the row needs (doc/mismatch.md).
 5. Bench match (doc/input-match.md). At slow, S11 is -10.8 dB at 9.03 GHz and -7.8 dB at 10.535 GHz, and at 12.04 GHz the clock does not divide.
 6. Bench noise with block-run parameters. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.

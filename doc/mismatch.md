@@ -1,6 +1,6 @@
 # Mismatch
 
-The bench model_mismatch draws one fixed-seed sample of the kit's mismatch models and simulates the analog top (hamlet_fold_analog) under it: squarer, clock generator, core, supply filter, transconductors, load and bias, every leaf cell as transistors. From that one run it takes each phase's falling-edge timing with the share of each clock stage, each path's capacitance and each transconductor's transconductance. signoff runs it once for every sample and corner, and its four stretch rows (phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch) take the sigma over 12 samples at tt, slow and fast. From the same run it then measures the switches, the match and the baseband chain in block runs (benches/model_params.tcl) and runs the real-number model's time-domain form under the sample's own gate edges, path capacitances and transconductances, with every switch at the mean on-resistance. The model's image at 14 f_LO + IF below the wanted tone is hr14_db, the figure of harmonic_rejection_14 (doc/model.md).
+The bench model_mismatch draws one fixed-seed sample of the kit's mismatch models and simulates the analog top (hamlet_fold_analog) under it: squarer, clock generator, core, supply filter, transconductors, load and bias, every leaf cell as transistors. From that one run it takes each phase's falling-edge timing with the share of each clock stage, each path's capacitance and each transconductor's transconductance. signoff runs it once for every sample and corner, and its four stretch rows (phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch) take the sigma over 12 samples at tt, slow and fast. The same run gives each switch's on-resistance from its conductance at the peak of its gate and each pair's tail current. Block runs (benches/model_params.tcl) give the switch threshold, the match's two-port and the load, which are common to the six paths. The bench then runs the real-number model's time-domain form under the sample's own gate edges, path capacitances, switches, transconductances and tails. The model's image at 14 f_LO + IF below the wanted tone is hr14_db, the figure of harmonic_rejection_14, and the tones at 13 and 17 f_LO + IF give hr13_db and hr17_db, which no row judges (doc/model.md, section Mismatch samples).
 
 ## Running it
 
