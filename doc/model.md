@@ -169,7 +169,7 @@ The figures below come from `signoff sim -j 1 signoff/hamlet_fold.toml model_agr
 
 The slow corner misses the 1 dB limit. The note "Model agreement at the slow corner" and doc/attempts/model-agreement-slow.md give the analysis and the three attempts, made on the earlier comparison from half the EMF (3.36 dB at slow in the CI run of commit b001527). The model's own port voltage follows the transistors' at slow too, so the miss is in the output, not at the port.
 
-The model's S11 is the time-domain form's, with each gate's edges as measured at 0.7 GHz and each window moved to the tone's f_LO. Beside it are the match bench's figures from the runs of commit ed9fabe (doc/input-match.md), the same circuit:
+The model's S11 is the time-domain form's, with each gate's edges as measured at 0.7 GHz and each window moved to the tone's f_LO. Beside it are the match bench's figures from the runs of commit ed9fabe (doc/input-match.md), the same circuit. `signoff sim -j 1 signoff/hamlet_fold.toml match --corner tt` on commit 633c8be gave the same three figures at tt.
 
 | Corner | Model, 9.03 / 10.535 / 12.04 GHz | Match bench |
 |---|---|---|
