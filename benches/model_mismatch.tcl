@@ -101,7 +101,7 @@ proc mismatch::edges {folder} {
     return $result
 }
 
-# Read the transconductances and path capacitances that the deck wrote
+# Read the transconductances, tail currents and path capacitances that the deck wrote
 proc mismatch::path_values {folder {release 0.5e-9}} {
     set values [measure::read_params $folder/values.txt]
     foreach name {gm_a gm_b gm_c gm_time cap1 cap2 cap3 cap4 cap5 cap6 tail_a tail_b tail_c} {
