@@ -11,31 +11,31 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=gclk}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=clkb}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=26u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=clkn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {first stage, a plain inverter, so that no series device slows either edge of clk} -20 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MIN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MIN l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=clkn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {first stage; its ratio to MIP trims the gclk high time, 42 % at ss and -40 C, 52 % at ss and 85 C, 4.4 GHz} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MSP l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first stage; its ratio to MIP trims the gclk high time, 45 % at ss and -40 C, 53 % at ss and 85 C, 4.4 GHz} 240 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MSP l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=drv}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=clkn}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-T {second stage; drives the driver's 128 um of gate. A 32u PMOS left drv at 0.86 V at ss and 85 C, so gclk never fell below 0.1 V} 500 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MSN l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage; drives the driver's 106 um of gate. A 32u PMOS behind a larger driver left drv at 0.86 V at ss and 85 C, so gclk never fell below 0.1 V} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MSN l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=drv}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clkn}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=sx}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
 T {second stage, next to drv; twice the width of a single device because of the footer in series} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSF l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSF l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=sx}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=en_gate}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=vss}
@@ -47,19 +47,19 @@ C {lab_pin.sym} -20 260 0 0 {name=l22 lab=en_gate}
 C {lab_pin.sym} 20 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=vdd}
 T {holds drv high, and so gclk low, while the gate is closed and in power-down} -20 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MHP l=0.13u w=180u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MHP l=0.13u w=150u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 290 0 0 {name=l25 lab=hx}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 280 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
 T {power-down header; static while the macro runs, and in series with MDP it stops the driver's leakage in power-down} 240 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l29 lab=gclk}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=drv}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=hx}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vdd}
 T {driver for the clock pins of nine flip-flops (both rings), about 108 um of gate} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=34u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=gclk}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=drv}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=vss}
