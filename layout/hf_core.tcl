@@ -7,23 +7,70 @@ units microns
 drc off
 load hf_core -silent
 
+# Device halves from the schematic: finger width (um), two fingers except the hold NMOS
+set switch_finger 4.0
+set fall_finger 4.0
+set hold_width 1.0
+set pmos_finger 4.0
+
 # Slots left to right, with the path of the half that sits above the centre
 set slots {-17.5 1  -10.5 4  -3.5 2  3.5 5  10.5 3  17.5 6}
 set slot_pitch 7.0
 set column_pitch 10.0
-set reach 31.0
+set shift 0.6
 set track_pitch 1.2
 
-# Leg offsets from a slot centre: phase, phase input and baseband
-array set leg {ph 2.0 phb 3.2 bb -1.3}
+# Leg offsets from a slot centre, positive towards the centre of the core
+array set leg {ph 1.6 bb -1.6 e -2.8 st -4.0}
+array set steering {1 sb1 2 sb2 3 sb3 4 s1 5 s2 6 s3}
+array set pair_edge {1 e1 2 e2 3 e3 4 e1 5 e2 6 e3}
 
-# Rails and the capacitor array above the cells
-set fan [expr {$reach + 15.3}]
-set vdd_rail [expr {$reach + 16.3}]
-set bb_via [expr {$reach + 18.4}]
-set plane_bottom [expr {$reach + 19.9}]
-set vss_via [expr {$reach + 20.4}]
-set cap_row1 [expr {$reach + 25.9}]
+# Tracks of the central band from the bottom up
+# Every ph and e track lies between two quiet tracks (steering or baseband).
+# The order was chosen by extraction, so that the two phases of each pair
+# carry the same load within 0.3 fF, and e2 must stay in the middle.
+set tracks {bb3 ph1 sb3 s3 ph6 bb4 e1 sb2 ph4 s2 e2 bb2 e3 bb5 ph5 bb1 ph2 bb6 s1 ph3 sb1}
+set middle [expr {([llength $tracks] - 1) / 2}]
+foreach net $tracks {
+    set level($net) [expr {([lsearch $tracks $net] - $middle) * $track_pitch}]
+}
+
+# Guard ring and gate bar of a device, from its centre
+proc ring {finger} {
+    expr {$finger / 2.0 + 0.74}
+}
+proc bar {finger} {
+    expr {$finger / 2.0 + 0.22}
+}
+
+# Stack the devices of a half-cell from the switch up
+# Each NMOS has a ring of its own, 0.4 um from the next, while the two PMOS share one.
+set fall_y [expr {[ring $switch_finger] + 0.4 + [ring $fall_finger]}]
+set hold_y [expr {$fall_y + [ring $fall_finger] + 0.4 + [ring $hold_width]}]
+set steer_y [expr {$hold_y + [ring $hold_width] + 0.3 + $pmos_finger / 2.0 + 1.05}]
+set edge_y [expr {$steer_y + 2 * [ring $pmos_finger] - 0.3}]
+
+# Tap the fall NMOS a fixed height above its bottom gate bar
+# A narrower fall NMOS placed on the same bottom edge then keeps every join.
+set fall_bar [expr {$fall_y - [bar $fall_finger]}]
+set fall_tap [expr {$fall_bar + 1.0}]
+
+# Set the heights of the band, the cells, the rails and the capacitor array
+set outer 0
+set inner $slot_pitch
+foreach {slot path} $slots {
+    set offset [expr {$slot < 0 ? -$slot : $slot - $shift}]
+    set outer [expr {max($outer, $offset)}]
+    set inner [expr {min($inner, $offset)}]
+}
+set band [expr {$middle * $track_pitch + 0.15}]
+set reach [expr {$outer + [ring $switch_finger] + $band + 0.6}]
+set vdd_rail [expr {$reach - $inner + $edge_y + [ring $pmos_finger] + 0.5}]
+set fan [expr {$vdd_rail + 1.2}]
+set bb_via [expr {$fan + 3.1}]
+set plane_bottom [expr {$bb_via + 1.5}]
+set vss_via [expr {$bb_via + 2.0}]
+set cap_row1 [expr {$bb_via + 7.5}]
 set cap_row2 [expr {$cap_row1 + 10.0}]
 set plane_top [expr {$cap_row2 + 5.0}]
 
@@ -39,17 +86,28 @@ proc twin {layer x1 y1 x2 y2} {
     rect $layer [expr {-$x1}] [expr {-$y1}] [expr {-$x2}] [expr {-$y2}]
 }
 
-# Paint a shape of the cell at (x, y) and of its twin
-proc local {x y layer x1 y1 x2 y2} {
-    twin $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+# Paint a shape of the current half-cell and of its twin
+proc local {layer x1 y1 x2 y2} {
+    global cell
+    lassign $cell x y inward
+    twin $layer [expr {$x + $inward * $x1}] [expr {$y + $y1}] [expr {$x + $inward * $x2}] [expr {$y + $y2}]
 }
 
-# Place a device at (x, y) and its twin, turned by 180 degrees
-proc place {cell x y} {
+# Place a cell at (x, y) and its twin, turned by 180 degrees
+proc place {name x y {upper 0} {lower 180}} {
     box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
+    getcell $name $upper child 0 0 parent $x $y
     box [expr {-$x}] [expr {-$y}] [expr {-$x}] [expr {-$y}]
-    getcell $cell 180 child 0 0 parent [expr {-$x}] [expr {-$y}]
+    getcell $name $lower child 0 0 parent [expr {-$x}] [expr {-$y}]
+}
+
+# Place a device of the current half-cell and its twin
+# The half-cells right of the centre are mirror images of those on the left.
+proc device {name x y} {
+    global cell
+    lassign $cell cx cy inward
+    set orientation [expr {$inward > 0 ? {0 180} : {h v}}]
+    place $name [expr {$cx + $inward * $x}] [expr {$cy + $y}] {*}$orientation
 }
 
 # Generate a device with the kit's generator and keep only its cell
@@ -63,124 +121,192 @@ proc make {device args} {
 }
 
 # Generate one half of each device
-# Every device has gate contacts at both ends, and the fingers of a device share
-# one gate bar: with one contact the generator leaves pSD too close to the bare
-# gate end (pSD.i, pSD.j), and two separate gate pads sit 0.08 um apart (M1.b).
-set switch [make sg13_lv_nmos w 4 l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1]
-
-# The buffers get metal2 only on the middle of the strips that carry ph or vdd,
-# and no via1 on their gate contacts, because every generated strip and pad of
-# these two devices loads ph or phb.
-set pulldown [make sg13_lv_nmos w 2 l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viadrn 0 viasrc 40 viagate 0]
-set pullup [make sg13_lv_pmos w 3 l 0.13 nf 1 guard 1 topc 1 botc 1 viadrn 40 viasrc 40 viagate 0]
+# Every device has gate contacts at both ends with its fingers on one gate bar:
+# with one contact the generator leaves pSD too close to the bare gate end
+# (pSD.i, pSD.j), and two separate gate pads sit 0.08 um apart (M1.b). The
+# gate bars get no via1 from the generator, and the strips only as much metal2
+# as their joins need, because every strip and pad here loads ph or e. The
+# generator's "source" is the middle strip of a two-finger device.
+set switch [make sg13_lv_nmos w $switch_finger l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viasrc 90 viadrn 40 viagate 0]
+set fall [make sg13_lv_nmos w $fall_finger l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viasrc 80 viadrn 0 viagate 0]
+set hold [make sg13_lv_nmos w $hold_width l 0.13 nf 1 guard 1 topc 1 botc 1 conn_gates 1 viasrc 0 viadrn 70 viagate 0]
+set steer_pmos [make sg13_lv_pmos w $pmos_finger l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viasrc 40 viadrn 90 viagate 0]
+set edge_pmos [make sg13_lv_pmos w $pmos_finger l 0.13 nf 2 guard 1 topc 1 botc 1 conn_gates 1 viasrc 40 viadrn 0 viagate 0]
 set unit [make cap_cmim w 8.16 l 8.16]
 select clear
 
-set track 0
-foreach {x path} $slots {
-    # Place the cell, its twin and the capacitor column of its path
-    set y [expr {$reach - abs($x + $leg(ph))}]
-    set column [expr {$x * $column_pitch / $slot_pitch}]
-    place $switch $x [expr {$y + 2.75}]
-    place $pulldown $x [expr {$y + 7.63}]
-    place $pullup $x [expr {$y + 12.22}]
-    place $unit $column $cap_row1
-    place $unit $column $cap_row2
+# Contact a gate bar and lead it out on metal2 to a leg
+proc gate {y centre half contact reach} {
+    local metal1 [expr {$centre - $half}] [expr {$y - 0.105}] [expr {$centre + $half}] [expr {$y + 0.105}]
+    local via1 [expr {$contact - 0.1}] [expr {$y - 0.1}] [expr {$contact + 0.1}] [expr {$y + 0.1}]
+    local metal2 [expr {min($centre - $half, $reach - 0.1)}] [expr {$y - 0.145}] [expr {max($centre + $half, $reach + 0.1)}] [expr {$y + 0.145}]
+    local via2 [expr {$reach - 0.1}] [expr {$y - 0.1}] [expr {$reach + 0.1}] [expr {$y + 0.1}]
+}
 
-    # Tie the switch gates to the buffer output
-    local $x $y metal2 -0.51 4.825 2.1 5.115
-    local $x $y via2 1.9 4.87 2.1 5.07
-    local $x $y via2 -0.355 4.87 -0.155 5.07
-    local $x $y via2 -0.1 7.53 0.1 7.73
-    local $x $y via2 -0.355 12.12 -0.155 12.32
-    local $x $y metal3 -0.355 4.825 -0.155 12.37
-    local $x $y metal3 -0.355 7.48 0.15 7.78
+# Tie a strip to the guard ring beside it on metal1
+proc strap {x y} {
+    set side [expr {$x < 0 ? -1 : 1}]
+    local metal1 [expr {$side * 0.6}] [expr {$y - 0.15}] [expr {$side * 0.95}] [expr {$y + 0.15}]
+}
 
-    # Join the buffer gates
-    # The gate contacts carry no via1, so the three bars that are used or stand
-    # alone are widened on metal1 (V1.c, M1.d).
-    local $x $y metal1 -0.51 8.745 0.51 8.955
-    local $x $y metal1 -0.215 10.395 0.215 10.605
-    local $x $y metal1 -0.215 13.835 0.215 14.045
-    local $x $y via1 -0.1 8.75 0.1 8.95
-    local $x $y via1 -0.1 10.4 0.1 10.6
-    local $x $y metal2 -0.1 8.7 0.1 10.65
-    local $x $y metal2 -0.1 9.6 3.3 9.9
-    local $x $y via2 3.1 9.65 3.3 9.85
+# Take the inner side of a ring up to metal2 and across to the vss riser
+proc ring_tap {y to} {
+    local metal1 0.9 [expr {$y - 0.25}] 1.15 [expr {$y + 0.25}]
+    local via1 0.925 [expr {$y - 0.1}] 1.125 [expr {$y + 0.1}]
+    local metal2 0.9 [expr {$y - 0.15}] $to [expr {$y + 0.15}]
+}
 
-    # Join the switch sources and fan them out to the capacitor column
-    local $x $y via2 -0.61 2.65 -0.41 2.85
-    local $x $y via2 0.41 2.65 0.61 2.85
-    local $x $y metal3 -1.4 2.6 0.61 2.9
-    local $x $y via3 -0.1 2.65 0.1 2.85
-    local $x 0 metal4 -0.1 [expr {$y + 2.6}] 0.1 [expr {$fan + 0.1}]
-    local 0 0 metal4 [expr {$x - 0.1}] [expr {$fan - 0.1}] [expr {$column + 0.1}] [expr {$fan + 0.1}]
-    local $column 0 metal4 -0.1 [expr {$fan - 0.1}] 0.1 [expr {$bb_via - 0.5}]
-    local $column 0 via4 -0.1 [expr {$bb_via - 0.75}] 0.1 [expr {$bb_via - 0.55}]
-    local $column 0 metal5 -0.6 [expr {$bb_via - 1.0}] 0.6 [expr {$bb_via + 0.7}]
-    local $column 0 via5 -0.45 [expr {$bb_via - 0.35}] 0.45 [expr {$bb_via + 0.55}]
-    local $column 0 metal6 -1.0 [expr {$bb_via - 0.8}] 1.0 $cap_row2
-
-    # Strap the switch drain to the hub, under the bottom gate bar on metal3
-    local $x $y via2 -0.1 0.95 0.1 2.3
-    local $x $y metal3 -0.19 -0.45 0.19 2.35
-    local $x $y via2 -0.14 -0.4 0.14 0.0
-    local $x 0 metal2 -0.9 0 0.9 [expr {$y + 0.1}]
-
-    # Tie the pull-down source and both NMOS rings to vss
-    local $x $y metal1 0.55 7.48 1.0 7.78
-    local $x $y metal1 -1.0 7.48 -0.55 7.78
-    local $x $y metal1 0.7 5.3 1.1 6.1
-    local $x $y metal1 -1.15 7.38 -0.9 7.88
-    local $x $y via1 -1.125 7.53 -0.925 7.73
-    local $x 0 metal2 -1.15 [expr {$y + 7.38}] -0.9 [expr {$vss_via + 0.3}]
-    local $x 0 via2 -1.125 [expr {$vss_via - 0.7}] -0.925 [expr {$vss_via - 0.5}]
-    local $x 0 metal3 -1.2 [expr {$vss_via - 0.8}] -0.85 [expr {$vss_via + 0.2}]
-    local $x 0 via3 -1.125 [expr {$vss_via - 0.3}] -0.925 [expr {$vss_via - 0.1}]
-    local $x 0 metal4 -1.2 [expr {$vss_via - 0.4}] -0.85 [expr {$vss_via + 0.5}]
-    local $x 0 via4 -1.125 [expr {$vss_via + 0.1}] -0.925 [expr {$vss_via + 0.3}]
-
-    # Tie the pull-up source and its ring to vdd
-    local $x $y metal1 0.3 12.07 0.75 12.37
-    local $x $y via2 0.155 12.12 0.355 12.32
-    local $x 0 metal3 0.155 [expr {$y + 12.07}] 0.355 [expr {$vdd_rail + 0.5}]
-
-    # Cross to the twin on a track of the central band
-    # Every ph tie has the same length, because each cell is lowered by as
-    # much as its ph leg lies off the centre line.
-    foreach {net start} [list ph 5.115 phb 9.9 bb 2.9] {
-        set x_leg [expr {$x + $leg($net)}]
-        set top [expr {$y + $start}]
-        set level [expr {($track - 8.5) * $track_pitch}]
-        rect metal3 [expr {$x_leg - 0.1}] $top [expr {$x_leg + 0.1}] [expr {$level - 0.15}]
-        rect metal3 [expr {-$x_leg - 0.1}] [expr {-$top}] [expr {-$x_leg + 0.1}] [expr {$level + 0.15}]
-        set span [expr {abs($x_leg) + 0.1}]
-        foreach end [list $x_leg [expr {-$x_leg}]] {
-            rect via3 [expr {$end - 0.1}] [expr {$level - 0.1}] [expr {$end + 0.1}] [expr {$level + 0.1}]
-        }
-        if {$net eq "bb"} {
-            foreach end [list $x_leg [expr {-$x_leg}]] {
-                set inward [expr {$end > 0 ? -1 : 1}]
-                rect metal4 [expr {$end - 0.1 * $inward}] [expr {$level - 0.15}] [expr {$end + 0.55 * $inward}] [expr {$level + 0.15}]
-                set via_x [expr {$end + 0.35 * $inward}]
-                rect via4 [expr {$via_x - 0.1}] [expr {$level - 0.1}] [expr {$via_x + 0.1}] [expr {$level + 0.1}]
-            }
-            rect metal5 -$span [expr {$level - 0.15}] $span [expr {$level + 0.15}]
-            box 0 $level 0 $level
-            label bb$path c metal5
-        } else {
-            rect metal4 -$span [expr {$level - 0.15}] $span [expr {$level + 0.15}]
-            if {$net eq "phb"} {
-                box 0 $level 0 $level
-                label phb$path c metal4
-            }
-        }
-        incr track
+# Draw a leg of the current half-cell down to its track, and the twin's leg up to it
+proc tie {x top level} {
+    rect metal3 [expr {$x - 0.1}] [expr {$level - 0.15}] [expr {$x + 0.1}] $top
+    rect metal3 [expr {-$x - 0.1}] [expr {-$top}] [expr {-$x + 0.1}] [expr {$level + 0.15}]
+    foreach end [list $x [expr {-$x}]] {
+        rect via3 [expr {$end - 0.1}] [expr {$level - 0.1}] [expr {$end + 0.1}] [expr {$level + 0.1}]
     }
 }
 
+set switch_bar [bar $switch_finger]
+set hold_bar [expr {$hold_y + [bar $hold_width]}]
+set steer_bar [expr {$steer_y - [bar $pmos_finger]}]
+set edge_bar [expr {$edge_y + [bar $pmos_finger]}]
+set steer_tap [expr {$steer_y - 0.5}]
+set vss_riser 1.8
+
+foreach {slot path} $slots {
+    # Place the half-cell, its twin and the capacitor column of its path
+    # Cells right of the centre sit one shift further in and up, so that
+    # the legs of the two rows interleave in the band.
+    set inward [expr {$slot < 0 ? 1 : -1}]
+    set x [expr {$slot < 0 ? $slot : $slot - $shift}]
+    set y [expr {$reach - abs($x)}]
+    set cell [list $x $y $inward]
+    set column [expr {$slot * $column_pitch / $slot_pitch}]
+    device $switch 0 0
+    device $fall 0 $fall_y
+    device $hold 0.255 $hold_y
+    device $steer_pmos 0 $steer_y
+    device $edge_pmos 0 $edge_y
+    place $unit $column $cap_row1
+    place $unit $column $cap_row2
+
+    # Join ph: switch gate, fall and hold drains, steering PMOS drain
+    gate $switch_bar 0 0.51 -0.3 $leg(ph)
+    local via2 -0.1 [expr {$switch_bar - 0.1}] 0.1 [expr {$switch_bar + 0.1}]
+    foreach tap [list $fall_tap $hold_y $steer_tap] {
+        local via2 -0.1 [expr {$tap - 0.1}] 0.1 [expr {$tap + 0.1}]
+    }
+    local metal2 -0.13 [expr {$hold_y - 0.3}] 0.13 [expr {$hold_y + 0.3}]
+    local metal3 -0.1 [expr {$switch_bar - 0.145}] 0.1 [expr {$steer_tap + 0.145}]
+
+    # Lead e and the steering net out to their legs
+    gate $fall_bar 0 0.51 0 $leg(e)
+    gate $edge_bar 0 0.51 0 $leg(e)
+    gate $hold_bar 0.255 0.255 0.255 $leg(st)
+    local metal1 0 [expr {$hold_y - [bar $hold_width] - 0.105}] 0.51 [expr {$hold_y - [bar $hold_width] + 0.105}]
+    gate $steer_bar 0 0.51 0 $leg(st)
+
+    # Join x from the outer strips of the steering PMOS to the middle strip of the edge PMOS
+    set joint [expr {$steer_y + [ring $pmos_finger] - 0.15}]
+    local metal2 -0.61 [expr {$steer_y + 1.5}] -0.41 [expr {$joint + 0.145}]
+    local metal2 0.41 [expr {$steer_y + 1.5}] 0.61 [expr {$joint + 0.145}]
+    local metal2 -0.61 [expr {$joint - 0.145}] 0.61 [expr {$joint + 0.145}]
+    local metal2 -0.1 [expr {$joint - 0.145}] 0.1 [expr {$edge_y - 0.6}]
+
+    # Tie the pull-down sources and the NMOS rings to vss
+    strap -0.51 $fall_tap
+    strap 0.51 $fall_tap
+    strap 0.51 $hold_y
+    ring_tap $fall_tap [expr {$vss_riser + 0.1}]
+    ring_tap $hold_y [expr {$vss_riser + 0.1}]
+    local metal2 [expr {$vss_riser - 0.1}] [expr {$fall_tap - 0.15}] [expr {$vss_riser + 0.1}] [expr {$vss_via + 0.3 - $y}]
+    local via2 [expr {$vss_riser - 0.1}] [expr {$vss_via - 0.7 - $y}] [expr {$vss_riser + 0.1}] [expr {$vss_via - 0.5 - $y}]
+    local metal3 [expr {$vss_riser - 0.15}] [expr {$vss_via - 0.8 - $y}] [expr {$vss_riser + 0.15}] [expr {$vss_via + 0.2 - $y}]
+    local via3 [expr {$vss_riser - 0.1}] [expr {$vss_via - 0.3 - $y}] [expr {$vss_riser + 0.1}] [expr {$vss_via - 0.1 - $y}]
+    local metal4 [expr {$vss_riser - 0.15}] [expr {$vss_via - 0.4 - $y}] [expr {$vss_riser + 0.15}] [expr {$vss_via + 0.5 - $y}]
+    local via4 [expr {$vss_riser - 0.1}] [expr {$vss_via + 0.1 - $y}] [expr {$vss_riser + 0.1}] [expr {$vss_via + 0.3 - $y}]
+
+    # Tie the pull-up sources and the PMOS ring to vdd
+    strap -0.51 $edge_y
+    strap 0.51 $edge_y
+    local metal1 0.9 [expr {$edge_y - 0.25}] 1.15 [expr {$edge_y + 0.25}]
+    local via1 0.925 [expr {$edge_y - 0.1}] 1.125 [expr {$edge_y + 0.1}]
+    local metal2 0.9 [expr {$edge_y - 0.15}] 1.15 [expr {$edge_y + 0.65}]
+    local via2 0.925 [expr {$edge_y + 0.4}] 1.125 [expr {$edge_y + 0.6}]
+    local metal3 0.9 [expr {$edge_y + 0.35}] 1.15 [expr {$vdd_rail + 0.5 - $y}]
+
+    # Join the switch sources and fan them out to the capacitor column
+    local via2 -0.61 -0.1 -0.41 0.1
+    local via2 0.41 -0.1 0.61 0.1
+    local metal3 [expr {$leg(bb) - 0.1}] -0.15 0.66 0.15
+    local via3 [expr {$leg(bb) - 0.1}] -0.1 [expr {$leg(bb) + 0.1}] 0.1
+    local metal4 [expr {$leg(bb) - 0.1}] -0.15 [expr {$leg(bb) + 0.1}] [expr {$fan + 0.1 - $y}]
+    set riser [expr {$x + $inward * $leg(bb)}]
+    twin metal4 [expr {min($riser, $column) - 0.1}] [expr {$fan - 0.1}] [expr {max($riser, $column) + 0.1}] [expr {$fan + 0.1}]
+    twin metal4 [expr {$column - 0.1}] [expr {$fan - 0.1}] [expr {$column + 0.1}] [expr {$bb_via - 0.5}]
+    twin via4 [expr {$column - 0.1}] [expr {$bb_via - 0.75}] [expr {$column + 0.1}] [expr {$bb_via - 0.55}]
+    twin metal5 [expr {$column - 0.6}] [expr {$bb_via - 1.0}] [expr {$column + 0.6}] [expr {$bb_via + 0.7}]
+    twin via5 [expr {$column - 0.45}] [expr {$bb_via - 0.35}] [expr {$column + 0.45}] [expr {$bb_via + 0.55}]
+    twin metal6 [expr {$column - 1.0}] [expr {$bb_via - 0.8}] [expr {$column + 1.0}] $cap_row2
+
+    # Strap the switch drain to the hub
+    local metal2 -0.1 -1.9 0.1 -1.6
+    local metal2 -0.9 -1.9 0.9 [expr {-$y}]
+
+    # Run each leg to its track in the band
+    # Every tie has the same length, because each half-cell is lowered by as
+    # much as it stands off the centre line.
+    foreach {net top} [list ph [expr {$switch_bar + 0.145}] bb 0.15 st [expr {$steer_bar + 0.145}] e [expr {$edge_bar + 0.145}]] {
+        set name [expr {$net eq "st" ? $steering($path) : $net eq "e" ? $pair_edge($path) : "$net$path"}]
+        set x_leg [expr {$x + $inward * $leg($net)}]
+        tie $x_leg [expr {$y + $top}] $level($name)
+        if {$net eq "e"} {
+            lappend branches($name) $x_leg [expr {$y + $fall_bar}]
+            continue
+        }
+        set span [expr {abs($x_leg) + 0.1}]
+        rect metal4 -$span [expr {$level($name) - 0.15}] $span [expr {$level($name) + 0.15}]
+        if {$net eq "ph"} {
+            puts [format "hf_core: %s tie %.2f um" $name [expr {2 * (abs($x_leg) + $y + $switch_bar)}]]
+        } else {
+            box 0 $level($name) 0 $level($name)
+            label $name c metal4
+        }
+    }
+}
+
+# Draw each e track and label its port where the four routes have equal length
+# The port sits at x = level on the track of a pair whose upper halves stand left
+# of the centre, and at x = -level for one on the right. A pair that straddles
+# the centre has its port at the centre, so its track must lie at level 0.
+foreach name {e1 e2 e3} {
+    set xs {}
+    set sides {}
+    foreach {x_leg tap} $branches($name) {
+        lappend xs $x_leg [expr {-$x_leg}]
+        lappend sides [expr {$x_leg < 0 ? -1 : 1}]
+    }
+    set xs [lsort -real $xs]
+    rect metal4 [expr {[lindex $xs 0] - 0.1}] [expr {$level($name) - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$level($name) + 0.15}]
+    if {[lindex $sides 0] != [lindex $sides 1]} {
+        if {$level($name) != 0} {
+            error "hf_core: $name straddles the centre, so its track must lie at level 0"
+        }
+        set root 0.0
+    } else {
+        set root [expr {-[lindex $sides 0] * $level($name)}]
+    }
+    box $root $level($name) $root $level($name)
+    label $name c metal4
+    set lengths {}
+    foreach {x_leg tap} $branches($name) {
+        foreach sign {1 -1} {
+            lappend lengths [format %.2f [expr {abs($sign * $x_leg - $root) + abs($sign * $tap - $level($name))}]]
+        }
+    }
+    puts [format "hf_core: %s port at (%.2f, %.2f), routes to the fall NMOS gates %s um" $name $root $level($name) $lengths]
+}
+
 # Draw the hub, the rails, the vss plane and their joins across the centre
-# The joins run 2 um clear of the outer phb legs, which they would otherwise load.
 rect metal2 -18.4 -1.0 18.4 1.0
 twin metal3 -23.3 [expr {$vdd_rail - 0.1}] 23.3 [expr {$vdd_rail + 0.5}]
 twin metal3 22.7 [expr {$vdd_rail + 0.5}] 23.3 [expr {-$vdd_rail - 0.5}]
