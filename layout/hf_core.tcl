@@ -26,10 +26,13 @@ array set steering {1 sb1 2 sb2 3 sb3 4 s1 5 s2 6 s3}
 array set pair_edge {1 e1 2 e2 3 e3 4 e1 5 e2 6 e3}
 
 # Tracks of the central band from the bottom up
-# Every ph and e track lies between two quiet tracks (steering or baseband).
-# The order was chosen by extraction, so that the two phases of each pair
-# carry the same load within 0.3 fF, and e2 must stay in the middle.
-set tracks {bb3 ph1 sb3 s3 ph6 bb4 e1 sb2 ph4 s2 e2 bb2 e3 bb5 ph5 bb1 ph2 bb6 s1 ph3 sb1}
+# Every ph and e track lies between two quiet tracks (steering or baseband),
+# and e2 must stay in the middle. The ph legs of paths 1 and 6, and of 3 and 4,
+# run side by side in one column, so their tracks are two apart: these phases
+# follow each other, and their coupling would slow the sampling edge. The rest
+# of the order was chosen by extraction, so that the phases of each pair see
+# the same load on their falling edge within 0.11 fF.
+set tracks {s2 ph1 bb4 ph6 bb2 ph5 sb2 ph2 s1 s3 e2 sb3 e1 bb3 e3 bb6 ph4 bb1 ph3 bb5 sb1}
 set middle [expr {([llength $tracks] - 1) / 2}]
 foreach net $tracks {
     set level($net) [expr {([lsearch $tracks $net] - $middle) * $track_pitch}]
