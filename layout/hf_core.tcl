@@ -31,7 +31,7 @@ array set pair_edge {1 e1 2 e2 3 e3 4 e1 5 e2 6 e3}
 # run side by side in one column, so their tracks are two apart: these phases
 # follow each other, and their coupling would slow the sampling edge. The rest
 # of the order was chosen by extraction, so that the phases of each pair see
-# the same load on their falling edge within 0.11 fF.
+# the same load on their falling edge within 0.1 fF.
 set tracks {s2 ph1 bb4 ph6 bb2 ph5 sb2 ph2 s1 s3 e2 sb3 e1 bb3 e3 bb6 ph4 bb1 ph3 bb5 sb1}
 set middle [expr {([llength $tracks] - 1) / 2}]
 foreach net $tracks {
@@ -160,6 +160,8 @@ proc ring_tap {y to} {
 }
 
 # Draw a leg of the current half-cell down to its track, and the twin's leg up to it
+# Legs and tracks are both 0.2 um wide, so that a route has the same resistance
+# whichever share of its length runs on Metal3.
 proc tie {x top level} {
     rect metal3 [expr {$x - 0.1}] [expr {$level - 0.15}] [expr {$x + 0.1}] $top
     rect metal3 [expr {-$x - 0.1}] [expr {-$top}] [expr {-$x + 0.1}] [expr {$level + 0.15}]
@@ -266,8 +268,8 @@ foreach {slot path} $slots {
             lappend branches($name) $x_leg [expr {$y + $fall_bar}]
             continue
         }
-        set span [expr {abs($x_leg) + 0.1}]
-        rect metal4 -$span [expr {$level($name) - 0.15}] $span [expr {$level($name) + 0.15}]
+        set span [expr {abs($x_leg) + 0.15}]
+        rect metal4 -$span [expr {$level($name) - 0.1}] $span [expr {$level($name) + 0.1}]
         if {$net eq "ph"} {
             puts [format "hf_core: %s tie %.2f um" $name [expr {2 * (abs($x_leg) + $y + $switch_bar)}]]
         } else {
@@ -289,7 +291,7 @@ foreach name {e1 e2 e3} {
         lappend sides [expr {$x_leg < 0 ? -1 : 1}]
     }
     set xs [lsort -real $xs]
-    rect metal4 [expr {[lindex $xs 0] - 0.1}] [expr {$level($name) - 0.15}] [expr {[lindex $xs end] + 0.1}] [expr {$level($name) + 0.15}]
+    rect metal4 [expr {[lindex $xs 0] - 0.15}] [expr {$level($name) - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$level($name) + 0.1}]
     if {[lindex $sides 0] != [lindex $sides 1]} {
         if {$level($name) != 0} {
             error "hf_core: $name straddles the centre, so its track must lie at level 0"
