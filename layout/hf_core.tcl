@@ -7,7 +7,7 @@ units microns
 drc off
 load hf_core -silent
 
-# Device halves from the schematic: finger width (um), two fingers except the hold NMOS
+# Finger widths of the device halves (um), two fingers each except the hold NMOS
 set switch_finger 4.0
 set fall_finger 4.0
 set hold_width 1.0
@@ -28,8 +28,8 @@ array set pair_edge {1 e1 2 e2 3 e3 4 e1 5 e2 6 e3}
 # Tracks of the central band from the bottom up
 # Every ph and e track lies between two quiet tracks (steering or baseband),
 # and e2 must stay in the middle. The ph legs of paths 1 and 6, and of 3 and 4,
-# run side by side in one column, so their tracks are two apart: these phases
-# follow each other, and their coupling would slow the sampling edge. The rest
+# run side by side in one column. These phases follow each other, and their
+# coupling would slow the sampling edge, so their tracks are two apart. The rest
 # of the order was chosen by extraction, so that the phases of each pair see
 # the same load on their falling edge within 0.1 fF.
 set tracks {s2 ph1 bb4 ph6 bb2 ph5 sb2 ph2 s1 s3 e2 sb3 e1 bb3 e3 bb6 ph4 bb1 ph3 bb5 sb1}
