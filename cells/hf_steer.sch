@@ -6,10 +6,11 @@ S {}
 E {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=set}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=reset}
-C {opin.sym} -400 -220 0 0 {name=p3 lab=s}
-C {opin.sym} -400 -180 0 0 {name=p4 lab=sb}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=pd}
+C {opin.sym} -400 -180 0 0 {name=p4 lab=s}
+C {opin.sym} -400 -140 0 0 {name=p5 lab=sb}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=qn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=set}
@@ -63,37 +64,74 @@ C {lab_pin.sym} 800 230 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=sn}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=s}
 C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
-T {buffer of s: drives the 2 x 8u steering PMOS and the steering NMOS of one last stage, and the route into the core} 760 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNS2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=s}
-C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=sn}
-C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
-T {buffer of s} 1020 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l42 lab=qn}
-C {lab_pin.sym} 20 550 0 0 {name=l43 lab=sbn}
-C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vdd}
-T {buffer of sb} -20 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MNB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 0 {name=l45 lab=sbn}
-C {lab_pin.sym} 240 520 0 0 {name=l46 lab=qn}
+T {output stage of s, a NAND with not pd: drives the 2 x 8u steering PMOS and the steering NMOS of one last stage, and the route into the core} 760 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPS2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=pdb}
+C {lab_pin.sym} 1060 290 0 0 {name=l39 lab=s}
+C {lab_pin.sym} 1060 260 0 0 {name=l40 lab=vdd}
+T {holds s high in power-down} 1020 305 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l41 lab=s}
+C {lab_pin.sym} -20 520 0 0 {name=l42 lab=sn}
+C {lab_pin.sym} 20 550 0 0 {name=l43 lab=ns}
+C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vss}
+T {output stage, sn side next to s} -20 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MNS2P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 0 {name=l45 lab=ns}
+C {lab_pin.sym} 240 520 0 0 {name=l46 lab=pdb}
 C {lab_pin.sym} 280 550 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l48 lab=vss}
-T {buffer of sb} 240 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPB2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pd side of the stack} 240 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=MPB1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 500 520 0 0 {name=l50 lab=sbn}
-C {lab_pin.sym} 540 550 0 0 {name=l51 lab=sb}
+C {lab_pin.sym} 500 520 0 0 {name=l50 lab=qn}
+C {lab_pin.sym} 540 550 0 0 {name=l51 lab=sbn}
 C {lab_pin.sym} 540 520 0 0 {name=l52 lab=vdd}
-T {buffer of sb, as MPS2} 500 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MNB2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 490 0 0 {name=l53 lab=sb}
-C {lab_pin.sym} 760 520 0 0 {name=l54 lab=sbn}
+T {buffer of sb} 500 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MNB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 490 0 0 {name=l53 lab=sbn}
+C {lab_pin.sym} 760 520 0 0 {name=l54 lab=qn}
 C {lab_pin.sym} 800 550 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 800 520 0 0 {name=l56 lab=vss}
 T {buffer of sb} 760 565 0 0 0.12 0.12 {}
-T {Junction areas are left at zero, so the kit sg13_lv subcircuit computes them from w and ng.} -400 1040 0 0 0.15 0.15 {}
-T {A cross-coupled latch set and reset by NMOS alone, with no reset of its own. One-hot ring outputs never raise set and reset together, and each latch is set or reset at least one clk period before the window it steers.} -400 1070 0 0 0.15 0.15 {}
-T {A NOR latch with 1u devices took about 600 ps at the slow corner from set to s, so the steering arrived after the window opened. The outputs are buffered because the last stages load s and sb with their series PMOS.} -400 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MPB2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 490 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1020 520 0 0 {name=l58 lab=sbn}
+C {lab_pin.sym} 1060 550 0 0 {name=l59 lab=sb}
+C {lab_pin.sym} 1060 520 0 0 {name=l60 lab=vdd}
+T {output stage of sb, as MPS2} 1020 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPB2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} -20 780 0 0 {name=l62 lab=pdb}
+C {lab_pin.sym} 20 810 0 0 {name=l63 lab=sb}
+C {lab_pin.sym} 20 780 0 0 {name=l64 lab=vdd}
+T {holds sb high in power-down} -20 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 780 0 0 {name=MNB2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 750 0 0 {name=l65 lab=sb}
+C {lab_pin.sym} 240 780 0 0 {name=l66 lab=sbn}
+C {lab_pin.sym} 280 810 0 0 {name=l67 lab=nb}
+C {lab_pin.sym} 280 780 0 0 {name=l68 lab=vss}
+T {output stage of sb} 240 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MNB2P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 750 0 0 {name=l69 lab=nb}
+C {lab_pin.sym} 500 780 0 0 {name=l70 lab=pdb}
+C {lab_pin.sym} 540 810 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 540 780 0 0 {name=l72 lab=vss}
+T {pd side of the stack} 500 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 780 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 760 780 0 0 {name=l74 lab=pd}
+C {lab_pin.sym} 800 810 0 0 {name=l75 lab=pdb}
+C {lab_pin.sym} 800 780 0 0 {name=l76 lab=vdd}
+T {pd inverter} 760 825 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 780 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l77 lab=pdb}
+C {lab_pin.sym} 1020 780 0 0 {name=l78 lab=pd}
+C {lab_pin.sym} 1060 810 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1060 780 0 0 {name=l80 lab=vss}
+T {pd inverter} 1020 825 0 0 0.12 0.12 {}
+T {Junction areas are left at zero, so the kit sg13_lv subcircuit computes them from w and ng.} -400 1560 0 0 0.15 0.15 {}
+T {A cross-coupled latch set and reset by NMOS alone, with no reset of its own. One-hot ring outputs never raise set and reset together, and each latch is set or reset at least one clk period before the window it steers.} -400 1590 0 0 0.15 0.15 {}
+T {A NOR latch with 1u devices took about 600 ps at the slow corner from set to s, so the steering arrived after the window opened. The outputs are buffered because the last stages load s and sb with their series PMOS.} -400 1620 0 0 0.15 0.15 {}
+T {In power-down both s and sb are forced high, so every last stage has both series PMOS off. With one of them on, the PMOS on e was the only device off between vdd and a grounded phase, and the six last stages leaked about 0.2 uA at the fast corner.} -400 1650 0 0 0.15 0.15 {}

@@ -50,9 +50,9 @@ xedge3 w3 pd e3 vdd_drv vss hf_edge_driver
 
 * steering latches, set by q(p-1) and reset by q(p+2)
 * s_p selects phase p and sb_p phase p+3. In power-down q1 holds latch 2 set.
-xsteer1 q6 q3 s1 sb1 vdd_drv vss hf_steer
-xsteer2 q1 q4 s2 sb2 vdd_drv vss hf_steer
-xsteer3 q2 q5 s3 sb3 vdd_drv vss hf_steer
+xsteer1 q6 q3 pd s1 sb1 vdd_drv vss hf_steer
+xsteer2 q1 q4 pd s2 sb2 vdd_drv vss hf_steer
+xsteer3 q2 q5 pd s3 sb3 vdd_drv vss hf_steer
 
 * prescaler clock gate and stop
 * The stages are reset from the latched enable, which falls only while clk_pre

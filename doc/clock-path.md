@@ -1,15 +1,17 @@
 # Clock path
 
-The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset synchroniser, the prescaler's gate and the ring's gate. The ring of six TSPC flip-flops runs on clk_ring, the gated complement of clk, and holds 100000 while clk_ring rests low. Each q drives the next stage and one phase driver, whose 2u/1u input inverter is the tap, and each phase driver drives one last buffer in the core.
+The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset synchroniser, the prescaler's gate and the ring gate. Two one-hot rings of TSPC flip-flops run on clk_ring, the gated complement of clk, and are held at 100000 and 100 while clk_ring rests low. The six-stage ring only steers. The three-stage ring times the sampling edges, because its output w_p is high for the windows of phase p and phase p+3, and one edge driver turns it into e_p for both. The last stage of phase p in the core is NOR(e_p, sb_p) and that of phase p+3 is NOR(e_p, s_p), so the fall of a phase passes one device of its own, the NOR's fall NMOS.
 
 | Block | Cell | What sets it |
 |---|---|---|
 | Squarer | hf_squarer | self-biased inverter, two inverter stages, the last at 56u/20u |
-| Synchroniser | three hf_tspc | stage 1 takes cnt_rst_n as data; stage 2 gives rel, which releases the ring's set and reset; stage 3, on the ring gate's clkb, gives run |
+| Synchroniser | three hf_tspc | stage 1 takes cnt_rst_n as data; stage 2 gives rel, which releases both rings' set and reset; stage 3, on the ring gate's clkb, gives run |
 | Ring gate | hf_clock_gate | an inverter, a second stage whose footer is switched by the latched enable, and a driver with a header on pd; the latch is transparent while clk is high; clkb for the latch and stage 3 of the synchroniser comes from a small NOR of clk and pd |
-| Ring | hf_tspc_set and five hf_tspc | plain shift, d1 = q6, no self-correction |
+| Six-stage ring | hf_tspc_set and five hf_tspc | plain shift, d1 = q6, no self-correction; each q drives the next stage and the set or reset pin of two steering latches |
+| Three-stage ring | hf_tspc_set and two hf_tspc | plain shift, d1 = w3; each w drives the next stage and one edge driver |
+| Steering latches | three hf_steer, from vdd_drv | latch p is set by q(p-1) and reset by q(p+2), with no reset of its own; s_p and sb_p are buffered, and both are forced high in power-down |
+| Edge drivers | three hf_edge_driver, from vdd_drv | three inverters from w_p to e_p, the last 40u/6.5u; its weak NMOS opens each window late, which is the gap between phases; pd forces e_p high |
 | Prescaler | hf_prescaler_gate and three hf_tspc | divide by 8 for seq_clk, stopped by pre_en through its own gate |
-| Phase drivers | six hf_phase_driver, from vdd_drv | a 2u/1u inverter on q, a 6u/3u inverter, then phb = not(qd and not pd) with a 16u PMOS for the sampling edge and a 7u NMOS stack whose delay is the non-overlap gap |
 
 ## Clock load of the divide-by-3 ring
 
