@@ -11,7 +11,7 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=gclk}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=clkb}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=26u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=31u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=clkn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=clkn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {first stage; its ratio to MIP trims the gclk high time, 47 % at ss and -40 C, 52 % at ss and 85 C once the squarer has settled, 4.2 GHz} 240 45 0 0 0.12 0.12 {}
+T {first stage; its ratio to MIP trims the gclk high time: 48 % at ss and -40 C and 52 % at ss and 85 C once the squarer has settled, at 4.2 GHz. With MIP at 24u it was 39 % at ss and -40 C, and a 20 mV supply step took it to 34 %, where the rings lost their token} 240 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MSP l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=drv}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=clkn}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 lab=clkn}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=sx}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
 T {second stage, next to drv; twice the width of a single device because of the footer in series} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSF l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MSF l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=sx}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=en_gate}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
-T {enable footer; off while the gate is closed. Static while the ring runs, so it is twice MSN at no cost in switching power: a smaller footer slowed the rise of gclk at ss and -40 C more than at 85 C and left gclk high for 39 % there} 1020 45 0 0 0.12 0.12 {}
+T {enable footer; off while the gate is closed. At 64u it centred the ring clock as well as MIP does, but it leaked 0.12 uA more in power-down at the fast corner} 1020 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MSQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l21 lab=drv}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=en_gate}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 280 290 0 0 {name=l25 lab=hx}
 C {lab_pin.sym} 240 260 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 280 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 260 0 0 {name=l28 lab=vdd}
-T {power-down header; static while the macro runs, and in series with MDP it stops the driver's leakage in power-down. At 300u it sped the rise of gclk but leaked 0.25 uA more at the fast corner, so MIP sets the high time instead} 240 305 0 0 0.12 0.12 {}
+T {power-down header; static while the macro runs, and in series with MDP it stops the driver's leakage in power-down. At 300u it sped the rise of gclk but leaked 0.25 uA more at the fast corner} 240 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 260 0 0 {name=MDP l=0.13u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 290 0 0 {name=l29 lab=gclk}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=drv}
