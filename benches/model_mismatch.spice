@@ -102,10 +102,6 @@ echo "gm_time $&stopped" >> values.txt
 delete all
 resume
 
-* Gate level of the switches in the last LO period
-let tlast = tstop - 1/flo
-meas tran vgate max v(xdut.xcore.ph1) from=$&tlast to=$&tstop
-echo "vgate $&vgate" >> values.txt
 
 * Divide the charge put in by 205 ps by each path's voltage then
 let charge = icharge*147.5e-12

@@ -205,9 +205,9 @@ proc mismatch::probes {netlist} {
     return [list $saves $control]
 }
 
-# Each path's own switch resistance at the gate level vgate: its conductance at the peak of each
-# pulse in the last LO periods, through the switch law g = (v - V_T) / (r (V_G - V_T)) at the
-# path's own gate level
+# Each path's own switch resistance at the gate level vgate: its conductance on the top of each
+# pulse in the last LO periods (the time-weighted median above half the pulse's peak, as the gate's
+# level is taken), through the switch law g = (v - V_T) / (r (V_G - V_T)) at the path's own gate level
 proc mismatch::switch_resistances {folder gates vgate vt} {
     set params [measure::read_params $folder/params.txt]
     set stop [dict get $params tstop]
@@ -232,7 +232,7 @@ proc mismatch::switch_resistances {folder gates vgate vt} {
             measure::fail "switch $n does not switch in the last LO periods"
         }
 
-        # Peaks of the pulses that begin and end inside the window
+        # Tops of the pulses that begin and end inside the window
         set peaks {}
         set state before
         foreach t $time g $wave {
@@ -244,12 +244,13 @@ proc mismatch::switch_resistances {folder gates vgate vt} {
                 set state low
             } elseif {$state eq "low" && $high} {
                 set state pulse
-                set peak $g
+                set times [list $t]
+                set values [list $g]
             } elseif {$state eq "pulse"} {
-                if {$high} {
-                    set peak [expr {max($peak, $g)}]
-                } else {
-                    lappend peaks $peak
+                lappend times $t
+                lappend values $g
+                if {!$high} {
+                    lappend peaks [params::plateau $times $values]
                     set state low
                 }
             }
@@ -354,10 +355,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         mismatch::write_stages $folder $edges
         puts [join [mismatch::report $edges $values] "\n"]
 
-        # Take the switches from this run, each at its own gate's peak, and the threshold from the switch block
-        set blocks [params::blocks $folder $header $netlist $flo [dict get $values vgate]]
+        # Take the switches from this run, each at its own gate's top, and the threshold from the switch block
         set gates [params::gates $folder]
-        set resistances [mismatch::switch_resistances $folder $gates [dict get $values vgate] [dict get $blocks vt_v]]
+        set vgate [params::mean_level $gates]
+        set blocks [params::blocks $folder $header $netlist $flo $vgate]
+        set resistances [mismatch::switch_resistances $folder $gates $vgate [dict get $blocks vt_v]]
         for {set n 1} {$n <= 6} {incr n} {
             puts [format "switch%d_ohm = %.4f" $n [lindex $resistances [expr {$n - 1}]]]
         }

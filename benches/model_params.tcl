@@ -178,10 +178,39 @@ proc params::paths {gates values resistances} {
     return $paths
 }
 
-# Gate edges of every phase from the clock-path run: each pulse's own peak, its 10 to 90 % times,
-# width and falling-edge offset at 50 % of that peak, averaged over the last LO periods
+# Level of a pulse's top: the time-weighted median of the samples above half its peak
+# The last stage's fall NMOS kicks the phase up by 60 to 110 mV as e rises, just before it falls,
+# so the peak is not the level at which the switch tracks.
+proc params::plateau {times levels} {
+    set peak [tcl::mathfunc::max {*}$levels]
+    set pairs {}
+    set total 0.0
+    foreach t0 $times t1 [lrange $times 1 end] v0 $levels v1 [lrange $levels 1 end] {
+        if {$t1 eq ""} break
+        set v [expr {($v0 + $v1) / 2.0}]
+        if {$v > 0.5 * $peak} {
+            lappend pairs [list $v [expr {$t1 - $t0}]]
+            set total [expr {$total + $t1 - $t0}]
+        }
+    }
+    if {$total <= 0} {
+        measure::fail "a pulse has no samples above half its peak"
+    }
+    set sum 0.0
+    foreach pair [lsort -real -index 0 $pairs] {
+        lassign $pair v dt
+        set sum [expr {$sum + $dt}]
+        if {$sum >= $total / 2.0} {
+            return $v
+        }
+    }
+    return [lindex [lsort -real -index 0 $pairs] end 0]
+}
+
+# Gate edges of every phase from the clock-path run: each pulse's own top level, its 10 to 90 % times,
+# width and falling-edge offset at 50 % of that level, averaged over the last LO periods
 # At the slow corner a phase can fall before it reaches the level of the others, or of its own
-# previous pulse, so each pulse is measured against its own peak.
+# previous pulse, so each pulse is measured against its own top.
 proc params::gates {folder} {
     set values [measure::read_params $folder/params.txt]
     set period [expr {1.0 / [dict get $values flo]}]
@@ -211,7 +240,7 @@ proc params::gates {folder} {
                     lappend levels $v
                 }
             }
-            set peak [tcl::mathfunc::max {*}$levels]
+            set peak [plateau $times $levels]
             foreach percent {10 50 90} {
                 foreach direction {rise fall} {
                     set found [measure::crossings $times $levels [expr {$percent * $peak / 100.0}] $direction]
@@ -251,6 +280,15 @@ proc params::gates {folder} {
         dict set gates $n delay [expr {[lindex $folded [expr {$n - 1}]] - $centre}]
     }
     return $gates
+}
+
+# Mean top level of the six gates, where the switch block is run
+proc params::mean_level {gates} {
+    set sum 0.0
+    for {set n 1} {$n <= 6} {incr n} {
+        set sum [expr {$sum + [dict get $gates $n level]}]
+    }
+    return [expr {$sum / 6.0}]
 }
 
 # The rf_port's open-circuit EMF, from the bench stimulus
@@ -304,7 +342,8 @@ proc params::measure {folder header netlist flo path} {
     puts "clock: running"
     deck::simulate $folder/clock/mismatch.sp
     set values [mismatch::path_values $folder/clock]
-    set blocks [blocks $folder $header $netlist $flo [dict get $values vgate]]
+    set gates [gates $folder/clock]
+    set blocks [blocks $folder $header $netlist $flo [mean_level $gates]]
     set resistances {}
     foreach n {1 2 3 4 5 6} {
         lappend resistances [dict get $blocks r${n}_ohm]
@@ -314,7 +353,7 @@ proc params::measure {folder header netlist flo path} {
         dict set gms $pair [expr {2.0 * [dict get $blocks gain_$pair] / [dict get $blocks zload_ohm]}]
     }
     set tails [dict create a [dict get $values tail_a] b [dict get $values tail_b] c [dict get $values tail_c]]
-    write $path $flo $blocks [paths [gates $folder/clock] $values $resistances] $gms $tails
+    write $path $flo $blocks [paths $gates $values $resistances] $gms $tails
     return $blocks
 }
 

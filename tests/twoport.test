@@ -114,7 +114,8 @@ test switches-missing "a path without a switch fails" -body {
     mismatch::switches $broken
 } -returnCodes error -match glob -result "*no switch between sw and bb3*"
 
-# Conductance of six switches over three LO periods, path n's pulse peaking at peak n in each,
+# Conductance of six switches over three LO periods, path n's pulse flat at peak n with a short
+# spike of 1.3 times that before it falls, as the last stage's kick gives,
 # and the law g = (v - V_T) / (r (V_G - V_T)) taken back to the gate level vgate
 proc write_switches {folder peaks} {
     set flo 7e8
@@ -127,7 +128,18 @@ proc write_switches {folder peaks} {
         set row [format %.12e $t]
         for {set n 1} {$n <= 6} {incr n} {
             set phase [expr {fmod($t / $tlo - ($n - 1) / 6.0 + 1.0, 1.0) * 6.0}]
-            set g [expr {$phase < 1.0 ? max([lindex $peaks [expr {$n - 1}]] * sin(acos(-1) * $phase), 1e-9) : 1e-9}]
+            set top [lindex $peaks [expr {$n - 1}]]
+            if {$phase >= 1.0} {
+                set g 1e-9
+            } elseif {$phase < 0.1} {
+                set g [expr {max($top * $phase / 0.1, 1e-9)}]
+            } elseif {$phase < 0.85} {
+                set g [expr {max($top, 1e-9)}]
+            } elseif {$phase < 0.9} {
+                set g [expr {max(1.3 * $top, 1e-9)}]
+            } else {
+                set g [expr {max($top * (1.0 - $phase) / 0.1, 1e-9)}]
+            }
             append row [format " %.9e" $g]
         }
         puts $out $row
@@ -155,5 +167,34 @@ test switch-no-pulse "a switch that never conducts fails" -body {
     }
     mismatch::switch_resistances $folder $gates 1.2 0.4
 } -returnCodes error -match glob -result "*switch 3 does not switch*"
+
+test plateau-spike "a pulse's top level leaves out the kick before its fall" -body {
+    set times {}
+    set levels {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.5e-12}]
+        lappend times $t
+        if {$t < 20e-12} {
+            lappend levels [expr {1.05 * $t / 20e-12}]
+        } elseif {$t < 170e-12} {
+            lappend levels 1.05
+        } elseif {$t < 185e-12} {
+            lappend levels 1.16
+        } else {
+            lappend levels [expr {max(0.0, 1.16 * (1.0 - ($t - 185e-12) / 15e-12))}]
+        }
+    }
+    format %.3f [params::plateau $times $levels]
+} -result 1.050
+
+test plateau-unequal-steps "the median is weighted by time, not by sample count" -body {
+    set times {0 1e-12 2e-12 3e-12 4e-12 5e-12 100e-12}
+    set levels {1.2 1.2 1.2 1.2 1.2 1.0 1.0}
+    format %.3f [params::plateau $times $levels]
+} -result 1.000
+
+test plateau-empty "a pulse with no samples fails" -body {
+    params::plateau {0 1e-12} {0.0 0.0}
+} -returnCodes error -match glob -result "*no samples above half its peak*"
 
 cleanupTests
