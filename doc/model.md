@@ -141,9 +141,9 @@ The benches model_agreement, model_mismatch and noise take the model's parameter
 
 | Parameter | Block run |
 |---|---|
-| path capacitance, gate edges, window, falling-edge offset and each gate's level | the clock-path run of model_mismatch (benches/model_mismatch.spice): the capacitance from a charge put into every path node in power-down; for every pulse of ph1 to ph6 in the last two LO periods its peak and its edges at 10, 50 and 90 % of that peak, averaged over the pulses |
+| path capacitance, gate edges, window, falling-edge offset and each gate's level | the clock-path run of model_mismatch (benches/model_mismatch.spice): the capacitance from a charge put into every path node in power-down; for every pulse of ph1 to ph6 in the last two LO periods its top level (the time-weighted median of the pulse above half its peak) and its edges at 10, 50 and 90 % of that level, averaged over the pulses. The peak would overstate the level, because the last stage's fall NMOS kicks each phase 60 to 110 mV above its top as e rises |
 | itail_a_a, itail_b_a, itail_c_a | the same run: the drain currents of each pair's two devices at the power-down stop where the transconductances are read |
-| r1_ohm to r6_ohm, vt_v | benches/model/switch.spice: hf_core with every phase high at the measured gate level and at 70 % of it, sw at 0 V |
+| r1_ohm to r6_ohm, vt_v | benches/model/switch.spice: hf_core with every phase high at the mean of the six gates' top levels and at 70 % of it, sw at 0 V |
 | twoport1_hz and on | benches/model/twoport.spice: .ac of hf_match driven at rf_in and at sw in turn with the other side shorted (Y parameters), and of hf_core driven at sw with every phase low, at 13, 14, 15 and 17 f_LO + IF of the bench's f_LO and of the match bench's three (0.6, 0.7 and 0.8 GHz). benches/model_params.tcl turns the Y parameters into ABCD and puts the core's admittance across sw |
 | gm_a_s, gm_b_s, gm_c_s, zload_ohm | benches/model/baseband.spice: .ac at the IF of the bias, the three pairs, the load and the next stage; each pair's gain and the load's transimpedance |
 
@@ -187,7 +187,7 @@ model_mismatch runs the model under each sample of the kit's mismatch models. si
 |---|---|
 | gate edges, levels, windows and falling-edge offsets | the sample's own run |
 | path capacitances, transconductances, tail currents | the sample's own run |
-| r1_ohm to r6_ohm | the sample's own run: the drain-source conductance of every switch instance, saved during the run, summed for each path and taken at the peak of each pulse in the last two LO periods, then brought to vgate_v by the model's switch law at the path's own gate level |
+| r1_ohm to r6_ohm | the sample's own run: the drain-source conductance of every switch instance, saved during the run, summed for each path and taken on the top of each pulse in the last two LO periods (the time-weighted median above half the pulse's peak, as for the gate level), then brought to vgate_v by the model's switch law at the path's own gate level |
 | vt_v | benches/model/switch.spice, a draw of its own; the threshold is one figure for all six switches |
 | two-port, zload_ohm | benches/model/twoport.spice and baseband.spice, draws of their own; both are common to the six paths and the three pairs, so they scale the wanted tone and the images alike |
 
