@@ -2,9 +2,13 @@
 
 ## Latch
 
-The first steering latch was a NOR latch of 1u and 0.5u devices with two buffers. In the analog top at the slow corner, with the 100 ohm clock supply filter, s and sb changed about 600 ps after their ring output rose, so the steering arrived after e had already opened the window, and each phase pulsed to about 0.43 V in its partner's window.
+Latch p is set by q(p-1) and reset by q(p+2). Its outputs must change after e_p has ended the window before and before e_p opens the next one, and at the slow corner the edge path from the clk edge to e takes about 375 ps, longer than a clk period. The ring output that sets the latch comes about 130 ps after its edge and creeps to the rail.
 
-The latch is now two cross-coupled inverters set and reset by 2u NMOS, which keeps the ring outputs' load at one NMOS gate for each pin. On its own at the slow corner it takes 97 ps from set to qn and 377 ps to s with a 30 fF load (a scratch deck with a creeping input, tclsh scripts/blocksim.tcl). In the analog top the steering then settles about 100 ps before e falls at slow -40 C, and earlier at the other corners. The latch's output is the slowest part of the steering, because the ring output creeps at ss and the buffers drive the series PMOS of a last stage.
+The first steering latch was a NOR latch of 1u and 0.5u devices with two buffers. In the analog top at the slow corner, with the 100 ohm clock supply filter, s and sb changed about 600 ps after their ring output rose, after e had already opened the window, and each phase pulsed to about 0.43 V in its partner's window.
+
+A cross-coupled latch set and reset by 2u NMOS, with two buffers on each output, took 377 ps from set to its slower output on its own at slow (a scratch deck with a creeping input, tclsh scripts/blocksim.tcl). In the analog top the steering then settled only about 100 ps before e fell at slow, and one of twelve mismatch samples at slow opened a phase late (model_mismatch, schematic, commit ee69125: ph4 fell once in the last two LO periods).
+
+The latch now has 4u set and reset devices against 2u PMOS, and each output is one NAND with not pd straight from a latch node, so no edge passes more than three transitions. On its own it takes at most 278 ps at slow. Each ring output then carries 8 um of latch gate, and the ring still divides at every corner at 4.2 GHz (doc/clock-path.md).
 
 ## Supply filter
 
