@@ -21,24 +21,24 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {pd inverter} 240 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=w}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=a}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
-T {first stage: w also feeds the next ring stage, so this input stays small} 500 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage} 500 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=a}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=w}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {first stage, NMOS stronger than the PMOS: at the slow corner a ring output rises fast to about 0.6 V and then creeps, and a higher trip point or a series stack here added up to 120 ps to the start of the window there} 760 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first stage, NMOS stronger than the PMOS: at the slow corner a ring output rises fast to about 0.6 V and then creeps, and a higher trip point or a series stack here added up to 120 ps to the start of the window there. Small, because w also feeds the next ring stage: at 2.5u/4u one mismatch sample at slow lost the divide-by-3 ring's token} 760 45 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=a}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=b}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-T {second stage} 1020 45 0 0 0.12 0.12 {}
+T {second stage; its PMOS is half the usual ratio, which keeps the load on the small first stage down and delays the opening of each window: the gap between phases came out 15 ps at tt and 35 ps at slow, against -22 and -29 ps with a 12u PMOS} 1020 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=b}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=a}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 540 230 0 0 {name=l29 lab=e}
 C {lab_pin.sym} 500 260 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 540 290 0 0 {name=l31 lab=nf}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
-T {last stage: e falling opens the window through the series PMOS. Weak on purpose, so the window opens late: 6.5u gives the gap between adjacent phases, about 12 ps at tt; 8u gave none} 500 305 0 0 0.12 0.12 {}
+T {last stage: e falling opens the window through the series PMOS. Weak on purpose, so that the window opens late; with the second stage it sets the gap between adjacent phases} 500 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNF l=0.13u w=13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=nf}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=pdb}

@@ -8,7 +8,7 @@ The first steering latch was a NOR latch of 1u and 0.5u devices with two buffers
 
 A cross-coupled latch set and reset by 2u NMOS, with two buffers on each output, took 377 ps from set to its slower output on its own at slow (a scratch deck with a creeping input, tclsh scripts/blocksim.tcl). In the analog top the steering then settled only about 100 ps before e fell at slow, and one of twelve mismatch samples at slow opened a phase late (model_mismatch, schematic, commit ee69125: ph4 fell once in the last two LO periods).
 
-The latch now has 4u set and reset devices against 2u PMOS, and each output is one NAND with not pd straight from a latch node, so no edge passes more than three transitions. On its own it takes at most 278 ps at slow. Each ring output then carries 8 um of latch gate, and the ring still divides at every corner at 4.2 GHz (doc/clock-path.md).
+The latch now has 3u set and reset devices against 1.5u PMOS, and each output is one NAND with not pd straight from a latch node, so no edge passes more than three transitions. On its own it takes at most 296 ps at slow (278 ps with 4u devices, which loaded each ring output with 2 um more). Each ring output carries 6 um of latch gate.
 
 ## Supply filter
 
