@@ -3,11 +3,12 @@ Clock path, path capacitors and transconductors under one mismatch sample
 .include ../spice/hf_clockgen.spice
 .include stimulus.spice
 
-* Counter released at 3 ns, edges taken over the last two LO periods
-* The filtered clock-driver supply still drifts there, by about 0.1 ps of delay from one
-* phase to the next at tt; that drift is the same in every sample, so it stays out of sigma.
+* Counter released at 3 ns, edges taken over the last two of fourteen LO periods
+* At the slow corner the squarer reaches full swing only about 3.5 ns after power-down ends,
+* and its high time settles over several nanoseconds more, so the edges are taken about 20 ns
+* in, as the conversion bench takes its window.
 .param flo=7e8
-.param trelease=3n settle=4 periods=2
+.param trelease=3n settle=12 periods=2
 .param icharge=100u
 .param tstop={trelease + (settle + periods)/flo}
 .csparam flo=flo
