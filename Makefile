@@ -9,6 +9,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
+# Stop before any rule runs when the kit is missing, because xschem then writes
+# an empty log and make reports only the first file that it could not build
+KIT_FREE_GOALS := clean plots model model_test model-harmonics model-rejection model-compression sequencer_test
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no $(PDK) kit. Set PDK_ROOT to the folder that contains $(PDK))
+endif
+endif
+
 .PHONY: all netlists block test conversion band-corners match-data ripple-data wakeup-data plots clock-sweep clock-release crossed-corners layout layout-png clean
 
 all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
