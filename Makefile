@@ -8,6 +8,8 @@ CELLS := hf_core hf_squarer hf_tspc hf_tspc_set hf_clock_gate hf_prescaler_gate 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON_EXE ?= python3
+JOBS ?= 2
+SIM_FLAGS ?=
 
 # Stop before any rule runs when the kit is missing, because xschem then writes
 # an empty log and make reports only the first file that it could not build
@@ -43,27 +45,57 @@ block: $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell).sch),build/netlist/
 
 # Sweep the clock generator over clk, and release it at eight offsets from a clk edge, at every corner
 clock-sweep: netlists
-	tclsh scripts/sweep.tcl frequency
+	tclsh scripts/sweep.tcl frequency -jobs $(JOBS)
 
 clock-release: netlists
-	tclsh scripts/sweep.tcl release
+	tclsh scripts/sweep.tcl release -jobs $(JOBS)
 
 # Run each block's shortest testbench at the crossed corners
 crossed-corners: netlists
-	tclsh scripts/sweep.tcl crossed
+	tclsh scripts/sweep.tcl crossed -jobs $(JOBS)
 
-# Run the conversion bench at the typical corner
+# Run the conversion bench at the typical corner, one signoff sim per point, JOBS at a time
+# Each point is a run of its own because signoff sim prints nothing until its last run ends.
+# The points are those of band_gain, conversion_gain and active_power at tt.
+CONVERSION_POINTS := 0.6GHz_27C 0.7GHz_27C 0.8GHz_27C 0.7GHz_-40C 0.7GHz_85C
+CONVERSION_LOGS := $(CONVERSION_POINTS:%=build/conversion/%.log)
+
 conversion: all
-	signoff sim signoff/hamlet_fold.toml conversion --corner tt
+	@rm -rf build/conversion
+	@start=$$(date +%s); \
+	echo "conversion: $(words $(CONVERSION_POINTS)) runs at tt, $(JOBS) at a time, each several minutes of one core"; \
+	$(MAKE) --no-print-directory -j$(JOBS) $(CONVERSION_LOGS); \
+	seconds=$$(( $$(date +%s) - start )); \
+	echo "conversion: done in $$((seconds / 60)) min $$((seconds % 60)) s, logs and run folders in build/conversion"; \
+	failed=0; \
+	for point in $(CONVERSION_POINTS); do \
+		status=$$(cat build/conversion/$$point.status 2>/dev/null || echo none); \
+		[ "$$status" = 0 ] || { echo "conversion: signoff sim at $$point ended with status $$status, see build/conversion/$$point.log"; failed=1; }; \
+	done; \
+	exit $$failed
 
-# Run the conversion bench over f_LO at every corner, two runs at a time, and tabulate the gain
+# Print the point's figures from signoff's own line, or its message when there are none
+# A failed run leaves its status for the conversion target, so that every point still runs.
+build/conversion/%.log:
+	@mkdir -p build/conversion
+	@flo=$$(echo $* | sed 's/GHz_.*//'); temp=$$(echo $* | sed 's/.*GHz_//; s/C$$//'); \
+	start=$$(date +%s); \
+	signoff sim -j 1 $(SIM_FLAGS) signoff/hamlet_fold.toml conversion --corner tt --at flo=$${flo}e9 --at temp=$$temp \
+		--out build/conversion/$* >$@ 2>&1; \
+	echo $$? >build/conversion/$*.status; \
+	seconds=$$(( $$(date +%s) - start )); \
+	line=$$(sed -n 's/^conversion [^:]*: //p' $@ | head -1); \
+	figures=$$(echo "$$line" | grep -o 'gain_db=[^,]*\|power_mw=[^,]*' | paste -sd ' ' -); \
+	echo "conversion: tt, f_LO $$flo GHz, $$temp C, $$((seconds / 60)) min $$((seconds % 60)) s: $${figures:-$${line:-no figures, see $@}}"
+
+# Run the conversion bench over f_LO at every corner, JOBS runs at a time, and tabulate the gain
 # Each run is held at its corner's own temperature, because the conversion row adds -40 and 85 C runs.
 BAND_CORNERS := tt slow fast
 BAND_FLO := 0.6 0.65 0.7 0.75 0.8
 BAND_LOGS := $(foreach corner,$(BAND_CORNERS),$(foreach flo,$(BAND_FLO),build/band/band-$(corner)-$(flo).log))
 
 band-corners: all
-	$(MAKE) -j2 $(BAND_LOGS)
+	$(MAKE) -j$(JOBS) $(BAND_LOGS)
 	tclsh scripts/band_table.tcl doc/data/band.csv $(BAND_LOGS)
 
 # A failed run leaves its log for the table, so the rule itself never fails
@@ -73,7 +105,7 @@ build/band/band-%.log: $(NETLISTS) build/layout/hf_core.gds benches/conversion.s
 	@corner=$$(echo $* | cut -d- -f1); flo=$$(echo $* | cut -d- -f2); \
 	case $$corner in tt) temp=27;; slow) temp=-40;; fast) temp=85;; esac; \
 	echo "band: conversion at $$corner, $$temp C, f_LO $$flo GHz"; \
-	signoff sim -j 1 signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 --at temp=$$temp \
+	signoff sim -j 1 $(SIM_FLAGS) signoff/hamlet_fold.toml conversion --corner $$corner --at flo=$${flo}e9 --at temp=$$temp \
 		--out build/signoff/band-$* >$@ 2>&1 || echo "band: signoff sim exited with status $$?" >>$@
 
 # Run one sign-off bench at one corner into build/signoff/BENCH-CORNER, its figures in the .log beside it
