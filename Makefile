@@ -20,7 +20,7 @@ $(error PDK_ROOT is $(PDK_ROOT), which holds no $(PDK) kit. Set PDK_ROOT to the 
 endif
 endif
 
-.PHONY: all netlists block test conversion band-corners match-data ripple-data wakeup-data plots clock-sweep clock-release crossed-corners layout layout-png clean
+.PHONY: all netlists block test conversion band-corners match-data ripple-data wakeup-data plots clock-sweep clock-release crossed-corners lo-power layout layout-png clean
 
 all: netlists sequencer build/powerdown_ic.spice build/layout/hf_core.gds
 
@@ -53,6 +53,10 @@ clock-release: netlists
 # Run each block's shortest testbench at the crossed corners
 crossed-corners: netlists
 	tclsh scripts/sweep.tcl crossed -jobs $(JOBS)
+
+# Sweep the available LO power at tt, slow and fast, each run judged by the ring check
+lo-power: netlists
+	tclsh scripts/sweep.tcl lopower -jobs $(JOBS)
 
 # Run the conversion bench at the typical corner, one signoff sim per point, JOBS at a time
 # Each point is a run of its own because signoff sim prints nothing until its last run ends.

@@ -3,17 +3,21 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set clock_bench benches/blocks/clockgen_squarer.spice
+set power_bench benches/blocks/lo_power.spice
 set crossed {slow_hot fast_low fast_cold slow_bcs fast_wcs sf_cold fs_cold}
 
 proc usage {} {
-    puts stderr "usage: sweep.tcl frequency|release|crossed ?-jobs N? ?-corners LIST?"
+    puts stderr "usage: sweep.tcl frequency|release|crossed|lopower ?-jobs N? ?-corners LIST?"
     exit 2
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {frequency release crossed}} usage
+if {$mode ni {frequency release crossed lopower}} usage
 set jobs 4
 set corners [concat {tt slow fast} $crossed]
+if {$mode eq "lopower"} {
+    set corners {tt slow fast}
+}
 foreach {key value} [lrange $argv 1 end] {
     switch -- $key {
         -jobs {set jobs $value}
@@ -37,6 +41,17 @@ foreach corner $corners {
                     lappend runs [list $clock_bench $corner flo=$flo offset=$offset]
                 }
             }
+        }
+        lopower {
+            foreach dbm {-12 -9 -6 -3 0 3 6} {
+                lappend runs [list $power_bench $corner flo=7e8 lo_dbm=$dbm]
+            }
+            foreach flo {6e8 8e8} {
+                foreach dbm {-6 6} {
+                    lappend runs [list $power_bench $corner flo=$flo lo_dbm=$dbm]
+                }
+            }
+            lappend runs [list $power_bench $corner flo=8e8 lo_dbm=6 pd_until=1]
         }
         crossed {
             lappend runs [list $clock_bench $corner flo=7e8]
@@ -66,9 +81,10 @@ proc start {run} {
     puts "sweep: started [join $run { }]"
 }
 
-# Judge one finished run: the ring check for the clock bench, the printed figures for the others
+# Judge one finished run: the ring check for the clock benches, the printed figures for the others
+# A run held in power-down has no ring to check, so only its figures count.
 proc judge {run} {
-    global root clock_bench
+    global root clock_bench power_bench
     set folder [folder_of $run]
     set in [open $folder.done]
     set status [string trim [read $in]]
@@ -86,7 +102,7 @@ proc judge {run} {
     if {$status ne "0"} {
         return [list "FAIL ngspice stopped ($folder/run.log)" $figures]
     }
-    if {[lindex $run 0] ne $clock_bench} {
+    if {[lindex $run 0] ni [list $clock_bench $power_bench] || [lsearch -glob $run pd_until=*] >= 0} {
         return [list PASS $figures]
     }
     if {[catch {exec tclsh $root/scripts/ring_check.tcl $folder} output]} {
