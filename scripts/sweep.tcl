@@ -43,7 +43,7 @@ foreach corner $corners {
             }
         }
         lopower {
-            foreach dbm {-12 -9 -6 -3 0 3 6} {
+            foreach dbm {-18 -15 -12 -9 -6 -3 0 3 6} {
                 lappend runs [list $power_bench $corner flo=7e8 lo_dbm=$dbm]
             }
             foreach flo {6e8 8e8} {
