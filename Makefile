@@ -60,7 +60,10 @@ lo-power: netlists
 
 # Run the conversion bench at the typical corner, one signoff sim per point, JOBS at a time
 # Each point is a run of its own because signoff sim prints nothing until its last run ends.
-# The points are those of band_gain, conversion_gain and active_power at tt.
+# The points are those of band_gain, conversion_gain and active_power at tt. signoff sim then
+# judges every row at the point that --at gives, active_power at 0.8 GHz among them, so its exit
+# status is not the rows' verdict: a point fails here only when it gives no gain figure, and
+# signoff run judges the rows.
 CONVERSION_POINTS := 0.6GHz_27C 0.7GHz_27C 0.8GHz_27C 0.7GHz_-40C 0.7GHz_85C
 CONVERSION_LOGS := $(CONVERSION_POINTS:%=build/conversion/%.log)
 
@@ -73,20 +76,18 @@ conversion: all
 	echo "conversion: done in $$((seconds / 60)) min $$((seconds % 60)) s, logs and run folders in build/conversion"; \
 	failed=0; \
 	for point in $(CONVERSION_POINTS); do \
-		status=$$(cat build/conversion/$$point.status 2>/dev/null || echo none); \
-		[ "$$status" = 0 ] || { echo "conversion: signoff sim at $$point ended with status $$status, see build/conversion/$$point.log"; failed=1; }; \
+		grep -q '^conversion [^:]*:.*gain_db=' build/conversion/$$point.log 2>/dev/null || \
+			{ echo "conversion: no gain figure at $$point, see build/conversion/$$point.log"; failed=1; }; \
 	done; \
 	exit $$failed
 
 # Print the point's figures from signoff's own line, or its message when there are none
-# A failed run leaves its status for the conversion target, so that every point still runs.
 build/conversion/%.log:
 	@mkdir -p build/conversion
 	@flo=$$(echo $* | sed 's/GHz_.*//'); temp=$$(echo $* | sed 's/.*GHz_//; s/C$$//'); \
 	start=$$(date +%s); \
 	signoff sim -j 1 $(SIM_FLAGS) signoff/hamlet_fold.toml conversion --corner tt --at flo=$${flo}e9 --at temp=$$temp \
 		--out build/conversion/$* >$@ 2>&1; \
-	echo $$? >build/conversion/$*.status; \
 	seconds=$$(( $$(date +%s) - start )); \
 	line=$$(sed -n 's/^conversion [^:]*: //p' $@ | head -1); \
 	figures=$$(echo "$$line" | grep -o 'gain_db=[^,]*\|power_mw=[^,]*' | paste -sd ' ' -); \
