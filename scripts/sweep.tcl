@@ -43,7 +43,7 @@ foreach corner $corners {
             }
         }
         lopower {
-            foreach dbm {-18 -15 -12 -9 -6 -3 0 3 6} {
+            foreach dbm {-12 -9 -6 -3 0 3 6} {
                 lappend runs [list $power_bench $corner flo=7e8 lo_dbm=$dbm]
             }
             foreach flo {6e8 8e8} {
@@ -51,7 +51,7 @@ foreach corner $corners {
                     lappend runs [list $power_bench $corner flo=$flo lo_dbm=$dbm]
                 }
             }
-            lappend runs [list $power_bench $corner flo=8e8 lo_dbm=6 pd_until=1]
+            lappend runs [list $power_bench $corner flo=8e8 lo_dbm=6 pd_until=1 trelease=3n]
         }
         crossed {
             lappend runs [list $clock_bench $corner flo=7e8]

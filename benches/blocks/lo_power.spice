@@ -7,7 +7,10 @@ Clock generator on the squarer clock at one available LO power
 .param flo=7e8 lo_dbm=0 pd_until=0.5n
 .param emf={sqrt(0.4*pwr(10, lo_dbm/10))}
 .param tclk={1/(6*flo)}
-.param trelease=3n
+
+* Release the ring about when the sequencer does at f_LO 0.7 GHz, because the squarer's duty, and with it
+* the ring clock's high time, settles over tens of ns, and at the slow corner the ring follows it
+.param trelease=36n
 .param tstop={trelease + 5n + 16*tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
