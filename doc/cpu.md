@@ -14,7 +14,7 @@ About 45 us per MOS and timepoint, close to the 54 us that the plan assumed. The
 
 ## Step
 
-The steady-state benches take a 1 ps output grid and a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB with the 2.5 ps step and 7.887 dB with a 1 ps step (benches/cpu/conversion_1ps.spice), a difference of 0.04 dB for 2.0 times the CPU. Both runs had a 2.6 pF differential load capacitor, before it went to 5.4 pF.
+The steady-state benches take a 1 ps output grid and a 2.5 ps maximum step. At tt and f_LO 0.7 GHz the conversion gain was 7.849 dB with the 2.5 ps step and 7.887 dB with a 1 ps step (benches/cpu/conversion_1ps.spice), a difference of 0.04 dB for 2.0 times the CPU. Both runs had a 2.6 pF differential load capacitor, before it went to 5.4 pF. Neither run was repeated on the later clock paths.
 
 ## Per bench
 
