@@ -7,8 +7,10 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
  (50 Ω)                              ├─ S2 ─ bb2 ─ C2       bb3 ─(+)gm_b(−)─ bb6 ─┼─ load ─ out_p, out_n
                                      ├─ ...                 bb5 ─(+)gm_c(−)─ bb2 ─┘
                                      └─ S6 ─ bb6 ─ C6
- lo_in ─ C ─ squarer ─ clk (6 f_LO) ─┬─ gate ─ one-hot TSPC ring ÷6 ─ phase drivers ─ last buffers ─ ph1..ph6
- (50 Ω)     (gated by pd)            └─ gate ─ TSPC prescaler ÷8 ─ seq_clk ─ sequencer ─ bias_en, cnt_rst_n, ready
+ lo_in ─ C ─ squarer ─ clk (6 f_LO) ─┬─ gate ─ clk_ring ─┬─ one-hot TSPC ring ÷6 ─ steering latches ─ s1..s3, sb1..sb3 ─┐
+ (50 Ω)     (gated by pd)            │                   └─ one-hot TSPC ring ÷3 ─ edge drivers ─ e1..e3 ─────────────────┴─ last stages ─ ph1..ph6
+                                     └─ gate ─ TSPC prescaler ÷8 ─ seq_clk ─ sequencer ─ bias_en, cnt_rst_n, ready
+ last stages, in the core: ph(p) = NOR(e_p, sb_p) and ph(p+3) = NOR(e_p, s_p), for p = 1, 2, 3
  ibias ─ bias mirror (power-down switches) ─ three tail currents
 ```
 
@@ -31,6 +33,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -40 to 85 °C |
 | LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.4 GHz, so f_LO up to about 0.73 GHz |
+| LO available power, 50 Ω source, lo_in unterminated | 0 dBm; at f_LO 0.7 GHz the clock works from −8 to +6 dBm at tt and −12 to +6 dBm at fast, but at slow only at 0 dBm, with less than 1 dB of margin either way (section LO power range) |
 | RF input | 15 f_LO + IF, 9 to 12 GHz |
 | Baseband | 1 to 100 MHz |
 | Load on out_p and out_n | 0.3 pF to vss each, 20 kΩ differential |
@@ -48,6 +51,76 @@ Assert pd whenever the LO is retuned or interrupted. The ring counter is a plain
 The output needs the next-stage load above. A lighter load raises the gain. The macro's own load has a second pole above the band, and its differential bandwidth is at least 131 MHz at every corner.
 
 The RF input must be filtered ahead of the macro against tones at 3 f_LO + IF and 9 f_LO + IF (2.1 and 6.3 GHz at f_LO 0.7 GHz). The paths pass those harmonics with more gain than the wanted 15th (model, below), and only the match attenuates them.
+
+## LO input
+
+lo_in reaches the squarer through a 150 fF coupling capacitor (cap_cmim) on chip, so the pin has no DC path inside the macro. The squarer's first inverter is biased at its trip point by a feedback resistor, and in power-down its input is held near mid-rail by a capacitive divider. The pin is therefore a high impedance, close to a capacitor of about 40 fF while the macro runs and about 95 fF in power-down, and it is not matched to 50 Ω.
+
+| Corner | Frequency | Running, R + jX | Running, parallel R and C | Power-down, R + jX | Power-down, parallel R and C | S11, running / power-down |
+|---|---|---|---|---|---|---|
+| tt | 3.6 GHz | 269 − j966 Ω | 3.74 kΩ, 42.5 fF | 53 − j449 Ω | 3.82 kΩ, 97.1 fF | −0.23 / −0.22 dB |
+| tt | 4.2 GHz | 217 − j848 Ω | 3.53 kΩ, 41.9 fF | 53 − j387 Ω | 2.90 kΩ, 96.1 fF | −0.25 / −0.30 dB |
+| tt | 4.8 GHz | 180 − j757 Ω | 3.36 kΩ, 41.4 fF | 52 − j341 Ω | 2.30 kΩ, 94.9 fF | −0.26 / −0.37 dB |
+| slow | 3.6 GHz | 154 − j1107 Ω | 8.12 kΩ, 39.2 fF | 68 − j420 Ω | 2.67 kΩ, 102.6 fF | −0.11 / −0.32 dB |
+| slow | 4.2 GHz | 120 − j959 Ω | 7.76 kΩ, 38.9 fF | 66 − j364 Ω | 2.06 kΩ, 100.8 fF | −0.11 / −0.42 dB |
+| slow | 4.8 GHz | 98 − j846 Ω | 7.44 kΩ, 38.7 fF | 65 − j322 Ω | 1.66 kΩ, 98.9 fF | −0.12 / −0.51 dB |
+| fast | 3.6 GHz | 352 − j889 Ω | 2.60 kΩ, 43.0 fF | 44 − j487 Ω | 5.45 kΩ, 90.1 fF | −0.33 / −0.16 dB |
+| fast | 4.2 GHz | 281 − j793 Ω | 2.52 kΩ, 42.5 fF | 44 − j419 Ω | 4.08 kΩ, 89.5 fF | −0.34 / −0.21 dB |
+| fast | 4.8 GHz | 231 − j714 Ω | 2.43 kΩ, 42.0 fF | 43 − j368 Ω | 3.19 kΩ, 88.8 fF | −0.36 / −0.27 dB |
+
+The figures are small-signal, from .ac runs of benches/blocks/lo_impedance.spice, which holds the squarer with its coupling and a one-inverter stand-in for the clock generator on clk (`make block BENCH=benches/blocks/lo_impedance.spice CORNER=tt`, and slow and fast, on commit 594f40f). The same testbench also drives the running squarer with 0 dBm available at 4.2 GHz and takes the fundamental of the pin's voltage and current over the last 20 LO periods: 189 − j863 Ω at tt, 183 − j912 Ω at slow and 190 − j834 Ω at fast, close to the small-signal figures.
+
+Because the pin reflects almost all of the incident wave, it takes nearly the whole EMF of the source. At 0 dBm available from 50 Ω (0.632 V peak EMF) the pin swings 0.62 V peak. The voltage at the pin is therefore what sets the squarer's drive, and the available powers below are those of a 50 Ω source with no termination at the pin. If your LO line must be terminated, a 50 Ω resistor from lo_in to vss halves the pin voltage, which is the same as 6 dB less available power in the table below. Note that the impedance changes when pd toggles, so an LO source that is sensitive to its load sees a step at each entry to and exit from power-down.
+
+### LO power range
+
+The table gives, for each available LO power from a 50 Ω source at f_LO 0.7 GHz (4.2 GHz at lo_in), whether the squarer gives a full-swing clk that the ring divides by 6. "Divides" means that the last 12 ring clock edges each move one token by one stage. The ring is released 36 ns after pd, when the sequencer releases it.
+
+| Available LO | tt | slow | fast |
+|---|---|---|---|
+| −12 dBm | clk held low | clk held low | divides, clk high 37 % |
+| −9 dBm | clk runs, token lost | clk held low | divides |
+| −8 dBm | divides, clk peak 94 % of vdd | | |
+| −6 dBm | divides | clk held low | divides |
+| −3 dBm | divides | clk held low | divides |
+| −1 dBm | | clk peak 90 % of vdd, too few ring edges | |
+| 0 dBm | divides | divides | divides |
+| +1 to +5 dBm | divides (+3 dBm run) | token lost or doubled | divides (+3 dBm run) |
+| +6 dBm | divides | divides | divides |
+
+At the band edges, with −6 and +6 dBm:
+
+| f_LO, clk | Available LO | tt | slow | fast |
+|---|---|---|---|---|
+| 0.6 GHz, 3.6 GHz | −6 dBm | divides | clk held low | divides |
+| 0.6 GHz, 3.6 GHz | +6 dBm | divides | divides | divides |
+| 0.8 GHz, 4.8 GHz | −6 dBm | divides, clk peak 91 % of vdd, high 39 % | clk held low | divides |
+| 0.8 GHz, 4.8 GHz | +6 dBm | divides | fails, as at every LO level | divides |
+
+At f_LO 0.7 GHz the clock therefore works from −8 to +6 dBm at tt and from −12 to +6 dBm at fast. At slow it works at 0 dBm, within less than 1 dB, and again at +6 dBm. Below 0 dBm the squarer's gain at slow is too low for a full-swing clk, and from +1 to +5 dBm the ring clock's high time falls to 33 % or less of the period, where the ring loses its token or runs with several (note "Ring clock high time follows the LO level at the slow corner"). Hold the LO at 0 dBm available, and note that at slow the ring does not reach 4.8 GHz at any level. A ring that lost its token gives a dead output while ready stays high, so pd must be cycled after any LO fault, as for a retuned LO.
+
+Above 0 dBm the squarer's input node leaves the rails while the macro runs. Its trough is 36 mV at tt, −37 mV at slow and 133 mV at fast at 0 dBm, and −430, −515 and −309 mV at +6 dBm, where its peak is 162, 247 and 96 mV above vdd. In power-down with +6 dBm at 4.8 GHz the input stays between 135 mV and vdd − 70 mV at tt and between 186 mV and vdd − 226 mV at fast, but reaches −70 mV and vdd + 13 mV at slow.
+
+The runs are `make lo-power` on commit 594f40f (benches/blocks/lo_power.spice, which holds the LO source, the squarer, the clock generator, the core and the match, judged by scripts/ring_check.tcl), and, for −8 dBm at tt and for −1, +1, +2, +4 and +5 dBm at slow, `tclsh scripts/blocksim.tcl CORNER benches/blocks/lo_power.spice flo=7e8 lo_dbm=N` with the ring check on the same commit. The power-down runs hold pd high through the run (pd_until=1).
+
+## Bias input
+
+ibias sinks your reference into an NMOS diode of 8 µm by 1 µm, which the mirror copies twelve times into each of the three transconductor tails. Your reference must push its current into the pin at the voltages below, so it needs the headroom from the pin to vdd given in the table.
+
+| Corner | Supply | Pin at 40 µA | Pin at 50 µA | Pin at 60 µA | Headroom to vdd at 50 µA | Each tail at 50 µA | Pin in power-down, 50 µA |
+|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 1.2 V | 495 mV | 525 mV | 551 mV | 675 mV | 583 µA | 36 mV |
+| slow (ss, −40 °C) | 1.08 V | 545 mV | 570 mV | 592 mV | 510 mV | 532 µA | 46 mV |
+| fast (ff, 85 °C) | 1.32 V | 448 mV | 482 mV | 513 mV | 838 mV | 624 µA | 35 mV |
+| ss, 85 °C | 1.08 V | 544 mV | 580 mV | 611 mV | 500 mV | 536 µA | 53 mV |
+| ff, −40 °C | 1.32 V | 450 mV | 474 mV | 496 mV | 846 mV | 628 µA | 28 mV |
+| ff, 85 °C | 1.08 V | 448 mV | 482 mV | 513 mV | 598 mV | 581 µA | 45 mV |
+| sf, −40 °C | 1.08 V | 521 mV | 545 mV | 567 mV | 535 mV | 559 µA | 43 mV |
+| fs, −40 °C | 1.08 V | 474 mV | 498 mV | 519 mV | 582 mV | 549 µA | 39 mV |
+
+Over every corner the pin sits between 448 and 611 mV for 40 to 60 µA, and the reference needs at least 500 mV of headroom to vdd at 50 µA. In power-down bias_en is low and a switch ties the pin to vss. A reference that stays on in power-down then sees the pin at 28 to 53 mV, and the tails draw at most 56 nA together. A reference that is off leaves the pin at 0 V.
+
+The figures come from benches/blocks/ibias_compliance.spice, which holds the bias cell, the three transconductors with their inputs at 0 V as the match's shunt coil holds them, the load and the next stage. It sweeps the reference from 40 to 60 µA with bias_en high and then takes the operating point with bias_en low (`make block BENCH=benches/blocks/ibias_compliance.spice CORNER=tt`, and every other corner of scripts/blocksim.tcl, on commit 594f40f). The crossed corners slow_bcs and fast_wcs differ from slow and fast only in R and C and give the same pin voltages.
 
 ## Results
 
