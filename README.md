@@ -71,7 +71,7 @@ Run the project's tests:
 
     make test
 
-It runs the missing-kit test, the tests of the measurement scripts and the ring check, the model's known answers and the sequencer's RTL testbench in Icarus, and prints one count of passed and failed tests at the end.
+It runs the missing-kit test, the tests of the measurement scripts and the ring check, the model's known answers and the sequencer's RTL testbench in Icarus, and prints one count of passed and failed tests at the end. It takes under a minute once the netlists are built (45 s on commit 594f40f).
 
 `.ci/run` builds everything from a clean tree, runs the tests and then `signoff run` on each configuration in signoff/. It needs netgen, KLayout with its Python module, OpenROAD and the OpenROAD flow scripts as well, for the layout checks and the sequencer's flow.
 
