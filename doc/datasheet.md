@@ -33,7 +33,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -40 to 85 °C |
 | LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.4 GHz, so f_LO up to about 0.73 GHz |
-| LO available power, 50 Ω source, lo_in unterminated | 0 dBm; at f_LO 0.7 GHz the clock works from −8 to +6 dBm at tt and −12 to +6 dBm at fast, but at slow only at 0 dBm, with less than 1 dB of margin either way (section LO power range) |
+| LO available power, 50 Ω source, lo_in unterminated | 0 to +6 dBm; at f_LO 0.7 GHz the clock works from −8 to +6 dBm at tt, −12 to +6 dBm at fast and 0 to +6 dBm at slow (section LO power range) |
 | RF input | 15 f_LO + IF, 9 to 12 GHz |
 | Baseband | 1 to 100 MHz |
 | Load on out_p and out_n | 0.3 pF to vss each, 20 kΩ differential |
@@ -85,7 +85,7 @@ The table gives, for each available LO power from a 50 Ω source at f_LO 0.7 GHz
 | −3 dBm | divides | clk held low | divides |
 | −1 dBm | | clk peak 90 % of vdd, too few ring edges | |
 | 0 dBm | divides | divides | divides |
-| +1 to +5 dBm | divides (+3 dBm run) | token lost or doubled | divides (+3 dBm run) |
+| +1 to +5 dBm | divides (+3 dBm run) | divides (each level run) | divides (+3 dBm run) |
 | +6 dBm | divides | divides | divides |
 
 At the band edges, with −6 and +6 dBm:
@@ -97,7 +97,9 @@ At the band edges, with −6 and +6 dBm:
 | 0.8 GHz, 4.8 GHz | −6 dBm | divides, clk peak 91 % of vdd, high 39 % | clk held low | divides |
 | 0.8 GHz, 4.8 GHz | +6 dBm | divides | fails, as at every LO level | divides |
 
-At f_LO 0.7 GHz the clock therefore works from −8 to +6 dBm at tt and from −12 to +6 dBm at fast. At slow it works at 0 dBm, within less than 1 dB, and again at +6 dBm. Below 0 dBm the squarer's gain at slow is too low for a full-swing clk, and from +1 to +5 dBm the ring clock's high time falls to 33 % or less of the period, where the ring loses its token or runs with several (note "Ring clock high time follows the LO level at the slow corner"). Hold the LO at 0 dBm available, and note that at slow the ring does not reach 4.8 GHz at any level. A ring that lost its token gives a dead output while ready stays high, so pd must be cycled after any LO fault, as for a retuned LO.
+At f_LO 0.7 GHz the clock therefore works from −8 to +6 dBm at tt, from −12 to +6 dBm at fast and from 0 to +6 dBm at slow. Below 0 dBm the squarer's gain at slow is too low for a full-swing clk, so give the LO at least 0 dBm available. At slow the ring does not reach 4.8 GHz at any level. A ring that lost its token gives a dead output while ready stays high, so pd must be cycled after any LO fault, as for a retuned LO.
+
+The tt and fast columns and the band-edge table come from `make lo-power` on commit 594f40f. The slow column at f_LO 0.7 GHz comes from single runs of the same testbench on commit 111db60 (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N` for N from −1 to +6), after the ring gate was retrimmed: on commit 594f40f the slow corner had divided only at 0 and +6 dBm (note "Ring clock high time follows the LO level at the slow corner").
 
 Above 0 dBm the squarer's input node leaves the rails while the macro runs. Its trough is 36 mV at tt, −37 mV at slow and 133 mV at fast at 0 dBm, and −430, −515 and −309 mV at +6 dBm, where its peak is 162, 247 and 96 mV above vdd. In power-down with +6 dBm at 4.8 GHz the input stays between 135 mV and vdd − 70 mV at tt and between 186 mV and vdd − 226 mV at fast, but reaches −70 mV and vdd + 13 mV at slow.
 

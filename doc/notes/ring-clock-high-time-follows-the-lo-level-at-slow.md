@@ -29,3 +29,7 @@ A ring with no token, or with several, gives wrong phases and a dead output, whi
 ## Suggested fix
 
 Re-centre the ring clock's high time at slow near 45 to 50 % with the nine flip-flops on clk_ring, by the ratio of the gate's first stage, and check slow_hot, where the high time moves by about 9 points. Then run `make lo-power` and `make clock-sweep` again, both with the ring released when the sequencer would release it. A squarer whose output duty did not depend on the LO level, for example with a duty-correcting stage after it, would widen the margin further, and more gain in the squarer at slow would lower the bottom of the range. Until then, the LO must be held at 0 dBm available within a fraction of a decibel for the macro to work at the slow corner.
+
+## Fix
+
+The ring gate's first stage now has a 31u PMOS against its 14u NMOS (doc/notes/ring-gate-with-the-divide-by-3-flip-flops.md), which centres clk_ring at about 48 % of the period at slow and 52 % at slow_hot once the squarer has settled at 0 dBm. With it, and with the edge drivers and steering latches of commit 111db60, the same testbench at slow and f_LO 0.7 GHz divides at 0, +1, +2, +3, +4, +5 and +6 dBm of available LO, and still fails at -1 dBm, where clk is not full swing (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N`, scratch copies of commit 111db60). At the slow corner you must therefore give the LO input at least 0 dBm.
