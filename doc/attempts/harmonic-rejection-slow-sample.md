@@ -14,4 +14,4 @@ With shared sampling edges, harmonic_rejection_14 held in every sample at tt and
 
 In the first slow sample every divide-by-3 output is high about 17 ps less than in the second, and every edge driver shortens its window by 40 to 70 ps where the second sample's shorten it by almost nothing. The effect is common to all three pairs, so it comes from a block that every pair shares in that draw, the ring gate or the squarer, through the ring clock's high time. The mismatch bench took its edges 4 LO periods after the release, about 11.6 ns after power-down ends. At slow the squarer reaches full swing only about 3.5 ns after that, and its high time still drifts for several nanoseconds (doc/notes/ring-gate-with-the-divide-by-3-flip-flops.md), so the bench measured a clock path that was still settling. Taken about 20 ns in, as the conversion bench takes its window, the same sample holds 39.8 dB.
 
-The sample still shows how narrow the slow corner is. Its pair 3 is high for only 5.7 % of the period, against 8.7 to 9.5 % for the other pairs, and hr13_db and hr17_db read -8.8 and -5.8 dB, because the timing between pairs is poor in that draw. No row judges those tones, and the window of pair 3 is short in both of its phases, so the image at 14 f_LO + IF still cancels. The bench now takes its edges about 20 ns in.
+The sample still shows how narrow the slow corner is. Its pair 3 is high for only 5.7 % of the period, against 8.7 to 9.5 % for the other pairs, and hr13_db and hr17_db read -8.8 and -5.8 dB, because the timing between pairs is poor in that draw. No row judges those tones, and the window of pair 3 is short in both of its phases, so the image at 14 f_LO + IF still cancels. The bench took its edges about 20 ns in until the sampling edges' CI run showed that CI no longer finished in its time. It now takes them 6 LO periods after the release, about 14 ns in. In the twelve slow samples of commit c60a151, the pair contrast 14 ns in was within 0.07 ps of that 20 ns in, read from the same waveforms.
