@@ -29,10 +29,7 @@ if {[catch {open $source} in]} {
 set lines [lrange [split [read $in] "\n"] 1 end]
 close $in
 
-# Write and run one copy for each tone, in its own folder
-# A tone that fails is reported after the others, so the tones that ran still print their figures.
-set results {}
-set failures {}
+# Write one copy for each tone, in its own folder
 foreach {name flo} $tones {
     set run $folder/match_$name
     file mkdir $run
@@ -59,11 +56,25 @@ foreach {name flo} $tones {
         puts stderr "match: $source sets flo on $flo_lines lines, not one"
         exit 1
     }
+}
 
+# Run the three tones side by side, one ngspice thread each, so that the bench is not the run's tail
+set runs {}
+foreach {name flo} $tones {
+    set run $folder/match_$name
     puts "match: running f_LO $flo in $run"
     cd $run
-    set status [catch {exec ngspice -b match.sp >& match.log} message options]
+    dict set runs $name [open "|ngspice -b match.sp >& match.log" w]
     cd $root
+}
+
+# Wait for each tone, then measure it
+# A tone that fails is reported after the others, so the tones that ran still print their figures.
+set results {}
+set failures {}
+foreach {name flo} $tones {
+    set run $folder/match_$name
+    set status [catch {close [dict get $runs $name]} message options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
         lappend failures "f_LO $flo: ngspice failed ($message), see $run/match.log"
         continue

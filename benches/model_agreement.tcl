@@ -11,6 +11,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set overrides [dict create flo $flo]
         puts "model_agreement: corner $corner, f_LO $flo Hz, in $folder"
 
+        # Start the transistors' conversion bench beside the clock path, which it does not depend on
+        file mkdir $folder/conversion
+        deck::write $root/benches/conversion.spice $folder/conversion/conversion.sp $header $netlist $overrides
+        puts "conversion: running"
+        set conversion_run [deck::start $folder/conversion/conversion.sp]
+
         # Run the clock path and the blocks for the model's parameters
         set blocks [params::measure $folder $header $netlist $flo $folder/model.txt]
         puts [format "zth_re_ohm = %.3f" [dict get $blocks zth_re]]
@@ -25,11 +31,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set s11 $name [model::figure [model::run $folder/model.txt +mode=port +flo=$lo] s11_td_db]
         }
 
-        # Run the transistors' conversion bench
-        file mkdir $folder/conversion
-        deck::write $root/benches/conversion.spice $folder/conversion/conversion.sp $header $netlist $overrides
-        puts "conversion: running"
-        deck::simulate $folder/conversion/conversion.sp
+        # Wait for the transistors' conversion bench
+        deck::finish $conversion_run
         set text [exec tclsh $root/scripts/measure.tcl conversion $folder/conversion]
         set conversion [deck::figures $text {if_out_mv rf_port_mv gain_db}]
 

@@ -63,12 +63,24 @@ proc deck::write {source deck header netlist {overrides {}}} {
 
 # Run ngspice in the deck's folder and refuse a log with an error in it
 proc deck::simulate {deck} {
+    return [deck::finish [deck::start $deck]]
+}
+
+# Start ngspice on a deck in its folder, for deck::finish to wait on
+proc deck::start {deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& [file tail $log]} message options]
+    set channel [open "|ngspice -b [file tail $deck] >& [file tail $log]" w]
     cd $here
+    return [list $channel $log]
+}
+
+# Wait for a started run and refuse a log with an error in it
+proc deck::finish {run} {
+    lassign $run channel log
+    set status [catch {close $channel} message options]
     if {$status && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
         measure::fail "ngspice failed ($message), see $log"
     }
