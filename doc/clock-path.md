@@ -6,7 +6,7 @@ The squarer turns the LO at 6 f_LO into clk. clk runs the three-stage reset sync
 |---|---|---|
 | Squarer | hf_squarer | self-biased inverter, two inverter stages, the last at 56u/20u |
 | Synchroniser | three hf_tspc | stage 1 takes cnt_rst_n as data; stage 2 gives rel, which releases both rings' set and reset; stage 3, on the ring gate's clkb, gives run |
-| Ring gate | hf_clock_gate | an inverter, a second stage whose footer is switched by the latched enable, and a driver with a header on pd; the latch is transparent while clk is high; clkb for the latch and stage 3 of the synchroniser comes from a small NOR of clk and pd |
+| Ring gate | hf_clock_gate | an inverter that takes clk through a capacitor and is biased from its own output, so that its output is high for close to half the period whatever the clk high time; a second stage whose footer is switched by the latched enable; a driver with a header on pd; the latch is transparent while clk is high; clkb for the latch and stage 3 of the synchroniser comes from a small NOR of clk and pd |
 | Six-stage ring | hf_tspc_set and five hf_tspc | plain shift, d1 = q6, no self-correction; each q drives the next stage and the set or reset pin of two steering latches |
 | Three-stage ring | hf_tspc_set and two hf_tspc | plain shift, d1 = w3; each w drives the next stage and one edge driver |
 | Steering latches | three hf_steer, from vdd_drv | latch p is set by q(p-1) and reset by q(p+2), with no reset of its own; s_p and sb_p are buffered, and both are forced high in power-down |

@@ -15,3 +15,7 @@ A scratch ring of the nine flip-flops on an ideal pulse clock (35 ps edges) divi
 ## Margin at 4.4 GHz
 
 The clock sweep (doc/clock-path.md) judges the ring in its short window. In runs 12 ns after the release (scratch copies of the sweep's testbench, commit 02d98d2), the settled squarer gives clk a high time of 42 % at slow_hot and 4.4 GHz, clk_ring is then high for 65 %, and the ring loses its token there, with either steering latch. At 4.2 GHz, the frequency of the rows, it divides at every corner once settled. So the margin of 5 % over 4.2 GHz at slow_hot holds only for the first nanoseconds after release, and it stands as a design target in the pending list. A clock whose high time does not follow the squarer's, for example a pulse generator on one edge of clk, is the fix that is left.
+
+## Since
+
+The first stage no longer sets the high time by its ratio. It takes clk through a capacitor and is biased from its own output, which holds clk_ring near half the period under mismatch and over the squarer's own drift (note "Ring clock duty under mismatch at the slow corner").
