@@ -38,7 +38,7 @@ Each attempt was probed on the samples named, with this branch's cells in place 
 | 5 | First stage AC-coupled (294 fF), self-biased through a 2u switch and 10 kohm | Samples 6, 2, 8: clkn 49.9, 48.0, 49.3 % and clk_ring 45.4, 47.2, 44.2 % once settled, but the bias was still moving when the ring started (clk_ring high for 19 to 36 % from 7 to 8 ns) and every sample lost its token |
 | 6 | As 5 with 216 fF, a 4u switch and 2.6 kohm | Samples 6, 2, 8: clkn 49.8, 47.4, 49.1 %, clk_ring 44.4, 46.1, 43.0 %, all dividing. Sample 1: clk_ring 44.1 % |
 | 7 | As 6 with the driver NMOS at 26u | Sample 1: clk_ring 47.4 % |
-| 8 | As 6 with a 40u NMOS over a 40u footer and the driver NMOS at 28u | Sample 1: clk_ring 51.4 %. In the bench at slow, 11 of 12 samples ran (hr14_db 35.1 to 53.1 dB, clk_ring 50.9 to 53.8 %); sample 10 lost the token of the divide-by-3 ring at its first edge |
+| 8 | As 6 with a 40u NMOS over a 40u footer and the driver NMOS at 28u | Sample 1: clk_ring 51.4 %. In the bench at slow, 11 of 12 samples ran (hr14_db 35.1 to 53.1 dB, clk_ring 50.9 to 53.8 %). Sample 10 lost the token of the divide-by-3 ring at its first edge |
 | 9 | As 8 with a small copy of the first stage (6.2u/2.8u) driving the bias switch in place of clkn | Sample 10: first clk_ring pulse 54 ps, worse |
 | 10 | As 8 with the latch at twice its width (4u/2u), MEP 8u, MEN 4u and the driver NMOS at 24u | Sample 10: the footer now turned on within the first clkn high phase and cut the first clk_ring pulse to 36 ps |
 | 11 | As 8 with the footer next to drv and the second stage's NMOS next to vss | The first clkn pulse was only 6 ps short of its settled value, against 17 ps, but drv fell slowly through the footer and the ring failed in samples 10 and 12 |
