@@ -79,7 +79,9 @@ The squarer is unchanged, so squarer_loop gives the same figures as before (90.2
 | phase_gap | `signoff sim signoff/hamlet_fold.toml phases --corner slow` and `--corner tt,fast` | 44.2 ps at slow, 21.7 ps at tt, 18.6 ps at fast | at least 0 ps |
 | phase_top | the same runs | 79.5 ps at slow, 133.7 ps at tt, 153.7 ps at fast | at least 50 ps |
 
-The supply_ripple, wakeup and model_agreement rows, the clock sweep over the crossed corners, the release at every offset and the LO power sweep were not run on this gate.
+The LO level moves the ring clock no longer. With the ring released 36 ns after pd, as the sequencer releases it (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N`, then the ring check), the ring divides at slow with 0, +3 and +6 dBm of available LO, with clk high for 48.1, 51.0 and 49.7 % and clk_ring for 50.5, 51.8 and 51.2 % over the last 2 ns.
+
+The supply_ripple, wakeup and model_agreement rows, the clock sweep over the crossed corners, the release at every offset and the LO power sweep below 0 dBm were not run on this gate.
 
 ## Running it
 
