@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 in the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 in the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it. Findings F1 to F5 come from the review of the macro with its model, logic and datasheet, and G1 to G4 from the review of the change to shared sampling edges. Figures named "the CI run" below come from the CI run on a clean clone of commit 8187e5f.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - The printed harmonic kernel of a switched-RC path (equation 3.11 of the thesis) leaves out the value held between windows. At 100 ohm and 1 pF it gives \|H_-15\| = 0.021 where a direct integration gives 0.170, so a model built on it would read about 18 dB low.
      - fatal
      - The real-number model (model/hamlet_fold_model.sv) takes H_eq from equation 3.7 and builds H_k from the tracking window, the decay inside it and the hold between windows. Equation 3.11 as printed is not used.
-     - Closed. The known-answer tests run in CI (`make test`): \|H_-15\| = 0.16977, 0.13455, 0.12335 and 0.0096224, and \|H_-14\| = 0.17110, each within 1 % of the integration's figure and within 0.1 % of the model's own direct integration (doc/model.md). The model_agreement row compares the model with the conversion bench from block-run parameters: 0.37 dB at tt and 0.33 dB at fast, but 3.36 dB at slow (CI run of commit b001527), which stands in the pending list with its analysis (note "Model agreement at the slow corner").
+     - Closed. The known-answer tests run in CI (`make test`): \|H_-15\| = 0.16977, 0.13455, 0.12335 and 0.0096224, and \|H_-14\| = 0.17110, each within 1 % of the integration's figure and within 0.1 % of the model's own direct integration (document "Real-number model"). The model_agreement row compares the model's port-voltage gain with the conversion bench from block-run parameters: 0.04 dB at tt and 0.13 dB at fast, and 2.82 dB at slow in the CI run, where the phases are high for only about 11 % of the LO period. The slow figure stands in the pending list.
    * - R2
      - harmonic_rejection_14 judges every sample. A falling-edge timing spread of 1.3 ps gives an rms residual of -30 dB, and all 36 samples then pass only 13 to 20% of the time.
      - serious
      - Budget a falling-edge timing sigma (skew plus duty error times T_LO) of at most 0.85 ps at every corner, for an rms residual of -33 dB. Skew is taken at falling edges.
-     - model_mismatch (12 fixed-seed samples at each corner) measures the budget: falling-edge sigma 2.95 ps at tt, 6.18 ps at slow and 2.18 ps at fast (CI run of commit cb47057), of which the phase driver gives 2.25, 4.87 and 1.69 ps. The budget is missed and stands in the pending list. The kit draws a 2 nm length offset for every instance whatever its width. Three attempts split the driver's and the flip-flop's devices into separate instances and lengthened the driver's channel; the best reached 1.72 ps at tt but widened the gap past 20 ps, and none met the budget (doc/attempts/falling-edge-budget.md). The fix left is to retime the falling edges from one shared clock edge through fewer devices. harmonic_rejection_14 now has its figure from the model under each sample's own edges, capacitors and transconductors, and it is missed as this finding predicts: in the CI run of commit b001527 it reads 18.1 to 40.5 dB at tt (7 of 12 samples below 25 dB), 3.9 to 24.3 dB at slow (all 12 below) and 23.2 to 38.4 dB at fast (3 below). It stands in the pending list.
+     - Closed. With shared sampling edges (F1) the pair contrast, the only timing that reaches the image, has a sigma of 0.15, 0.25 and 0.12 ps at tt, slow and fast in the CI run (model_mismatch, 12 fixed-seed samples at each corner), and harmonic_rejection_14 holds in all 36 samples (at least 35.5 dB). The earlier clock path gave a falling-edge sigma of 2.95, 6.18 and 2.18 ps, and its attempts are recorded in the attempts "Falling-edge budget: attempts".
    * - R3
      - With pd high at the fast corner and the clock stopped, TSPC nodes that only clk drives drift to mid-rail within a microsecond and draw crowbar current in the next gate (about 8 uA against a 2 uA limit). A bench that starts every node at a rail never sees it.
      - serious
@@ -117,3 +117,48 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - minor
      - No checker is built. The datasheet will ask for pd while the LO is retuned or interrupted.
      - None; the datasheet is not written yet and stands in the pending list.
+   * - F1
+     - harmonic_rejection_14 missed in 22 of 36 samples, because each phase's falling edge passed its own flip-flop, three driver stages and last buffer (falling-edge sigma 2.95, 6.18 and 2.18 ps at tt, slow and fast against 0.85 ps), while only the difference between phase n and phase n+3 reaches the image.
+     - serious
+     - Shared sampling edges. A divide-by-3 ring on clk_ring times each pair's edges through one edge driver, the six-stage ring steers each window to phase p or p+3 through a latch, and the core's last stage is NOR(e_p, sb_p) for phase p and NOR(e_p, s_p) for phase p+3, so the fall NMOS (two point-symmetric halves) is the only device of its own on a phase's sampling edge.
+     - model_mismatch prints the pair contrast (skew_ps) with the shares of the divide-by-3 flip-flop, the edge driver and the last stage. In the CI run its sigma is 0.15, 0.25 and 0.12 ps at tt, slow and fast, inside the 0.85 ps budget, with the last stage's share the largest (0.17, 0.28 and 0.13 ps rms). harmonic_rejection_14 holds in all 36 samples: 41.2 to 58.5 dB at tt, 35.5 to 57.9 dB at slow and 42.8 to 60.3 dB at fast. The model tests in `make test` check that a skew common to path n and path n+3 leaves the image cancelled and that the same skew on one path gives the small-angle figure.
+   * - F2
+     - At the slow corner the phases were triangular: each rose over about 200 ps and reached its top 44 ps before the fall, so the model read 3.36 dB above the transistors and S11 was -7.8 dB at 10.5 GHz.
+     - serious
+     - Each last stage is a NOR with its two series PMOS at 8u. The PMOS on s or sb sits next to the phase, because the other order let the node between them dump charge onto the partner phase (note "Order of the last stage's series PMOS"). The gap between adjacent phases comes from the edge driver's weak last NMOS, which lets e fall late.
+     - The phase_top row of the project's own configuration (time above 0.9 vdd, at least 50 ps, about the time constant of 80 ohm of switch and source into the 0.6 pF path, because the model takes each switch at its full-gate resistance) holds at 133.7, 79.5 and 153.7 ps at tt, slow and fast in the CI run. The gap is 21.7, 44.2 and 18.6 ps, so the design target of 5 to 20 ps at tt is missed by 1.7 ps on the drawn core and stands in the pending list. model_agreement is 0.04 and 0.13 dB at tt and fast and 2.82 dB at slow, where the phases are high for only about 11 % of the LO period, and S11 at slow is -8.5 dB at 10.5 GHz; both stand in the pending list.
+   * - F3
+     - model_agreement compared gains referred to half the source EMF, not to the port voltage that the specification's conversion gain uses, so the input mismatch (1.3 dB at slow) was never predicted.
+     - moderate
+     - The model takes the match's two-port from an AC block run of the match alone and the core's input current from its own paths, predicts the port voltage, and gives the conversion gain as the specification defines it, and S11 with it.
+     - model_agreement is judged on the port-voltage gain at every corner. The model's S11 is printed beside the match bench's (-22.7 against -20.2 dB at tt; -10.7 against no whole-band figure at slow; -15.6 against -20.5 dB at fast in the CI run). The model tests include a through connection and a series resistor with a known divider.
+   * - F4
+     - model_mismatch gave every switch the mean on-resistance of block decks drawn under another sample, and the compression law kept a 0.6 mA tail default that no block run measured.
+     - minor
+     - Each sample's six switch resistances and three tail currents come from its own run at the moment the gm stages are read. The switch threshold, the two-port and the load still come from block runs of their own draw, common to the six paths, and the bench says so in its output.
+     - model_mismatch prints switch1_ohm to switch6_ohm and the tails in each sample's model file.
+   * - F5
+     - As a new user: with PDK_ROOT on a missing folder the build stopped with a bare make error, the main command was silent for about 18 minutes and took every core, the README held its results before its commands, and the datasheet gave the counter release at 46 ns where its plot showed 36 ns and had no LO input impedance or power range.
+     - minor
+     - make stops at once with a message that names PDK_ROOT and the kit; `make conversion` prints a line as each run ends and takes JOBS for the number of parallel runs; the README gives what the IP is, its block diagram and its results, then its commands; the datasheet is corrected and gives the LO input's impedance and power range and the ibias compliance.
+     - tests/kit.test runs the build with PDK_ROOT on a folder named nokit and checks the message.
+   * - G1
+     - The divide-by-3 ring puts 36 um more clocked gate on clk_ring, and the ring at ss, 1.08 V and 85 C divided at 4.2 GHz and failed at 4.4 GHz.
+     - serious
+     - The three flip-flops were added first with a 5 fF load each, and the ring gate's second stage and driver were scaled for them. Under mismatch at slow the ratioed gate then turned the squarer's spread of clk high time (43 to 54 %) into 40 to 80 % at clk_ring, and the ring lost its token in two samples. The gate's first stage now takes clk through a 216 fF capacitor and is biased from its own output, so clk_ring holds near half the period whatever the clk high time, and its later stages have equal edges (note "Ring clock duty under mismatch at the slow corner").
+     - make clock-sweep from the real squarer with the added flip-flops (document "Clock path", section "Clock load of the divide-by-3 ring") divided at 4.4 GHz at slow and at ss, 1.08 V, 85 C. With the self-biased gate the same testbench divides at 4.4 GHz at slow and slow_hot, with clk_ring high for 51.7 and 51.9 % (`tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=7.33e8` on commit b71d888), and the rows at slow run in CI: harmonic_rejection_14 gives a figure in every sample there. The whole sweep has not been run on this gate.
+   * - G2
+     - The change adds 60 to 110 MOS to the analog top, 18 to 32 % more per timepoint, and CI was projected at 52 to 60 minutes.
+     - moderate
+     - The fall NMOS is two halves. The mismatch bench takes its edges 14 ns in rather than 20, the match bench runs its three tones side by side and model_agreement runs its conversion bench beside its clock path, and the fault on harmonic_rejection_14 runs with --release only while that row misses without it.
+     - The document "Simulation cost" gives the CPU of every bench and the CI wall time.
+   * - G3
+     - A reset on the steering latches would fight the ring outputs that hold them through pd and the hold, and draw tens of uA at the fast corner.
+     - moderate
+     - The steering latches have no reset. Each is set or reset by its ring output at least one clk period before its first window, and pd forces s and sb high.
+     - powerdown_current holds at 1.77 uA at the fast corner in the CI run, and the phases bench starts from the release.
+   * - G4
+     - A lost token in the six-stage ring freezes the latches, so three phases run twice per LO period and three never, the output is dead and ready stays high.
+     - minor
+     - No checker is built. The datasheet asks for pd while the LO is retuned or interrupted.
+     - None, because no checker is built.

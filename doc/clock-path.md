@@ -40,28 +40,25 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 
 ## Frequency range
 
-`make clock-sweep` runs benches/blocks/clockgen_squarer.spice (LO from 50 ohm, real squarer, clock generator, core and match, path capacitors loaded by 0.2 pF) at each corner and each clk from 3.0 to 6.0 GHz, and judges the last 12 clk_ring edges with scripts/ring_check.tcl. The whole sweep was last run on commit 6c46247, whose squarer had a 40u/14u clock driver and whose phase drivers hung on taps of two inverters; on that circuit the ring divided up to 4.62 GHz at slow, 4.4 GHz at slow_hot and slow_bcs, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at every other corner. The 40u/14u driver cost conversion gain at slow and 85 C on the drawn core (2.67 dB against 3.77 dB at 56u/20u), so the design keeps 56u/20u, and the phase drivers carry their own input inverters.
+`make clock-sweep` runs benches/blocks/clockgen_squarer.spice (LO from 50 ohm, real squarer, clock generator, core and match, path capacitors loaded by 0.2 pF) at each corner and each clk from 3.0 to 6.0 GHz, and judges the last 12 clk_ring edges with scripts/ring_check.tcl. On the shared sampling edges with the ring gate's 31u first stage (the circuit of commit c60a151) the sweep ran seven corners before it was stopped, and fast_wcs, sf_cold and fs_cold were not run:
 
-On the committed circuit (commit cb47057) the points below were run one by one with `tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=...`, not as a whole sweep.
+| Corner | Process, supply, temperature, R and C | Divides up to | Fails from |
+|---|---|---|---|
+| tt | tt, 1.2 V, 27 C | 6.0 GHz | none run |
+| slow | ss, 1.08 V, -40 C, wcs | 4.4 GHz | 4.62 GHz |
+| fast | ff, 1.32 V, 85 C, bcs | 6.0 GHz | none run |
+| slow_hot | ss, 1.08 V, 85 C, wcs | 4.2 GHz | 4.4 GHz |
+| fast_low | ff, 1.08 V, 85 C, bcs | 6.0 GHz | none run |
+| fast_cold | ff, 1.32 V, -40 C, bcs | 6.0 GHz | none run |
+| slow_bcs | ss, 1.08 V, -40 C, bcs | 4.2 GHz | 4.4 GHz |
 
-| Corner | Process, supply, temperature, R and C | Divides at | Fails at | Margin over 4.2 GHz |
-|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 5.3 and 6.0 GHz | none run | at least 43 % |
-| slow | ss, 1.08 V, -40 C, wcs | 3.6 and 4.4 GHz | 4.62 GHz | 5 % |
-| fast | ff, 1.32 V, 85 C, bcs | 5.3 and 6.0 GHz | none run | at least 43 % |
-| slow_hot | ss, 1.08 V, 85 C, wcs | 3.6 and 4.2 GHz | 4.4 GHz | none |
-| fast_low | ff, 1.08 V, 85 C, bcs | 6.0 GHz | none run | at least 43 % |
-| fast_cold | ff, 1.32 V, -40 C, bcs | 5.0 and 6.0 GHz | none run | at least 43 % |
-| slow_bcs | ss, 1.08 V, -40 C, bcs | 4.2 GHz | 4.4 GHz | none |
-| fast_wcs | ff, 1.32 V, 85 C, wcs | 6.0 GHz | none run | at least 43 % |
-| sf_cold | sf, 1.08 V, -40 C, typical R and C | 4.8 and 5.0 GHz | 5.3 GHz | 19 % |
-| fs_cold | fs, 1.08 V, -40 C, typical R and C | 5.3 GHz | 5.6 GHz | 26 % |
+The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow divides at 4.4 GHz, and slow_hot and slow_bcs divide at the rows' 4.2 GHz with no margin. Section "Clock load of the divide-by-3 ring" showed 4.4 GHz at slow_hot before the ring gate's first stage went from 26u to 31u and the edge drivers and steering latches were resized, so slow_hot lost that step on the way. Since commit 2315ec0 the gate's first stage is self-biased, so that clk_ring holds near half the period whatever the clk high time. The sweep has not been run again on it. Single runs of the same testbench at 4.4 GHz divide at slow and at slow_hot, with clk_ring high for 51.7 and 51.9 % (note "Ring clock duty under mismatch at the slow corner"). The 4.62 GHz at slow stays unshown and stands in the pending list (clock_margin_slow).
 
-The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet the requirement, and fast_cold now divides at 5.0 GHz, where the former gate let two tokens run. slow misses 4.62 GHz, and slow_hot and slow_bcs have no margin over the rows' 4.2 GHz. At the ss corners the squarer's clk is high for 42 to 45 % of the period at 4.62 GHz, so the ring clock, its complement, is high for more than half, and the ring at ss divides at 4.62 GHz only between 46 and 54 % high time with 50 ps edges (the note on the ring and its clock at 4.62 GHz at the slow corner). The miss stands in the pending list.
+The sweep before the shared sampling edges, on commit 6c46247, divided up to 4.62 GHz at slow, 4.4 GHz at slow_hot and slow_bcs, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at every other corner.
 
 ## Phase gap
 
-The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench in the CI run of commit cb47057 (drawn core, three-stage phase driver): 13.1 ps at tt, 44.6 ps at slow and 12.2 ps at fast. The stack of the driver's last stage sets it: with 6u it was 20.6 ps at tt and with 5u 30.9 ps (`signoff sim` of phases on copies of commit c89c17e).
+The gap from the fall of one phase to the rise of the next, at 0.3 vdd, from the phases bench in the CI run of commit 8187e5f (drawn core, shared sampling edges): 21.7 ps at tt, 44.2 ps at slow and 18.6 ps at fast. The edge driver's weak last NMOS opens each window late and sets it. The design target of 5 to 20 ps at tt is missed by 1.7 ps on the drawn core and stands in the pending list (gap_target_tt). On the earlier clock path the phase driver's stack set the gap, 13.1 ps at tt, 44.6 ps at slow and 12.2 ps at fast (CI run of commit cb47057).
 
 ## Release at every offset
 

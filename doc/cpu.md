@@ -68,3 +68,27 @@ The CI run on a clean clone of commit b001527, with nothing else running, adds t
 
 The run took 2927 s (48.8 minutes) of wall time on 8 cores with nothing beside it, well inside the 120-minute limit but over the 30-minute aim. The macro's spec check took 1724 s and its faults 1146 s, almost all of that the planted fault on harmonic_rejection_14, which reruns model_mismatch for its 36 samples. The earlier CI run on commit 43d9f94 took 3279 s, with two helpers' simulations beside it. To come back inside the aim, the fault on harmonic_rejection_14 could be judged on fewer samples once its row is met, and the match bench's three tones could share one run.
 
+
+## On the shared sampling edges
+
+The CI run on a clean clone of commit 8187e5f, on 8 cores, with the self-biased ring gate. ngspice's analysis time, summed over each bench's runs of the macro's spec check (a run of a command bench counts each ngspice run it starts). Between 8 and 14 ngspice runs went at once on the 8 cores, so each figure is higher than a quiet run's:
+
+| Bench | ngspice runs | CPU | Longest run |
+|---|---|---|---|
+| conversion | 9 | 137.3 min | 18.0 min |
+| wakeup | 6 | 135.9 min | 34.8 min |
+| model_mismatch | 36 | 110.0 min | 3.7 min |
+| match | 9 | 89.6 min | 11.6 min |
+| model_agreement | 6 | 48.3 min | 14.4 min |
+| ripple | 3 | 28.1 min | 12.4 min |
+| phases | 3 | 11.5 min | 4.1 min |
+| powerdown | 1 | 9.4 min | 9.4 min |
+| noise | 3 | 8.0 min | 3.2 min |
+
+The sum is 578 CPU minutes. The spec check took 4254 s, the faults 432 s, and the whole run 4863 s (81.0 min) of wall time, over the 30-minute aim and the 52 to 60 minutes that the plan projected, inside the 120-minute limit. Mismatch runs of a planted-fault copy on two to four cores ran beside it for its first 38 minutes, so the figure is high by some minutes. The previous submission, commit c60a151, did not finish inside 7200 s in CI, for three reasons that this run removes:
+
+- model_mismatch took its edges 12 LO periods after the release, about 190 s of CPU a sample at slow. It now takes them after 6, about 2 to 3 minutes a sample on a loaded machine.
+- The fault on harmonic_rejection_14 reran the 36 samples with `-j 2`, because signoff gives each of the macro's three faults two cores, so it would have taken about 54 minutes. It now runs with `signoff run --release` only (the pending list says why).
+- The match bench ran its three tones one after another, and it is dispatched late, after the rows of the specification that come before it. It now runs them side by side, and model_agreement runs its conversion bench beside its clock-path run.
+
+signoff dispatches the runs in the order of the specification's rows, so the wake-up bench's three whole-macro runs start after the conversion, phase, mismatch and ripple runs and set the end of the spec check. The longest of them took 35 minutes of CPU.

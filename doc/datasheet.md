@@ -33,7 +33,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -40 to 85 °C |
 | LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.4 GHz, so f_LO up to about 0.73 GHz |
-| LO available power, 50 Ω source, lo_in unterminated | 0 to +6 dBm; at f_LO 0.7 GHz the clock works from −8 to +6 dBm at tt, −12 to +6 dBm at fast and 0 to +6 dBm at slow (section LO power range) |
+| LO available power, 50 Ω source, lo_in unterminated | 0 to +6 dBm; at f_LO 0.7 GHz the clock worked from −8 to +6 dBm at tt, −12 to +6 dBm at fast and 0 to +6 dBm at slow with the earlier ring gate, not run again since (section LO power range) |
 | RF input | 15 f_LO + IF, 9 to 12 GHz |
 | Baseband | 1 to 100 MHz |
 | Load on out_p and out_n | 0.3 pF to vss each, 20 kΩ differential |
@@ -44,13 +44,13 @@ Apply vdd with pd high. While pd is high, the clock is stopped, every switch is 
 
 The ibias reference may be off while pd is high. It must be settled within 10 ns after pd falls, because the sequencer turns the tails on two seq_clk cycles after the release.
 
-After pd falls, the squarer starts and the prescaler gives seq_clk = clk/8. The sequencer raises bias_en at the second seq_clk edge, counts 16 settling cycles and then releases the ring counter and raises ready at the 18th edge, about 46 ns after pd at f_LO 0.7 GHz by the plan's timeline. The output is within 0.01 dB of its settled amplitude 100 ns after pd falls (wakeup row below).
+After pd falls, the squarer starts and the prescaler gives seq_clk = clk/8. The sequencer raises bias_en at the second seq_clk edge, counts 16 settling cycles and then releases the ring counter and raises ready at the 18th edge, about 36 ns after pd at f_LO 0.7 GHz (the wake-up curve below). The output is within 0.01 dB of its settled amplitude 100 ns after pd falls (wakeup row below).
 
 Assert pd whenever the LO is retuned or interrupted. The ring counter is a plain shift without self-correction, so a runt clock pulse can leave it with two tokens or none, and only a pd cycle restores one token.
 
 The output needs the next-stage load above. A lighter load raises the gain. The macro's own load has a second pole above the band, and its differential bandwidth is at least 131 MHz at every corner.
 
-The RF input must be filtered ahead of the macro against tones at 3 f_LO + IF and 9 f_LO + IF (2.1 and 6.3 GHz at f_LO 0.7 GHz). The paths pass those harmonics with more gain than the wanted 15th (model, below), and only the match attenuates them.
+The RF input must be filtered ahead of the macro against tones at 3 f_LO + IF and 9 f_LO + IF (2.1 and 6.3 GHz at f_LO 0.7 GHz). The paths pass those harmonics with up to 12.8 dB and 4.3 dB more gain than the wanted 15th over the band and the corners (model with the plan's first-cut parameters, `make model-rejection`, document "Real-number model", section "Rejection over the band"). To keep such a tone 25 dB below a wanted tone of the same power, as the image row asks of the 14th, the match and your filter together must attenuate it by at least 38 dB at 3 f_LO and 30 dB at 9 f_LO, relative to the band. The match's own attenuation there is not modelled.
 
 ## LO input
 
@@ -97,7 +97,7 @@ At the band edges, with −6 and +6 dBm:
 | 0.8 GHz, 4.8 GHz | −6 dBm | divides, clk peak 91 % of vdd, high 39 % | clk held low | divides |
 | 0.8 GHz, 4.8 GHz | +6 dBm | divides | fails, as at every LO level | divides |
 
-At f_LO 0.7 GHz the clock therefore works from −8 to +6 dBm at tt, from −12 to +6 dBm at fast and from 0 to +6 dBm at slow. Below 0 dBm the squarer's gain at slow is too low for a full-swing clk, so give the LO at least 0 dBm available. At slow the ring does not reach 4.8 GHz at any level. A ring that lost its token gives a dead output while ready stays high, so pd must be cycled after any LO fault, as for a retuned LO.
+These runs were made with the ring gate's earlier first stage, whose ratio set the ring clock's high time. Since commit 2315ec0 that stage is AC-coupled and biased from its own output, so the ring clock's high time no longer follows the squarer's, and the table has not been run again on it. At f_LO 0.7 GHz the clock therefore worked from −8 to +6 dBm at tt, from −12 to +6 dBm at fast and from 0 to +6 dBm at slow. Below 0 dBm the squarer's gain at slow is too low for a full-swing clk, so give the LO at least 0 dBm available. At slow the ring does not reach 4.8 GHz at any level. A ring that lost its token gives a dead output while ready stays high, so pd must be cycled after any LO fault, as for a retuned LO.
 
 The tt and fast columns and the band-edge table come from `make lo-power` on commit 594f40f. The slow column at f_LO 0.7 GHz comes from single runs of the same testbench on commit 111db60 (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N` for N from −1 to +6), after the ring gate was retrimmed: on commit 594f40f the slow corner had divided only at 0 and +6 dBm (note "Ring clock high time follows the LO level at the slow corner").
 
@@ -126,41 +126,42 @@ The figures come from benches/blocks/ibias_compliance.spice, which holds the bia
 
 ## Results
 
-The circuit is simulated as transistors at the three corners of the specification: tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, high R and C) and fast (ff, 1.32 V, 85 °C, low R and C). The core (switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only) with every other block from its schematic. That view is the column "extracted core". The column "schematic" is the same bench with the core from its schematic. The column "model" is the real-number model (doc/model.md) with parameters from block runs at the same corner.
+The circuit is simulated as transistors at the three corners of the specification: tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, high R and C) and fast (ff, 1.32 V, 85 °C, low R and C). The core (switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only) with every other block from its schematic. That view is the column "extracted core". The column "model" is the real-number model (document "Real-number model") with parameters from block runs of the same view at the same corner. No bench of this run simulates the core from its schematic.
 
-Unless a row says otherwise, the figures come from the CI run on a clean clone of commit b001527. Its circuit has not changed since commit cb47057, and the transistor figures of the CI runs of both commits are the same.
+Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 8187e5f.
 
-| Figure | Limit | Corner | Extracted core | Schematic | Model |
-|---|---|---|---|---|---|
-| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.49 dB | 10.31 dB (1) | 8.71 dB (2) |
-| Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.15 / 6.83 dB | | |
-| | | slow | 6.38 / 3.77 dB | | |
-| | | fast | 10.40 / 7.21 dB | | |
-| Conversion gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | tt | 9.51 / 8.49 / 7.03 dB | | |
-| Active power | at most 15 mW | tt | 10.19 mW | | |
-| Power-down current | at most 2 µA | fast | 1.57 µA | | |
-| Phase gap at 0.3 vdd | at least 0 ps | tt / slow / fast | 13.1 / 44.6 / 12.2 ps | | |
-| Supply-ripple rejection, 20 mV pp at 100 MHz | at least 30 dB | tt / slow / fast | 36.4 / 32.8 / 36.6 dB | | |
-| Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0046 / 0.0018 / 0.0055 dB | | |
-| Squarer loop phase margin | at least 45° | tt / slow / fast | 80.7 / 90.2 / 86.1° | | |
-| Baseband bandwidth, -3 dB | at least 100 MHz | tt / slow / fast | 151 / 131 / 179 MHz | | |
-| Model agreement | at most 1 dB | tt / slow / fast | | | 0.21 / 3.41 / 0.10 dB (3) |
-| Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | | 18.1 to 40.5 / 3.9 to 24.3 / 23.2 to 38.4 dB (4) |
-| Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -22.2 dB / missed / -19.5 dB (5) | | |
-| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | | 16.29 / 15.76 / 16.23 dB (6) |
-| Input 1 dB compression | none | tt | | | -7.71 dBm (7) |
+| Figure | Limit | Corner | Extracted core | Model |
+|---|---|---|---|---|
+| Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.86 dB | 8.82 dB (1) |
+| Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.49 / 7.20 dB | |
+| | | slow | 7.40 / 4.60 dB | 10.22 dB at -40 °C (1) |
+| | | fast | 10.57 / 7.40 dB | 7.54 dB at 85 °C (1) |
+| Conversion gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | tt | 9.72 / 8.86 / 7.38 dB | |
+| Active power | at most 15 mW | tt | 13.53 mW | |
+| Power-down current | at most 2 µA | fast | 1.77 µA | |
+| Phase gap at 0.3 vdd | at least 0 ps | tt / slow / fast | 21.7 / 44.2 / 18.6 ps | |
+| Phase time above 0.9 vdd | at least 50 ps (project row) | tt / slow / fast | 133.7 / 79.5 / 153.7 ps | |
+| Supply-ripple rejection, 20 mV pp at 100 MHz | at least 30 dB | tt / slow / fast | 34.3 / 29.7 / 33.9 dB | |
+| Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0020 / 0.0027 / 0.0037 dB | |
+| Squarer loop phase margin | at least 45° | tt / slow / fast | 80.7 / 90.2 / 86.1° | |
+| Baseband bandwidth, -3 dB | at least 100 MHz | tt / slow / fast | 151 / 131 / 179 MHz | |
+| Model agreement | at most 1 dB | tt / slow / fast | | 0.04 / 2.82 / 0.13 dB (1) |
+| Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | 41.2 to 58.5 / 35.5 to 57.9 / 42.8 to 60.3 dB (2) |
+| Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -20.2 / no band figure / -20.5 dB (3) | -22.7 / -10.7 / -15.6 dB (1) |
+| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | 16.56 / 17.61 / 16.38 dB (4) |
+| Input 1 dB compression | none | tt | | -7.71 dBm (5) |
 
-1. The conversion deck at tt through scripts/blocksim.tcl, which takes every cell from its schematic, with the path nodes saved as well, on commit 55587a7 (the same circuit).
-2. model_agreement at tt, `signoff sim` on commit 5e55da1 (the same circuit): the model's gain from its own port voltage, which it puts at 3.267 mV where the transistors give 3.208 mV.
-3. The model's gain from its own port voltage against the conversion bench's gain_db, `signoff sim` of model_agreement at each corner on commit 5e55da1. The slow corner misses the limit (note "Model agreement at the slow corner").
-4. model_mismatch with the model's time-domain form under each sample's edges, capacitors and transconductors. 7 samples at tt, 12 at slow and 3 at fast are below 25 dB, because the falling-edge timing sigma of the phases is about 3 ps at tt against the 0.85 ps that the row needs (doc/mismatch.md).
-5. Bench match (doc/input-match.md). At slow, S11 is -10.8 dB at 9.03 GHz and -7.8 dB at 10.535 GHz, and at 12.04 GHz the clock does not divide.
-6. Bench noise with block-run parameters. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.
-7. `make model-compression` with the plan's first-cut parameters, commit 1d774a2 (doc/model.md). Only the transconductors compress in the model.
+1. model_agreement: the model's gain from its own port voltage, with parameters from block runs and the clock path at each corner, against the conversion bench's gain. The model's S11 is the worst of the three band points. The slow corner misses the limit. Its phases are high for only about 11 % of the LO period, and the model reads them about 2.8 dB high.
+2. model_mismatch with the model's time-domain form under each sample's edges, capacitors, switch resistances and transconductors.
+3. Bench match (document "Input match"). At slow, S11 is -11.1 dB at 9 GHz and -8.5 dB at 10.5 GHz, and at 12 GHz the clock does not divide, so there is no figure.
+4. Bench noise with block-run parameters. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.
+5. `make model-compression` with the plan's first-cut parameters, commit 1d774a2 (document "Real-number model"). Only the transconductors compress in the model.
 
-The drawn core alone passes its own checks (`signoff run signoff/hf_core.toml`, the same CI run): KLayout DRC clean, netgen LVS matched, 8685.5 µm², and a passive conversion of -2.38, -3.39 and -1.55 dB at tt, slow and fast from phase sources.
+The drawn core alone passes its own checks (`signoff run signoff/hf_core.toml`, the same CI run): KLayout DRC clean, netgen LVS matched, and a passive conversion of -2.66, -3.09, -1.91 dB at tt, slow and fast from phase sources.
 
 ## Curves
+
+The curves come from make targets that were run on the earlier clock path, before the shared sampling edges (doc/data holds their data with the commits that made them), and have not been run again since. The results table above gives the figures of the present circuit.
 
 Conversion gain over the band at each corner, extracted core (`make band-corners`, doc/data/band.csv):
 
@@ -190,7 +191,7 @@ The drawn core (`make layout-png`, doc/layout.md):
 
 These figures are open and stand in the pending list with their reasons:
 
-- The image rejection at 14 f_LO + IF is below 25 dB in many mismatch samples, and in every sample at the slow corner, because the falling-edge timing of the six phases spreads by about 3 ps (sigma) at tt and 6 ps at slow.
-- The model reads 3.4 dB above the transistors at the slow corner.
-- At the slow corner the clock divides up to 4.4 GHz, so f_LO above about 0.73 GHz does not work there, and S11 reaches -7.8 dB at 10.5 GHz.
-- The noise figure estimate is 16.3 dB at tt and 16.2 dB at fast, against a 16 dB aim.
+- At the slow corner the supply-ripple rejection is 29.7 dB against 30 dB, and the model reads about 2.8 dB above the transistors.
+- At the slow corner the clock divides up to 4.4 GHz, so f_LO above about 0.73 GHz does not work there, and S11 misses -10 dB at 10.5 GHz.
+- The noise figure estimate is above the 16 dB aim at every corner.
+- The first ring clock pulse after the gate opens is 70 to 99 ps long at the slow corner against about 120 ps at tt, so the start at slow has the least margin (note "Ring clock duty under mismatch at the slow corner").

@@ -121,3 +121,19 @@ The CI run on a clean clone of commit cb47057 (three-stage phase driver, new rin
 
 The row figures at tt (sigma of the 12 pair contrasts) are 2.25 ps for phase_skew, 0.286 % for phase_duty, 0.241 % for capacitor_mismatch and 0.621 % for transconductor_mismatch. The budget of finding R2 (0.85 ps) is missed at every corner, and the phase driver now takes most of it (note "Falling-edge timing over the budget of finding R2").
 
+
+## On the shared sampling edges
+
+The CI run on a clean clone of commit 8187e5f is the first on the shared sampling edges with the self-biased ring gate. Each sample prints the pair contrast (skew_ps), the difference of the falling edges of phase n and phase n+3 less half the LO period, which is all the timing that reaches the image, with the share of each stage on the path: the divide-by-3 flip-flop (ff_ps), the edge driver (driver_ps) and the last stage (last_ps). The flip-flop and the edge driver are common to the pair, so their shares are small by construction. Over the 12 samples of each corner:
+
+| Corner | Pair contrast, sigma | Flip-flop, rms | Edge driver, rms | Last stage, rms | Duty, sigma | hr14_db | hr13_db | hr17_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 ps | 0.006 ps | 0.070 ps | 0.17 ps | 0.028 % | 41.2 to 58.5 dB | 12.1 to 28.1 dB | 12.1 to 27.9 dB |
+| slow | 0.25 ps | 0.011 ps | 0.12 ps | 0.28 ps | 0.044 % | 35.5 to 57.9 dB | 10.4 to 22.4 dB | 12.6 to 22.2 dB |
+| fast | 0.12 ps | 0.003 ps | 0.056 ps | 0.13 ps | 0.024 % | 42.8 to 60.3 dB | 13.6 to 33.4 dB | 13.4 to 35.5 dB |
+
+The budget of finding R2 (0.85 ps) holds at every corner, and harmonic_rejection_14 holds in all 36 samples. The timing between pairs, which sets the tones at 13 and 17 f_LO + IF, is not shared, so those tones stay 10 to 35 dB down. No row judges them.
+
+With the ring gate's earlier ratioed first stage (CI run of commit 9d98c54), two slow samples gave no figure and one gave 21.3 dB, because the ring clock's high time spread from 40 to 80 % under mismatch (note "Ring clock duty under mismatch at the slow corner").
+
+The bench takes its edges 6 LO periods after the release (about 14 ns in) since commit 9d98c54, rather than 12, to keep CI inside its time. In the slow samples of commit c60a151, read from the same waveforms, the pair contrast 14 ns in was within 0.07 ps of that 20 ns in, and 11.6 ns in it was up to 0.5 ps off.

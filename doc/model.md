@@ -159,15 +159,15 @@ model_agreement prints the Thevenin at sw that the model takes at the RF (zth_re
 | model_s11_9g_db, model_s11_10g5_db, model_s11_12g_db, model_s11_db | the time-domain form's S11 at the match bench's three tones, each with the model moved to that tone's f_LO (+flo), and the worst |
 | gain_error_db | \|model_gain_db − transistor_gain_db\|, the row model_agreement |
 
-The figures below come from `signoff sim -j 1 signoff/hamlet_fold.toml model_agreement --corner C --out build/signoff/ma2-C` on commit 5e55da1, the circuit of commit b001527 with the extracted core.
+The figures below come from the CI run on a clean clone of commit 8187e5f, on the shared sampling edges with the extracted core.
 
-| Corner | Model, time-domain form | Model, ideal edges | Transistors | gain_error_db | Port voltage, model / transistors | From half the EMF, model / transistors |
-|---|---|---|---|---|---|---|
-| tt | 8.71 dB | 9.22 dB | 8.49 dB | 0.21 | 3.267 / 3.208 mV | 8.99 / 8.62 dB |
-| slow | 9.78 dB | 11.04 dB | 6.38 dB | 3.41 | 3.657 / 3.676 mV | 11.05 / 7.68 dB |
-| fast | 7.31 dB | 7.84 dB | 7.21 dB | 0.10 | 3.414 / 3.324 mV | 7.97 / 7.64 dB |
+| Corner | Model, time-domain form | Model, ideal edges | Transistors | gain_error_db | From half the EMF, model / transistors |
+|---|---|---|---|---|---|
+| tt | 8.82 dB | 9.02 dB | 8.86 dB | 0.04 | 9.08 / 8.86 dB |
+| slow | 10.22 dB | 9.23 dB | 7.40 dB | 2.82 | 11.34 / 8.39 dB |
+| fast | 7.54 dB | 7.77 dB | 7.40 dB | 0.13 | 8.22 / 7.77 dB |
 
-The slow corner misses the 1 dB limit. The note "Model agreement at the slow corner" and doc/attempts/model-agreement-slow.md give the analysis and the three attempts, made on the earlier comparison from half the EMF (3.36 dB at slow in the CI run of commit b001527). The model's own port voltage follows the transistors' at slow too, so the miss is in the output, not at the port.
+The slow corner misses the 1 dB limit. At slow the phases are high for only 11 % of the LO period and above 0.9 vdd for 5.5 % in the clock-path run, so most of each window passes with the switch below its full gate. The model's trapezoid gate and linear switch law read such a pulse about 2.8 dB high, and the cause on this clock path has not been analysed further. The note "Model agreement at the slow corner" and the attempts "Model agreement at the slow corner: attempts" give the analysis and three attempts on the earlier clock path (3.36 dB at slow in the CI run of commit b001527). On the earlier clock path the model's own port voltage followed the transistors' at slow, so the miss was in the output, not at the port.
 
 The model's S11 is the time-domain form's, with each gate's edges as measured at 0.7 GHz and each window moved to the tone's f_LO. Beside it are the match bench's figures from the runs of commit ed9fabe (doc/input-match.md), the same circuit. `signoff sim -j 1 signoff/hamlet_fold.toml match --corner tt` on commit 633c8be gave the same three figures at tt.
 

@@ -2,22 +2,20 @@
 
 The macro is signed off by `signoff run` on two configurations. signoff/hamlet_fold.toml holds every row of the specification and the project's own rows, and signoff/hf_core.toml holds the drawn core alone. In the macro's configuration every bench simulates the extracted core (capacitance only) with every other block from its schematic, so signoff labels the figures "schematic" because most leaf cells have no layout. The model rows come from the real-number model (doc/model.md) with parameters from block runs of that same view, and the sequencer rows from the RTL in Icarus and the kit's stock flow.
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table and the figures below come from the CI run on a clean clone of commit b001527, unless a section names another run. The transistor figures of that run are the same to the last digit as those of the CI runs of commits cb47057 and 43d9f94, because the circuit did not change between cb47057 and b001527. That circuit timed each phase through its own ring flip-flop, three-stage phase driver and last buffer, before the shared sampling edges.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table and the figures below come from the CI run on a clean clone of commit 8187e5f, unless a section names another run. That run has the shared sampling edges, in which a divide-by-3 ring and one edge driver time both phases of a pair and the core's NOR last stage is the only device of a phase's own on its sampling edge, and the ring gate whose first stage is self-biased.
 
 ## Drawn core and planted faults
 
-The drawn core alone (`signoff run signoff/hf_core.toml`, the same CI run) ends SIGNOFF PASS. KLayout's DRC is clean, netgen's LVS matches, the core takes 8685.5 um2, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.38, -3.39 and -1.55 dB at tt, slow and fast. doc/layout.md describes the core.
-
-Three of the four planted faults were caught in the same run:
+The drawn core alone (`signoff run signoff/hf_core.toml`, the same CI run) ends SIGNOFF PASS. KLayout's DRC is clean, netgen's LVS matches, and its own row core_conversion (passive conversion of the extracted core from phase sources, at least -6 dB) reads -2.66, -3.09, -1.91 dB at tt, slow and fast. doc/layout.md describes the core.
 
 | Fault | Caught by |
 |---|---|
 | one prescaler stage without its power-down reset | powerdown_current |
 | a shortened capacitor strap in the layout script | LVS of the drawn core |
 | bias_en decoded from armed alone | sequencer_bench |
-| path 1's last buffer at half width | nothing, see below |
+| one fall NMOS half of path 1's last stage at half width | judged with --release only, see below |
 
-The last fault moves path 1's falling edge 6.6 to 12.2 ps late at tt and pushes 8 samples at tt and 11 at fast below 25 dB, against 7 and 3 without it. harmonic_rejection_14 fails without the fault too, so signoff counts it as catching nothing, and it stands in the pending list.
+The last fault runs only with `signoff run --release`. signoff gives each fault of the macro's configuration two cores, and the fault's 36 mismatch runs would add about 54 minutes to CI. With the self-biased ring gate the row does not catch it at tt: `signoff sim signoff/hamlet_fold.toml model_mismatch --corner tt --samples 12` on a copy of commit 2315ec0 with the patch applied gave 26.4 to 29.8 dB, with path 1's pair contrast at -1.3 to -1.9 ps. Slow and fast were not run with it. The pending list holds both facts.
 
 ## Conversion gain per corner
 
@@ -25,13 +23,15 @@ The gain per corner at f_LO 0.7 GHz (finding R7 of the design review) comes from
 
 | Corner, temperature | Port voltage | IF output | Gain | Active power |
 |---|---|---|---|---|
-| tt, -40 C | 3.18 mV | 10.22 mV | 10.15 dB | 10.22 mW |
-| tt, 27 C | 3.21 mV | 8.53 mV | 8.49 dB | 10.19 mW |
-| tt, 85 C | 3.25 mV | 7.13 mV | 6.83 dB | 10.20 mW |
-| slow, -40 C | 3.68 mV | 7.66 mV | 6.38 dB | 7.47 mW |
-| slow, 85 C | 3.70 mV | 5.70 mV | 3.77 dB | 7.45 mW |
-| fast, -40 C | 3.33 mV | 11.04 mV | 10.40 dB | 12.91 mW |
-| fast, 85 C | 3.32 mV | 7.62 mV | 7.21 dB | 13.04 mW |
+| tt, -40 C | 3.13 mV | 10.48 mV | 10.49 dB | 13.57 mW |
+| tt, 27 C | 3.16 mV | 8.78 mV | 8.86 dB | 13.53 mW |
+| tt, 85 C | 3.21 mV | 7.35 mV | 7.20 dB | 13.56 mW |
+| slow, -40 C | 3.55 mV | 8.31 mV | 7.40 dB | 9.76 mW |
+| slow, 85 C | 3.62 mV | 6.16 mV | 4.60 dB | 9.74 mW |
+| fast, -40 C | 3.31 mV | 11.17 mV | 10.57 dB | 17.33 mW |
+| fast, 85 C | 3.30 mV | 7.74 mV | 7.40 dB | 17.51 mW |
+
+The row active_power judges tt only. The fast corner draws 17.5 mW, because the ring gate and the edge drivers switch their whole gate capacitance at 1.32 V.
 
 Block runs of the signal path with bench phase sources split the gain into its passive part, from the port voltage to the IF sum of the three path differences, and the transconductors' part, from that sum to the output. The testbench is benches/blocks/signal_path.spice, with ideal phases of T_LO/6 less 35 ps and 15 ps edges, so it has no clock path. The runs were made on 2026-12-20 on the circuit of commit 3b41a44, before the core was drawn and its last buffers resized, and were read with the project's single-bin DFT over the last IF period. The transconductors and the load have not changed since.
 
@@ -43,11 +43,11 @@ Block runs of the signal path with bench phase sources split the gain into its p
 | fast, 85 C | 9.65 dB | 0.869 (-1.22 dB) | 8.43 dB |
 | fast, -40 C | 10.48 dB | 1.112 (0.92 dB) | 11.40 dB |
 
-The slow corner at 85 C has the narrowest margin of the row (0.77 dB). The sampling edge sets it there, because the switch's falling edge follows the rise of phb, and the drawn core puts about 17 fF of wire on each phase and 12 fF on each phase input. The phase driver of that circuit had a 16u PMOS for that edge behind two inverters, and the last buffer's pull-down was 8u (note "Conversion gain at the slow corner: the sampling edge, not the gap", and doc/attempts/conversion-gain-slow-hot.md). The plan's design target of 4.5 dB at every corner is not reached there.
+On the shared sampling edges the slow corner at 85 C has the narrowest margin of the row (1.60 dB, against 0.77 dB on the earlier clock path), and the plan's design target of 4.5 dB at every corner is met there with 4.60 dB.
 
 ## Band at every corner
 
-CI judges the band at tt only (band_gain). `make band-corners` ran the conversion bench on the drawn core at each corner and f_LO 0.6 to 0.8 GHz, in runs started on commits ed9fabe and 230ec69 (the same circuit), and wrote doc/data/band.csv. The datasheet plots it.
+CI judges the band at tt only (band_gain), where the CI run gives 9.72, 8.86 and 7.38 dB at f_LO 0.6, 0.7 and 0.8 GHz. `make band-corners` ran the conversion bench on the drawn core at each corner and f_LO 0.6 to 0.8 GHz, in runs started on commits ed9fabe and 230ec69, and wrote doc/data/band.csv, which the datasheet plots. Those runs had the earlier clock path and have not been repeated on the shared sampling edges.
 
 | Corner | 0.6 GHz | 0.65 GHz | 0.7 GHz | 0.75 GHz | 0.8 GHz |
 |---|---|---|---|---|---|
@@ -83,4 +83,4 @@ The other results have documents of their own:
 | Input match | doc/input-match.md | S11 at the three band points |
 | Simulation cost | doc/cpu.md | CPU per timepoint, per bench and the wall time of every CI run |
 
-Under the mismatch of the CI run above, the model puts the image at 14 f_LO + IF 19.6 to 23.6 dB below the wanted tone in the first three samples at tt. The falling-edge budget of finding R2 (0.85 ps) is missed at every corner, and the phase driver's three stages take most of it, because the kit draws a 2 nm length offset for every instance whatever its width. The miss stands in the pending list with harmonic_rejection_14, the row that judges it.
+Under the mismatch of the CI run above, the pair contrast of the falling edges, which alone reaches the image at 14 f_LO + IF, has a sigma of 0.15, 0.25 and 0.12 ps at tt, slow and fast, inside the 0.85 ps budget of finding R2, and harmonic_rejection_14 holds in all 36 samples (41.2 to 58.5 dB at tt, 35.5 to 57.9 dB at slow, 42.8 to 60.3 dB at fast). doc/mismatch.md gives each stage's share. Before the ring gate's first stage was self-biased, two slow samples gave no figure and one gave 21.3 dB (note "Ring clock duty under mismatch at the slow corner").

@@ -33,3 +33,7 @@ Re-centre the ring clock's high time at slow near 45 to 50 % with the nine flip-
 ## Fix
 
 The ring gate's first stage now has a 31u PMOS against its 14u NMOS (doc/notes/ring-gate-with-the-divide-by-3-flip-flops.md), which centres clk_ring at about 48 % of the period at slow and 52 % at slow_hot once the squarer has settled at 0 dBm. With it, and with the edge drivers and steering latches of commit 111db60, the same testbench at slow and f_LO 0.7 GHz divides at 0, +1, +2, +3, +4, +5 and +6 dBm of available LO, and still fails at -1 dBm, where clk is not full swing (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N`, scratch copies of commit 111db60). At the slow corner you must therefore give the LO input at least 0 dBm.
+
+## Since
+
+The ring gate's first stage is now AC-coupled from clk and biased from its own output (commit 2315ec0), so the ring clock's high time no longer follows the squarer's. With the ring released 36 ns after pd, the same testbench at slow divides at 0, +3 and +6 dBm of available LO with clk_ring high for 50.5 to 51.8 % (note "Ring clock duty under mismatch at the slow corner"). The other levels and corners were not run again.
