@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - The divide-by-3 ring puts 36 um more clocked gate on clk_ring, and the ring at ss, 1.08 V and 85 C divided at 4.2 GHz and failed at 4.4 GHz.
      - serious
      - The three flip-flops were added first with a 5 fF load each, and the ring gate's second stage and driver were scaled for them. Under mismatch at slow the ratioed gate then turned the squarer's spread of clk high time (43 to 54 %) into 40 to 80 % at clk_ring, and the ring lost its token in two samples. The gate's first stage now takes clk through a 216 fF capacitor and is biased from its own output, so clk_ring holds near half the period whatever the clk high time, and its later stages have equal edges (note "Ring clock duty under mismatch at the slow corner").
-     - make clock-sweep from the real squarer with the added flip-flops (document "Clock path", section "Clock load of the divide-by-3 ring") divided at 4.4 GHz at slow and at ss, 1.08 V, 85 C. With the self-biased gate the same testbench divides at 4.4 GHz at slow and slow_hot, with clk_ring high for 51.7 and 51.9 % (`tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=7.33e8` on commit b71d888), and the rows at slow run in CI: harmonic_rejection_14 gives a figure in every sample there. The whole sweep has not been run on this gate.
+     - make clock-sweep from the real squarer with the added flip-flops (document "Clock path", section "Clock load of the divide-by-3 ring") divided at 4.4 GHz at slow and at ss, 1.08 V, 85 C. With the self-biased gate the same testbench divides at 4.4 GHz at slow and slow_hot, with clk_ring high for 51.7 and 51.9 % (`tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=7.33e8` on commit b71d888), and the rows at slow run in CI: harmonic_rejection_14 gives a figure in every sample there. The sweep of the slow corners on commit 6818e3c divides at 4.4 GHz and fails from 4.62 GHz at slow, slow_hot and slow_bcs. The other corners were not swept again on this gate.
    * - G2
      - The change adds 60 to 110 MOS to the analog top, 18 to 32 % more per timepoint, and CI was projected at 52 to 60 minutes.
      - moderate

@@ -52,7 +52,15 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 | fast_cold | ff, 1.32 V, -40 C, bcs | 6.0 GHz | none run |
 | slow_bcs | ss, 1.08 V, -40 C, bcs | 4.2 GHz | 4.4 GHz |
 
-The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow divides at 4.4 GHz, and slow_hot and slow_bcs divide at the rows' 4.2 GHz with no margin. Section "Clock load of the divide-by-3 ring" showed 4.4 GHz at slow_hot before the ring gate's first stage went from 26u to 31u and the edge drivers and steering latches were resized, so slow_hot lost that step on the way. Since commit 2315ec0 the gate's first stage is self-biased, so that clk_ring holds near half the period whatever the clk high time. The sweep has not been run again on it. Single runs of the same testbench at 4.4 GHz divide at slow and at slow_hot, with clk_ring high for 51.7 and 51.9 % (note "Ring clock duty under mismatch at the slow corner"). The 4.62 GHz at slow stays unshown and stands in the pending list (clock_margin_slow).
+The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow divides at 4.4 GHz, and slow_hot and slow_bcs divide at the rows' 4.2 GHz with no margin. Section "Clock load of the divide-by-3 ring" showed 4.4 GHz at slow_hot before the ring gate's first stage went from 26u to 31u and the edge drivers and steering latches were resized, so slow_hot lost that step on the way. Since commit 2315ec0 the gate's first stage is self-biased, so that clk_ring holds near half the period whatever the clk high time. `tclsh scripts/sweep.tcl frequency -jobs 3 -corners "slow slow_hot slow_bcs"` on commit 6818e3c (the circuit of commit 8187e5f) gave the slow corners with it:
+
+| Corner | Divides up to | Fails from |
+|---|---|---|
+| slow | 4.4 GHz | 4.62 GHz |
+| slow_hot | 4.4 GHz | 4.62 GHz |
+| slow_bcs | 4.4 GHz | 4.62 GHz |
+
+So the ring divides at 4.4 GHz at slow and at ss, 1.08 V, 85 C again, as the divide-by-3 ring's clock load required, and slow_bcs gained a step. The other seven corners were not run again on this gate. The 4.62 GHz at slow stays unmet and stands in the pending list (clock_margin_slow).
 
 The sweep before the shared sampling edges, on commit 6c46247, divided up to 4.62 GHz at slow, 4.4 GHz at slow_hot and slow_bcs, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at every other corner.
 

@@ -15,7 +15,7 @@ The drawn core alone (`signoff run signoff/hf_core.toml`, the same CI run) ends 
 | bias_en decoded from armed alone | sequencer_bench |
 | one fall NMOS half of path 1's last stage at half width | judged with --release only, see below |
 
-The last fault runs only with `signoff run --release`. signoff gives each fault of the macro's configuration two cores, and the fault's 36 mismatch runs would add about 54 minutes to CI. With the self-biased ring gate the row does not catch it at tt: `signoff sim signoff/hamlet_fold.toml model_mismatch --corner tt --samples 12` on a copy of commit 2315ec0 with the patch applied gave 26.4 to 29.8 dB, with path 1's pair contrast at -1.3 to -1.9 ps. Slow and fast were not run with it. The pending list holds both facts.
+The last fault runs only with `signoff run --release`. signoff gives each fault of the macro's configuration two cores, and the fault's 36 mismatch runs would add about 54 minutes to CI. On a copy of commit 2315ec0 with the patch applied, `signoff sim signoff/hamlet_fold.toml model_mismatch --samples 12` gave 26.4 to 29.8 dB at tt, with path 1's pair contrast at -1.3 to -1.9 ps, and 24.5 to 29.7 dB at slow, with -2.2 to -3.1 ps. The row therefore catches the fault at slow, in one sample and by 0.5 dB. Fast was not run with it.
 
 ## Conversion gain per corner
 
