@@ -6,8 +6,8 @@ Clock path, path capacitors and transconductors under one mismatch sample
 * Counter released at 3 ns, edges taken over the last two of eight LO periods
 * At the slow corner the squarer reaches full swing only about 3.5 ns after power-down ends,
 * and its high time drifts for several nanoseconds more. The edges are taken about 14 ns in,
-* to keep the 36 samples and the fault's rerun of them inside the CI time. In the slow samples'
-* waveforms of a 20 ns run, the pair contrast at 14 ns was within 0.07 ps of that at 20 ns.
+* to keep the 36 samples inside the CI time. In the slow samples' waveforms of a 20 ns run,
+* the pair contrast at 14 ns was within 0.07 ps of that at 20 ns.
 .param flo=7e8
 .param trelease=3n settle=6 periods=2
 .param icharge=100u
