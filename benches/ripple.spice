@@ -3,15 +3,20 @@ Supply ripple at the output
 .include ../spice/hf_clockgen.spice
 .include stimulus.spice
 
-* 20 mV pp square ripple at 100 MHz with 200 ps edges, on or off by the parameter ripple
-* The supply is the same in both runs until tstart, so the counter starts on the same clk edge in both.
+* 20 mV pp square ripple at 100 MHz with 200 ps edges, on or off by the parameter ripple, centred
+* on the corner's supply: from tstart it swings from vdd + 10 mV to vdd - 10 mV and back, so it falls
+* twice through the window. The supply is the same in both runs until tstart, so the counter starts
+* on the same clk edge in both.
 .param flo=7e8
 .param ripple=0
 .param trelease=3n tstart=15n tstop=35n
 .csparam tstop=tstop
 .csparam tstart=tstart
+.csparam vdd=vdd
+.csparam flo=flo
 
-vdd vdd 0 pulse({vdd} {vdd + 0.02*ripple} {tstart} 200p 200p 4.8n 10n)
+vdd vdd vcentre pulse({vdd} {vdd + 0.02*ripple} {tstart} 200p 200p 4.8n 10n)
+vcentre vcentre 0 pwl(0 0 {tstart} 0 {tstart + 200p} {-0.01*ripple})
 xpd pd vdd pd_release
 xbias_en bias_en vdd 0 sg13g2_tiehi
 xpre_en pre_en vdd 0 sg13g2_tielo
@@ -48,7 +53,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(out_p) v(out_n)
+save v(out_p) v(out_n) v(xdut.xclockgen.clk_ring)
++ v(xdut.xclockgen.q1) v(xdut.xclockgen.q2) v(xdut.xclockgen.q3) v(xdut.xclockgen.q4) v(xdut.xclockgen.q5) v(xdut.xclockgen.q6)
++ v(xdut.xclockgen.w1) v(xdut.xclockgen.w2) v(xdut.xclockgen.w3)
 
 * Run without ripple, then with it
 tran 2p $&tstop 0 5p
@@ -58,10 +65,16 @@ wrdata quiet.txt vout
 alterparam ripple=1
 reset
 tran 2p $&tstop 0 5p
+* The two rings' states in the rippled run, for the one-token check
+wrdata rings.txt v(xdut.xclockgen.clk_ring) v(xdut.xclockgen.q1) v(xdut.xclockgen.q2) v(xdut.xclockgen.q3)
++ v(xdut.xclockgen.q4) v(xdut.xclockgen.q5) v(xdut.xclockgen.q6)
++ v(xdut.xclockgen.w1) v(xdut.xclockgen.w2) v(xdut.xclockgen.w3)
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata rippled.txt vout
 echo "tstart $&tstart" > params.txt
+echo "vdd $&vdd" >> params.txt
+echo "flo $&flo" >> params.txt
 rusage time
 .endc
 .end

@@ -59,12 +59,12 @@ C {lab_pin.sym} 500 260 0 0 {name=l30 lab=drv}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=hx}
 C {lab_pin.sym} 540 260 0 0 {name=l32 lab=vdd}
 T {driver for the clock pins of nine flip-flops (both rings), about 108 um of gate} 500 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MDN l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l33 lab=gclk}
 C {lab_pin.sym} 760 260 0 0 {name=l34 lab=drv}
 C {lab_pin.sym} 800 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 800 260 0 0 {name=l36 lab=vss}
-T {driver; 24u against the 72u PMOS behind its header, so gclk rises and falls alike and the first pulse after the gate opens is not cut short. At 34u gclk was high for 44 % at ss and -40 C} 760 305 0 0 0.12 0.12 {}
+T {driver; 36u against the 72u PMOS behind its header, so gclk reaches vss within the short low phase that follows a falling supply edge at ss (at 24u it stopped at 0.05 to 0.09 V and both rings lost their tokens) and is high for about 49 % at ss and 1.08 V} 760 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MCP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 0 {name=l37 lab=cx}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 lab=pd}
@@ -150,10 +150,10 @@ C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCG model=cap_cmim w=12e-6 l=12e-6 m
 C {lab_pin.sym} 1300 -30 0 0 {name=l85 lab=clk}
 C {lab_pin.sym} 1300 30 0 0 {name=l86 lab=gin}
 T {216 fF, about three times the first stage's gate, so gin swings about 0.8 V} 1280 45 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RG w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RG w=0.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l87 lab=gfb}
 C {lab_pin.sym} 1560 30 0 0 {name=l88 lab=gin}
-T {about 2.6 kohm; with the switch it settles the bias within about 2 ns of clk starting. At 10 kohm and a 2u switch the bias was still moving when the ring was released, and the ring lost its token} 1540 45 0 0 0.12 0.12 {}
+T {about 1.3 kohm; with the switch it settles the bias within about 1 ns of clk starting or of the gate opening, so the first gclk pulses after the release are not cut short by the 36u driver. At 10 kohm and a 2u switch the bias was still moving when the ring was released, and the ring lost its token} 1540 45 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MGTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l89 lab=clkn}
 C {lab_pin.sym} 1280 260 0 0 {name=l90 lab=pdb}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 in the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it. Findings F1 to F5 come from the review of the macro with its model, logic and datasheet, and G1 to G4 from the review of the change to shared sampling edges. Figures named "the CI run" below come from the CI run on a clean clone of commit 8187e5f.
+The plan was reviewed before any circuit was drawn. Each finding below keeps its failing case, its severity, the fix that was taken (or why none was) and the test or run that covers it. Findings R1 to R7 come from the review of the plan. Findings C1 to C3 come from a second reading of the plan and the specification. C1 and C3 are fixed in the wake-up bench, whose runs cover them, and C2 in the drawn core. Findings D1 to D7 come from the review of the first whole circuit, and E1 to E4 from the review of the plan's changes after it. Findings F1 to F5 come from the review of the macro with its model, logic and datasheet, G1 to G4 from the review of the change to shared sampling edges, and H1 from the ripple bench once its ripple was centred on the supply. Figures named "the CI run" below come from the CI run on a clean clone of commit 8187e5f.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - minor
      - No checker is built. The datasheet asks for pd while the LO is retuned or interrupted.
      - None, because no checker is built.
+   * - H1
+     - Ripple centred on 1.08 V at ss: a falling supply edge lengthens clk_ring's high phase, the 24u pull-down leaves a shallow low phase, and both rings lose their tokens.
+     - fatal
+     - Ring-gate pull-down 36u, bias resistor 1.3 kohm.
+     - Rows ripple_one_token and ripple_one_token_hot.

@@ -454,6 +454,61 @@ proc measure::ripple {folder} {
         [dict get $params tstart] [lindex [column $rippled time] end]]
     puts [format "ripple_uv = %.4g" [expr {1e6 * $pp}]]
     puts [format "rejection_db = %.3f" [db [expr {0.02 / $pp}]]]
+    # From 5 ns before the ripple starts: at the slow corners the ring starts about 3 ns after its release
+    lassign [ring_faults $folder/rings.txt [dict get $params vdd] [dict get $params flo] \
+        [expr {[dict get $params tstart] - 5e-9}]] edges faults
+    puts "ring_edges = $edges"
+    puts "ring_faults = $faults"
+}
+
+# Ring state just before each rising clock edge after start, as a list of strings, one character a stage
+# A stage between 40 and 60 % of vdd reads as x.
+proc measure::ring_states {table clock stages vdd {start -1}} {
+    set times [column $table time]
+    set clk [column $table $clock]
+    set columns {}
+    foreach stage $stages {
+        lappend columns [column $table $stage]
+    }
+    set states {}
+    foreach edge [crossings $times $clk [expr {$vdd / 2.0}] rise] {
+        if {$edge - 1e-12 < $start} continue
+        set state ""
+        foreach values $columns {
+            set level [value_at $times $values [expr {$edge - 1e-12}]]
+            if {$level > 0.6 * $vdd} {
+                append state 1
+            } elseif {$level < 0.4 * $vdd} {
+                append state 0
+            } else {
+                append state x
+            }
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# Clock periods in which a ring does not hold exactly one token, from start to the end of the run
+# A period that is missing from 6 f_LO counts as one too, so a stopped clock cannot pass.
+proc measure::ring_faults {path vdd flo start} {
+    set table [read_table $path]
+    set prefix v(xdut.xclockgen.
+    set clock ${prefix}clk_ring)
+    set six [ring_states $table $clock [lmap n {1 2 3 4 5 6} {string cat $prefix q $n )}] $vdd $start]
+    set three [ring_states $table $clock [lmap n {1 2 3} {string cat $prefix w $n )}] $vdd $start]
+    set faults 0
+    foreach q $six w $three {
+        if {[regexp -all 1 $q] != 1 || [string first x $q] >= 0 || [regexp -all 1 $w] != 1 || [string first x $w] >= 0} {
+            incr faults
+        }
+    }
+    set edges [llength $six]
+    set expected [expr {int(floor(([lindex [column $table time] end] - $start) * 6.0 * $flo)) - 1}]
+    if {$edges < $expected} {
+        incr faults [expr {$expected - $edges}]
+    }
+    return [list $edges $faults]
 }
 
 # Reflection at the RF port over one IF period ending at the last sample

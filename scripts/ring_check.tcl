@@ -11,30 +11,8 @@ proc ring::fail {message} {
 }
 
 # Ring state just before each rising clock edge, as a list of six-character strings
-# A stage between 40 and 60 % of vdd reads as x.
 proc ring::states {table clock stages vdd} {
-    set times [measure::column $table time]
-    set clk [measure::column $table $clock]
-    set columns {}
-    foreach stage $stages {
-        lappend columns [measure::column $table $stage]
-    }
-    set states {}
-    foreach edge [measure::crossings $times $clk [expr {$vdd / 2.0}] rise] {
-        set state ""
-        foreach column $columns {
-            set level [measure::value_at $times $column [expr {$edge - 1e-12}]]
-            if {$level > 0.6 * $vdd} {
-                append state 1
-            } elseif {$level < 0.4 * $vdd} {
-                append state 0
-            } else {
-                append state x
-            }
-        }
-        lappend states $state
-    }
-    return $states
+    return [measure::ring_states $table $clock $stages $vdd]
 }
 
 # Check that the last count states hold one token that moves one stage per edge

@@ -366,4 +366,59 @@ test reflection-no-params "a run without its parameter file fails" -setup {
     removeDirectory match_empty
 } -returnCodes error -match glob -result "*no parameter file*"
 
+# rings.txt of the ripple bench: clk_ring at 4.2 GHz, 50 % high, and the two rings' stages, each
+# state holding from 60 ps after a rising edge; state_at is a body of n that gives "q1..q6 w1..w3" for period n.
+# 40 periods from 2 ns hold 31 rising edges, and the check expects 30.
+proc write_rings {path periods state_at {stop_after -1}} {
+    set vdd 1.08
+    set period [expr {1.0 / 4.2e9}]
+    set out [open $path w]
+    set prefix v(xdut.xclockgen.
+    puts $out "time ${prefix}clk_ring) [join [lmap n {q1 q2 q3 q4 q5 q6 w1 w2 w3} {string cat $prefix $n )}] { }]"
+    set steps [expr {int($periods * $period / 5e-12)}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set n [expr {int($t / $period)}]
+        set clk [expr {fmod($t, $period) < 0.5 * $period ? $vdd : 0.0}]
+        if {$stop_after >= 0 && $n >= $stop_after} {set clk 0.0}
+        set index [expr {max(0, int(($t - 60e-12) / $period))}]
+        set bits [apply [list n $state_at] $index]
+        puts $out "$t $clk [join [lmap b [split $bits {}] {expr {$b ? $vdd : 0.0}}] { }]"
+    }
+    close $out
+}
+
+proc one_hot {n} {
+    set q [string replace 000000 [expr {$n % 6}] [expr {$n % 6}] 1]
+    set w [string replace 000 [expr {$n % 3}] [expr {$n % 3}] 1]
+    return $q$w
+}
+
+test ring-faults-one-hot "two one-hot rings give no fault" -setup {
+    set path [makeFile {} rings_one_hot.txt]
+    write_rings $path 40 {one_hot $n}
+} -body {
+    measure::ring_faults $path 1.08 7e8 2e-9
+} -cleanup {
+    removeFile rings_one_hot.txt
+} -result {31 0}
+
+test ring-faults-lost "rings that lose their tokens count every empty period" -setup {
+    set path [makeFile {} rings_lost.txt]
+    write_rings $path 40 {if {$n < 20} {one_hot $n} else {string repeat 0 9}}
+} -body {
+    measure::ring_faults $path 1.08 7e8 2e-9
+} -cleanup {
+    removeFile rings_lost.txt
+} -result {31 19}
+
+test ring-faults-stopped "a clock that stops counts its missing periods" -setup {
+    set path [makeFile {} rings_stopped.txt]
+    write_rings $path 40 {one_hot $n} 25
+} -body {
+    measure::ring_faults $path 1.08 7e8 2e-9
+} -cleanup {
+    removeFile rings_stopped.txt
+} -result {16 14}
+
 cleanupTests

@@ -33,7 +33,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -40 to 85 °C |
 | LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.4 GHz, so f_LO up to about 0.73 GHz |
-| LO available power, 50 Ω source, lo_in unterminated | 0 to +6 dBm; at f_LO 0.7 GHz the clock worked from −8 to +6 dBm at tt, −12 to +6 dBm at fast and 0 to +6 dBm at slow with the earlier ring gate, not run again since (section LO power range) |
+| LO available power, 50 Ω source, lo_in unterminated | 0 dBm; it keeps the squarer within the kit's 1.6 V device rating. Levels up to +6 dBm still clock the macro, but their input troughs (section LO power range) take the squarer's PMOS beyond that rating. At f_LO 0.7 GHz the clock worked from −8 dBm at tt, −12 dBm at fast and 0 dBm at slow with the earlier ring gate, not run again since |
 | RF input | 15 f_LO + IF, 9 to 12 GHz |
 | Baseband | 1 to 100 MHz |
 | Load on out_p and out_n | 0.3 pF to vss each, 20 kΩ differential |
@@ -44,7 +44,7 @@ Apply vdd with pd high. While pd is high, the clock is stopped, every switch is 
 
 The ibias reference may be off while pd is high. It must be settled within 10 ns after pd falls, because the sequencer turns the tails on two seq_clk cycles after the release.
 
-After pd falls, the squarer starts and the prescaler gives seq_clk = clk/8. The sequencer raises bias_en at the second seq_clk edge, counts 16 settling cycles and then releases the ring counter and raises ready at the 18th edge, about 36 ns after pd at f_LO 0.7 GHz (the wake-up curve below). The output is within 0.01 dB of its settled amplitude 100 ns after pd falls (wakeup row below).
+After pd falls, the squarer starts and the prescaler divides clk for seq_clk. From a settled power-down it divides clk by 8. After a power-up at the slow corner its first stage can divide by 3 instead, which slows seq_clk and delays ready. The sequencer raises bias_en at the second seq_clk edge, counts 16 settling cycles and then releases the ring counter and raises ready at the 18th edge, typically about 36 ns after pd at f_LO 0.7 GHz (the wake-up curve below, at tt). The output is within 0.01 dB of its settled amplitude 100 ns after pd falls (wakeup row below).
 
 Assert pd whenever the LO is retuned or interrupted. The ring counter is a plain shift without self-correction, so a runt clock pulse can leave it with two tokens or none, and only a pd cycle restores one token.
 
@@ -74,7 +74,7 @@ Because the pin reflects almost all of the incident wave, it takes nearly the wh
 
 ### LO power range
 
-The table gives, for each available LO power from a 50 Ω source at f_LO 0.7 GHz (4.2 GHz at lo_in), whether the squarer gives a full-swing clk that the ring divides by 6. "Divides" means that the last 12 ring clock edges each move one token by one stage. The ring is released 36 ns after pd, when the sequencer releases it.
+The table gives, for each available LO power from a 50 Ω source at f_LO 0.7 GHz (4.2 GHz at lo_in), whether the squarer gives a full-swing clk that the ring divides by 6. "Divides" means that the last 12 ring clock edges each move one token by one stage. The ring is released when the sequencer releases it, about 36 ns after pd at tt.
 
 | Available LO | tt | slow | fast |
 |---|---|---|---|
@@ -101,7 +101,7 @@ These runs were made with the ring gate's earlier first stage, whose ratio set t
 
 The tt and fast columns and the band-edge table come from `make lo-power` on commit 594f40f. The slow column at f_LO 0.7 GHz comes from single runs of the same testbench on commit 111db60 (`tclsh scripts/blocksim.tcl slow benches/blocks/lo_power.spice flo=7e8 lo_dbm=N` for N from −1 to +6), after the ring gate was retrimmed: on commit 594f40f the slow corner had divided only at 0 and +6 dBm (note "Ring clock high time follows the LO level at the slow corner").
 
-Above 0 dBm the squarer's input node leaves the rails while the macro runs. Its trough is 36 mV at tt, −37 mV at slow and 133 mV at fast at 0 dBm, and −430, −515 and −309 mV at +6 dBm, where its peak is 162, 247 and 96 mV above vdd. In power-down with +6 dBm at 4.8 GHz the input stays between 135 mV and vdd − 70 mV at tt and between 186 mV and vdd − 226 mV at fast, but reaches −70 mV and vdd + 13 mV at slow.
+Above 0 dBm the squarer's input node leaves the rails while the macro runs. Its trough is 36 mV at tt, −37 mV at slow and 133 mV at fast at 0 dBm, and −430, −515 and −309 mV at +6 dBm, where its peak is 162, 247 and 96 mV above vdd. 0 dBm available keeps the squarer within the kit's 1.6 V device rating. Levels up to +6 dBm still clock the macro, but these troughs take the gate-source voltage of the squarer's first-stage PMOS beyond that rating, so do not drive the pin above 0 dBm available in use. In power-down with +6 dBm at 4.8 GHz the input stays between 135 mV and vdd − 70 mV at tt and between 186 mV and vdd − 226 mV at fast, but reaches −70 mV and vdd + 13 mV at slow.
 
 The runs are `make lo-power` on commit 594f40f (benches/blocks/lo_power.spice, which holds the LO source, the squarer, the clock generator, the core and the match, judged by scripts/ring_check.tcl), and, for −8 dBm at tt and for −1, +1, +2, +4 and +5 dBm at slow, `tclsh scripts/blocksim.tcl CORNER benches/blocks/lo_power.spice flo=7e8 lo_dbm=N` with the ring check on the same commit. The power-down runs hold pd high through the run (pd_until=1).
 

@@ -1,10 +1,10 @@
 # Wake-up sequencer
 
-The sequencer (rtl/hf_sequencer.sv) releases the macro from power-down. It runs on seq_clk, which the prescaler divides from clk by 8, and pd resets it asynchronously. After pd falls it synchronises the release over two seq_clk cycles, raises bias_en, counts 16 settling cycles and then sets its done flop. Every output is decoded from done, so no power-up state of its six flops can stop seq_clk while the bias or the counter is still held off.
+The sequencer (rtl/hf_sequencer.sv) releases the macro from power-down. It runs on seq_clk, which the prescaler divides from clk, and pd resets it asynchronously. From a settled power-down the prescaler divides clk by 8. After a power-up at the slow corner its first stage can divide by 3 instead, which slows seq_clk and delays ready. After pd falls it synchronises the release over two seq_clk cycles, raises bias_en, counts 16 settling cycles and then sets its done flop. Every output is decoded from done, so no power-up state of its six flops can stop seq_clk while the bias or the counter is still held off.
 
 | Port | Direction | Function |
 |---|---|---|
-| seq_clk | input | clk/8, 450 to 600 MHz |
+| seq_clk | input | clk/8, 450 to 600 MHz, from a settled power-down; slower after a power-up at the slow corner |
 | pd | input | power-down, asynchronous, resets every flop |
 | bias_en | output | bias and tails on, high from two edges after the release and whenever done is set |
 | cnt_rst_n | output | releases the ring counter, equal to done |
