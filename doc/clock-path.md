@@ -52,15 +52,19 @@ When cnt_rst_n rises, rel rises two clk periods later and the ring's set and res
 | fast_cold | ff, 1.32 V, -40 C, bcs | 6.0 GHz | none run |
 | slow_bcs | ss, 1.08 V, -40 C, bcs | 4.2 GHz | 4.4 GHz |
 
-The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. tt and fast meet it. slow divides at 4.4 GHz, and slow_hot and slow_bcs divide at the rows' 4.2 GHz with no margin. Section "Clock load of the divide-by-3 ring" showed 4.4 GHz at slow_hot before the ring gate's first stage went from 26u to 31u and the edge drivers and steering latches were resized, so slow_hot lost that step on the way. Since commit 2315ec0 the gate's first stage is self-biased, so that clk_ring holds near half the period whatever the clk high time. `tclsh scripts/sweep.tcl frequency -jobs 3 -corners "slow slow_hot slow_bcs"` on commit 6818e3c (the circuit of commit 8187e5f) gave the slow corners with it:
+The requirement is at least 4.62 GHz at slow and at least 5.3 GHz at tt and fast, with 4.8 GHz at every corner as the goal. Since commit a890fc2 the ring gate's driver pulls down with 36u and its bias resistor is 1.3 kohm (note "Ring tokens lost under centred supply ripple at the slow corners"). Single runs of the sweep's testbench on that commit (`tclsh scripts/blocksim.tcl CORNER benches/blocks/clockgen_squarer.spice flo=F`, judged by `tclsh scripts/ring_check.tcl`) gave:
 
-| Corner | Divides up to | Fails from |
-|---|---|---|
-| slow | 4.4 GHz | 4.62 GHz |
-| slow_hot | 4.4 GHz | 4.62 GHz |
-| slow_bcs | 4.4 GHz | 4.62 GHz |
+| Corner | 4.4 GHz | 4.62 GHz | 4.8 GHz | 5.3 GHz |
+|---|---|---|---|---|
+| slow | divides | divides | clk peaks at 0.87 V, the gate never opens | |
+| slow_hot | divides | divides (1) | | |
+| slow_bcs | divides | clk peaks at 0.89 V, the gate never opens | | |
+| tt | | | | divides |
+| fast | | | | divides |
 
-So the ring divides at 4.4 GHz at slow and at ss, 1.08 V, 85 C again, as the divide-by-3 ring's clock load required, and slow_bcs gained a step. The other seven corners were not run again on this gate. The 4.62 GHz at slow stays unmet and stands in the pending list (clock_margin_slow).
+(1) The ring moved its token one stage on each of the 10 edges after the first, but the window held 11 edges, one fewer than the check needs; a copy of the testbench that stops 8 ns rather than 5 ns after the release divides by 6.
+
+So the slow corner now meets 4.62 GHz, and at slow_bcs from 4.62 GHz and at slow at 4.8 GHz the squarer's clk does not reach full swing, which the gate cannot mend. The other corners were not run again on this gate.
 
 The sweep before the shared sampling edges, on commit 6c46247, divided up to 4.62 GHz at slow, 4.4 GHz at slow_hot and slow_bcs, 5.3 GHz at sf_cold, 5.6 GHz at fs_cold and 6.0 GHz at every other corner.
 

@@ -31,7 +31,7 @@ Runs of 2026-12-20 on the circuit of commit cb47057 (`make crossed-corners`, wit
 
 Every block works at every crossed corner at f_LO 0.7 GHz, the driver's gap stays positive everywhere, and the squarer loop and the baseband bandwidth keep their limits (45 deg and 100 MHz) everywhere. What fails is margin, in the clock path:
 
-- The ring has no margin over 4.2 GHz at slow_hot and slow_bcs (it fails at 4.4 GHz) and 5 % at slow (it fails at 4.62 GHz), from point runs on the same commit (doc/clock-path.md). This is the miss recorded as clock_margin_slow in the pending list.
+- The ring has no margin over 4.2 GHz at slow_hot and slow_bcs (it fails at 4.4 GHz) and 5 % at slow (it fails at 4.62 GHz), from point runs on the same commit (doc/clock-path.md). On the ring gate of commit a890fc2, slow and slow_hot divide at 4.62 GHz, and slow_bcs fails there because the squarer's clk does not reach full swing (doc/clock-path.md).
 - At ss the squarer's clk high time falls to 32 to 38 % at 4.8 GHz with its stand-in load, which is one reason why the ring gate does not open at 4.8 GHz there.
 - At fs_cold the ring clock is high only 42.1 % of the period from a clk of 50.4 %, the largest duty change the gate makes at any corner. The ring still divides there at 5.3 GHz.
 

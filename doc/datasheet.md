@@ -32,7 +32,7 @@ hamlet-fold is a hard receiver macro in IHP SG13G2 at 1.2 V. It converts an RF i
 |---|---|
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -40 to 85 °C |
-| LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.4 GHz, so f_LO up to about 0.73 GHz |
+| LO input frequency, 6 f_LO | 3.6 to 4.8 GHz (f_LO 0.6 to 0.8 GHz); at the slow corner the clock divides up to 4.62 GHz and not at 4.8 GHz, so f_LO up to about 0.77 GHz |
 | LO available power, 50 Ω source, lo_in unterminated | 0 dBm; it keeps the squarer within the kit's 1.6 V device rating. Levels up to +6 dBm still clock the macro, but their input troughs (section LO power range) take the squarer's PMOS beyond that rating. At f_LO 0.7 GHz the clock worked from −8 dBm at tt, −12 dBm at fast and 0 dBm at slow with the earlier ring gate, not run again since |
 | RF input | 15 f_LO + IF, 9 to 12 GHz |
 | Baseband | 1 to 100 MHz |
@@ -192,6 +192,6 @@ The drawn core (`make layout-png`, doc/layout.md):
 These figures are open and stand in the pending list with their reasons:
 
 - At the slow corner the supply-ripple rejection is 29.7 dB against 30 dB, and the model reads about 2.8 dB above the transistors.
-- At the slow corner the clock divides up to 4.4 GHz, so f_LO above about 0.73 GHz does not work there, and S11 misses -10 dB at 10.5 GHz.
+- At the slow corner the clock divides up to 4.62 GHz and not at 4.8 GHz, so f_LO above about 0.77 GHz does not work there, and S11 misses -10 dB at 10.5 GHz.
 - The noise figure estimate is above the 16 dB aim at every corner.
 - The first ring clock pulse after the gate opens is 70 to 99 ps long at the slow corner against about 120 ps at tt, so the start at slow has the least margin (note "Ring clock duty under mismatch at the slow corner").
