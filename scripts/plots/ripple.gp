@@ -1,6 +1,6 @@
 # Supply-ripple rejection at each corner
 load "scripts/plots/common.gp"
-set title "Rejection of 20 mV pp supply ripple at 100 MHz"
+set title "Rejection of 20 mV pp supply ripple at 100 MHz, centred on vdd"
 set ylabel "rejection (dB)"
 set style fill solid 0.6
 set boxwidth 0.5

@@ -20,28 +20,29 @@ The ring of three sets the falling edge of every phase, which is the sampling in
 
 ## Results
 
-This table is from the CI run on a clean clone of commit 8187e5f (`.ci/run`, `signoff run` on both configurations), with the shared sampling edges drawn above and the ring gate whose first stage is self-biased. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The pending list (signoff/pending) says why each open item stands, and doc/results.md gives the detail of this run.
+This table is from the CI run on a clean clone of commit a890fc2 (`.ci/run`, `signoff run` on both configurations), with the shared sampling edges drawn above and the ring gate whose first stage is self-biased and whose driver pulls down with 36u. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The pending list (signoff/pending) says why each open item stands, and doc/results.md gives the detail of the runs.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
-| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.72 / 8.86 / 7.38 dB | | | yes |
-| conversion_gain, -40 C / 85 C | at least 3 dB | 10.49 / 7.20 dB | 7.40 / 4.60 dB | 10.57 / 7.40 dB | yes |
-| active_power | at most 15 mW | 13.53 mW | | | yes |
-| phase_gap | at least 0 ps | 21.7 ps | 44.2 ps | 18.6 ps | yes |
-| phase_top (project row) | at least 50 ps | 133.7 ps | 79.5 ps | 153.7 ps | yes |
-| supply_ripple | at least 30 dB | 34.3 dB | 29.7 dB | 33.9 dB | no, at slow |
-| wakeup | at most 1 dB | 0.0020 dB | 0.0027 dB | 0.0037 dB | yes |
+| band_gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | 9.72 / 8.86 / 7.40 dB | | | yes |
+| conversion_gain, -40 C / 85 C | at least 3 dB | 10.50 / 7.20 dB | 7.31 / 4.54 dB | 10.59 / 7.41 dB | yes |
+| active_power | at most 15 mW | 13.74 mW | | | yes |
+| phase_gap | at least 0 ps | 21.7 ps | 47.1 ps | 18.5 ps | yes |
+| phase_top (project row) | at least 50 ps | 133.7 ps | 76.6 ps | 153.8 ps | yes |
+| supply_ripple, ripple centred on the corner's supply | at least 30 dB | 35.8 dB | 27.7 dB | 37.2 dB | no, at slow |
+| ripple_one_token, ripple_one_token_hot (project rows: periods without exactly one token in each ring under that ripple; the second at ss, 1.08 V, 85 C) | at most 0 | 0 | 0, and 0 at 85 C | 0 | yes |
+| wakeup | at most 1 dB | 0.0039 dB | 0.0020 dB | 0.0023 dB | yes |
 | powerdown_current | at most 2 uA | | | 1.77 uA | yes |
 | squarer_loop | at least 45 deg | 80.7 deg | 90.2 deg | 86.1 deg | yes |
 | if_bandwidth (project row) | at least 100 MHz | 151 MHz | 131 MHz | 179 MHz | yes |
 | squarer_input_range (project row) | at least 0 mV | | | 419 mV | yes |
 | phase_skew, phase_duty, capacitor_mismatch, transconductor_mismatch (stretch, sigma of 12 samples) | none | 0.155 ps, 0.030 %, 0.185 %, 0.679 % | | | printed |
-| harmonic_rejection_14 (model under mismatch, each of 12 samples) | at least 25 dB | 41.2 to 58.5 dB | 35.5 to 57.9 dB | 42.8 to 60.3 dB | yes |
-| model_agreement (model against transistors) | at most 1 dB | 0.04 dB | 2.82 dB | 0.13 dB | no, at slow |
+| harmonic_rejection_14 (model under mismatch, each of 12 samples) | at least 25 dB | 40.9 to 56.4 dB | 35.9 to 54.9 dB | 42.7 to 61.3 dB | yes |
+| model_agreement (model against transistors) | at most 1 dB | 0.04 dB | 2.86 dB | 0.14 dB | no, at slow |
 | sequencer_bench, sequencer_reset (Icarus) | at most 0 | 0 failures, 0 unknown outputs | | | yes |
 | sequencer_route, sequencer_setup, sequencer_hold (stock flow, its slow and fast corners) | at most 0, at least 0 ns | 0 violations, setup 0.084 ns, hold 0.121 ns | | | yes |
-| input_match (stretch) | at most -10 dB | -20.2 dB | -11.1 dB at 9 GHz, -8.5 dB at 10.5 GHz, no figure at 12 GHz | -20.5 dB | printed, missed at slow |
-| noise_figure (stretch, estimate) | at most 16 dB | 16.56 dB | 17.61 dB | 16.38 dB | printed, missed |
+| input_match (stretch) | at most -10 dB | -20.3 dB | -11.1 dB at 9 GHz, -8.2 dB at 10.5 GHz, no figure at 12 GHz | -20.5 dB | printed, missed at slow |
+| noise_figure (stretch, estimate) | at most 16 dB | 16.56 dB | 17.50 dB | 16.37 dB | printed, missed |
 | core_conversion (hf_core.toml, extracted core from phase sources) | at least -6 dB | -2.66 dB | -3.09 dB | -1.91 dB | yes |
 
 Every row but the model and sequencer rows is simulated on transistors, with the drawn core extracted (capacitance only) and every other block from its schematic. signoff labels these figures "schematic" because most leaf cells have no layout. Both misses are at the slow corner.

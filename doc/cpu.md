@@ -92,3 +92,7 @@ The sum is 578 CPU minutes. The spec check took 4254 s, the faults 432 s, and th
 - The match bench ran its three tones one after another, and it is dispatched late, after the rows of the specification that come before it. It now runs them side by side, and model_agreement runs its conversion bench beside its clock-path run.
 
 signoff dispatches the runs in the order of the specification's rows, so the wake-up bench's three whole-macro runs start after the conversion, phase, mismatch and ripple runs and set the end of the spec check. The longest of them took 35 minutes of CPU.
+
+## With the ring gate's 36u pull-down
+
+The CI run on a clean clone of commit a890fc2, on 8 cores, exited 0 after 2475 s (41.3 min) of wall time: 2232 s in the macro's spec check and 182 s in its faults. `time` gave 238.6 minutes of user CPU for the whole of `.ci/run`. The ripple bench now also runs at ss, 1.08 V and 85 C for the row ripple_one_token_hot. For most of its time, three `signoff sim` runs of the ripple bench (`make ripple-data`, each with its 85 C run) and ten block runs of the clock path ran beside it, so the wall time is high by some minutes. The per-bench CPU was not summed for this run.

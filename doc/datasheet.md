@@ -128,32 +128,33 @@ The figures come from benches/blocks/ibias_compliance.spice, which holds the bia
 
 The circuit is simulated as transistors at the three corners of the specification: tt (1.2 V, 27 °C), slow (ss, 1.08 V, -40 °C, high R and C) and fast (ff, 1.32 V, 85 °C, low R and C). The core (switches, path capacitors, last phase buffers) is drawn, and every bench of the macro simulates its extracted netlist (capacitance only) with every other block from its schematic. That view is the column "extracted core". The column "model" is the real-number model (document "Real-number model") with parameters from block runs of the same view at the same corner. No bench of this run simulates the core from its schematic.
 
-Unless a row says otherwise, the figures come from the CI run on a clean clone of commit 8187e5f.
+Unless a row says otherwise, the figures come from the CI run on a clean clone of commit a890fc2.
 
 | Figure | Limit | Corner | Extracted core | Model |
 |---|---|---|---|---|
 | Conversion gain, f_LO 0.7 GHz, 27 °C | at least 3 dB | tt | 8.86 dB | 8.82 dB (1) |
-| Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.49 / 7.20 dB | |
-| | | slow | 7.40 / 4.60 dB | 10.22 dB at -40 °C (1) |
-| | | fast | 10.57 / 7.40 dB | 7.54 dB at 85 °C (1) |
-| Conversion gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | tt | 9.72 / 8.86 / 7.38 dB | |
-| Active power | at most 15 mW | tt | 13.53 mW | |
+| Conversion gain, -40 / 85 °C | at least 3 dB | tt | 10.50 / 7.20 dB | |
+| | | slow | 7.31 / 4.54 dB | 10.17 dB at -40 °C (1) |
+| | | fast | 10.59 / 7.41 dB | 7.54 dB at 85 °C (1) |
+| Conversion gain, f_LO 0.6 / 0.7 / 0.8 GHz | at least 3 dB | tt | 9.72 / 8.86 / 7.40 dB | |
+| Active power | at most 15 mW | tt | 13.74 mW | |
 | Power-down current | at most 2 µA | fast | 1.77 µA | |
-| Phase gap at 0.3 vdd | at least 0 ps | tt / slow / fast | 21.7 / 44.2 / 18.6 ps | |
-| Phase time above 0.9 vdd | at least 50 ps (project row) | tt / slow / fast | 133.7 / 79.5 / 153.7 ps | |
-| Supply-ripple rejection, 20 mV pp at 100 MHz | at least 30 dB | tt / slow / fast | 34.3 / 29.7 / 33.9 dB | |
-| Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0020 / 0.0027 / 0.0037 dB | |
+| Phase gap at 0.3 vdd | at least 0 ps | tt / slow / fast | 21.7 / 47.1 / 18.5 ps | |
+| Phase time above 0.9 vdd | at least 50 ps (project row) | tt / slow / fast | 133.7 / 76.6 / 153.8 ps | |
+| Supply-ripple rejection, 20 mV pp square at 100 MHz centred on the corner's supply | at least 30 dB | tt / slow / fast | 35.8 / 27.7 / 37.2 dB | |
+| Periods without exactly one token in each ring under that ripple | none (project rows) | tt / slow / fast, and slow at 85 °C | 0 / 0 / 0, and 0 | |
+| Wake-up error at 100 ns | at most 1 dB | tt / slow / fast | 0.0039 / 0.0020 / 0.0023 dB | |
 | Squarer loop phase margin | at least 45° | tt / slow / fast | 80.7 / 90.2 / 86.1° | |
 | Baseband bandwidth, -3 dB | at least 100 MHz | tt / slow / fast | 151 / 131 / 179 MHz | |
-| Model agreement | at most 1 dB | tt / slow / fast | | 0.04 / 2.82 / 0.13 dB (1) |
-| Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | 41.2 to 58.5 / 35.5 to 57.9 / 42.8 to 60.3 dB (2) |
-| Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -20.2 / no band figure / -20.5 dB (3) | -22.7 / -10.7 / -15.6 dB (1) |
-| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | 16.56 / 17.61 / 16.38 dB (4) |
+| Model agreement | at most 1 dB | tt / slow / fast | | 0.04 / 2.86 / 0.14 dB (1) |
+| Image rejection at 14 f_LO + IF, each of 12 mismatch samples | at least 25 dB | tt / slow / fast | | 40.9 to 56.4 / 35.9 to 54.9 / 42.7 to 61.3 dB (2) |
+| Input match, S11 over the band | at most -10 dB (stretch) | tt / slow / fast | -20.3 / no band figure / -20.5 dB (3) | -22.7 / -10.4 / -15.6 dB (1) |
+| DSB noise figure, 1 to 100 MHz | at most 16 dB (stretch, estimate) | tt / slow / fast | | 16.56 / 17.50 / 16.37 dB (4) |
 | Input 1 dB compression | none | tt | | -7.71 dBm (5) |
 
-1. model_agreement: the model's gain from its own port voltage, with parameters from block runs and the clock path at each corner, against the conversion bench's gain. The model's S11 is the worst of the three band points. The slow corner misses the limit. Its phases are high for only about 11 % of the LO period, and the model reads them about 2.8 dB high.
+1. model_agreement: the model's gain from its own port voltage, with parameters from block runs and the clock path at each corner, against the conversion bench's gain. The model's S11 is the worst of the three band points. The slow corner misses the limit. Its phases are high for only about 11 % of the LO period, and the model reads them about 2.9 dB high.
 2. model_mismatch with the model's time-domain form under each sample's edges, capacitors, switch resistances and transconductors.
-3. Bench match (document "Input match"). At slow, S11 is -11.1 dB at 9 GHz and -8.5 dB at 10.5 GHz, and at 12 GHz the clock does not divide, so there is no figure.
+3. Bench match (document "Input match"). At slow, S11 is -11.1 dB at 9 GHz and -8.2 dB at 10.5 GHz, and at 12 GHz the clock does not run, so there is no figure.
 4. Bench noise with block-run parameters. An estimate: the baseband chain's noise from .noise, the source and switch noise folded through the model's kernel.
 5. `make model-compression` with the plan's first-cut parameters, commit 1d774a2 (document "Real-number model"). Only the transconductors compress in the model.
 
@@ -175,7 +176,7 @@ Differential output after pd falls, whole macro at tt and f_LO 0.7 GHz (`make wa
 
 ![Wake-up](wakeup.png)
 
-Supply-ripple rejection at each corner, 20 mV pp at 100 MHz on vdd (`make ripple-data`):
+Supply-ripple rejection at each corner: a 20 mV pp square ripple at 100 MHz with 200 ps edges, centred on the corner's supply (at slow from 1.07 to 1.09 V), against the same run without it (`make ripple-data` on commit 22f74f7). Both rings keep one token through it at every corner:
 
 ![Supply-ripple rejection](ripple.png)
 
@@ -189,9 +190,9 @@ The drawn core (`make layout-png`, doc/layout.md):
 
 ## Known limits
 
-These figures are open and stand in the pending list with their reasons:
+These limits stand. The missed rows and stretch rows among them are in the pending list with their reasons:
 
-- At the slow corner the supply-ripple rejection is 29.7 dB against 30 dB, and the model reads about 2.8 dB above the transistors.
+- At the slow corner the supply-ripple rejection is 27.7 dB against 30 dB, with the ripple centred on the corner's supply (1.07 to 1.09 V); both rings keep their tokens through it. The model reads about 2.9 dB above the transistors there.
 - At the slow corner the clock divides up to 4.62 GHz and not at 4.8 GHz, so f_LO above about 0.77 GHz does not work there, and S11 misses -10 dB at 10.5 GHz.
 - The noise figure estimate is above the 16 dB aim at every corner.
-- The first ring clock pulse after the gate opens is 70 to 99 ps long at the slow corner against about 120 ps at tt, so the start at slow has the least margin (note "Ring clock duty under mismatch at the slow corner").
+- The first ring clock pulse after the gate opens is about 92 ps long at the slow corner against about 120 ps at tt, in runs of the clock path without mismatch (note "Ring tokens lost under centred supply ripple at the slow corners"), so the start at slow has the least margin.

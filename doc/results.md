@@ -2,7 +2,7 @@
 
 The macro is signed off by `signoff run` on two configurations. signoff/hamlet_fold.toml holds every row of the specification and the project's own rows, and signoff/hf_core.toml holds the drawn core alone. In the macro's configuration every bench simulates the extracted core (capacitance only) with every other block from its schematic, so signoff labels the figures "schematic" because most leaf cells have no layout. The model rows come from the real-number model (doc/model.md) with parameters from block runs of that same view, and the sequencer rows from the RTL in Icarus and the kit's stock flow.
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table and the figures below come from the CI run on a clean clone of commit 8187e5f, unless a section names another run. That run has the shared sampling edges, in which a divide-by-3 ring and one edge driver time both phases of a pair and the core's NOR last stage is the only device of a phase's own on its sampling edge, and the ring gate whose first stage is self-biased.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table, the drawn core, the faults and the conversion table below come from the CI run on a clean clone of commit a890fc2 (2475 s, exit 0; hamlet_fold SIGNOFF OPEN with supply_ripple and model_agreement pending, hf_core SIGNOFF PASS). That run has the shared sampling edges, in which a divide-by-3 ring and one edge driver time both phases of a pair and the core's NOR last stage is the only device of a phase's own on its sampling edge, and the ring gate whose first stage is self-biased and whose driver pulls down with 36u. The other sections name their runs; those that name commit 8187e5f come from the CI run on a clean clone of that commit, with the ring gate's 24u pull-down.
 
 ## Drawn core and planted faults
 
@@ -23,15 +23,15 @@ The gain per corner at f_LO 0.7 GHz (finding R7 of the design review) comes from
 
 | Corner, temperature | Port voltage | IF output | Gain | Active power |
 |---|---|---|---|---|
-| tt, -40 C | 3.13 mV | 10.48 mV | 10.49 dB | 13.57 mW |
-| tt, 27 C | 3.16 mV | 8.78 mV | 8.86 dB | 13.53 mW |
-| tt, 85 C | 3.21 mV | 7.35 mV | 7.20 dB | 13.56 mW |
-| slow, -40 C | 3.55 mV | 8.31 mV | 7.40 dB | 9.76 mW |
-| slow, 85 C | 3.62 mV | 6.16 mV | 4.60 dB | 9.74 mW |
-| fast, -40 C | 3.31 mV | 11.17 mV | 10.57 dB | 17.33 mW |
-| fast, 85 C | 3.30 mV | 7.74 mV | 7.40 dB | 17.51 mW |
+| tt, -40 C | 3.13 mV | 10.48 mV | 10.50 dB | 13.79 mW |
+| tt, 27 C | 3.16 mV | 8.77 mV | 8.86 dB | 13.74 mW |
+| tt, 85 C | 3.21 mV | 7.35 mV | 7.20 dB | 13.77 mW |
+| slow, -40 C | 3.57 mV | 8.27 mV | 7.31 dB | 9.85 mW |
+| slow, 85 C | 3.64 mV | 6.14 mV | 4.54 dB | 9.85 mW |
+| fast, -40 C | 3.31 mV | 11.19 mV | 10.59 dB | 17.71 mW |
+| fast, 85 C | 3.30 mV | 7.74 mV | 7.41 dB | 17.89 mW |
 
-The row active_power judges tt only. The fast corner draws 17.5 mW, because the ring gate and the edge drivers switch their whole gate capacitance at 1.32 V.
+The row active_power judges tt only. The fast corner draws 17.9 mW, because the ring gate and the edge drivers switch their whole gate capacitance at 1.32 V.
 
 Block runs of the signal path with bench phase sources split the gain into its passive part, from the port voltage to the IF sum of the three path differences, and the transconductors' part, from that sum to the output. The testbench is benches/blocks/signal_path.spice, with ideal phases of T_LO/6 less 35 ps and 15 ps edges, so it has no clock path. The runs were made on 2026-12-20 on the circuit of commit 3b41a44, before the core was drawn and its last buffers resized, and were read with the project's single-bin DFT over the last IF period. The transconductors and the load have not changed since.
 
@@ -43,11 +43,11 @@ Block runs of the signal path with bench phase sources split the gain into its p
 | fast, 85 C | 9.65 dB | 0.869 (-1.22 dB) | 8.43 dB |
 | fast, -40 C | 10.48 dB | 1.112 (0.92 dB) | 11.40 dB |
 
-On the shared sampling edges the slow corner at 85 C has the narrowest margin of the row (1.60 dB, against 0.77 dB on the earlier clock path), and the plan's design target of 4.5 dB at every corner is met there with 4.60 dB.
+On the shared sampling edges the slow corner at 85 C has the narrowest margin of the row (1.54 dB in the CI run of commit a890fc2, against 0.77 dB on the earlier clock path), and the plan's design target of 4.5 dB at every corner is met there with 4.54 dB in the CI run of commit a890fc2.
 
 ## Band at every corner
 
-CI judges the band at tt only (band_gain), where the CI run gives 9.72, 8.86 and 7.38 dB at f_LO 0.6, 0.7 and 0.8 GHz. `make band-corners` ran the conversion bench on the drawn core at each corner and f_LO 0.6 to 0.8 GHz, in runs started on commits ed9fabe and 230ec69, and wrote doc/data/band.csv, which the datasheet plots. Those runs had the earlier clock path and have not been repeated on the shared sampling edges.
+CI judges the band at tt only (band_gain), where the CI run of commit a890fc2 gives 9.72, 8.86 and 7.40 dB at f_LO 0.6, 0.7 and 0.8 GHz. `make band-corners` ran the conversion bench on the drawn core at each corner and f_LO 0.6 to 0.8 GHz, in runs started on commits ed9fabe and 230ec69, and wrote doc/data/band.csv, which the datasheet plots. Those runs had the earlier clock path and have not been repeated on the shared sampling edges.
 
 | Corner | 0.6 GHz | 0.65 GHz | 0.7 GHz | 0.75 GHz | 0.8 GHz |
 |---|---|---|---|---|---|
@@ -83,4 +83,4 @@ The other results have documents of their own:
 | Input match | doc/input-match.md | S11 at the three band points |
 | Simulation cost | doc/cpu.md | CPU per timepoint, per bench and the wall time of every CI run |
 
-Under the mismatch of the CI run above, the pair contrast of the falling edges, which alone reaches the image at 14 f_LO + IF, has a sigma of 0.15, 0.25 and 0.12 ps at tt, slow and fast, inside the 0.85 ps budget of finding R2, and harmonic_rejection_14 holds in all 36 samples (41.2 to 58.5 dB at tt, 35.5 to 57.9 dB at slow, 42.8 to 60.3 dB at fast). doc/mismatch.md gives each stage's share. Before the ring gate's first stage was self-biased, two slow samples gave no figure and one gave 21.3 dB (note "Ring clock duty under mismatch at the slow corner").
+Under the mismatch of the CI run of commit 8187e5f, the pair contrast of the falling edges, which alone reaches the image at 14 f_LO + IF, has a sigma of 0.15, 0.25 and 0.12 ps at tt, slow and fast, inside the 0.85 ps budget of finding R2; doc/mismatch.md gives each stage's share. In the CI run of commit a890fc2 harmonic_rejection_14 holds in all 36 samples (40.9 to 56.4 dB at tt, 35.9 to 54.9 dB at slow, 42.7 to 61.3 dB at fast); its pair contrast was not pooled again. Before the ring gate's first stage was self-biased, two slow samples gave no figure and one gave 21.3 dB (note "Ring clock duty under mismatch at the slow corner").

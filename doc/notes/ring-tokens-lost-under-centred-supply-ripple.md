@@ -48,4 +48,6 @@ The squarer's own step of -13 ps is not removed. The ring gate now tolerates it;
 
 ## Runs
 
-The project's figures for the committed cells are in the CI run named in the results.
+- Before: `signoff sim signoff/hamlet_fold.toml ripple --corner slow`, and the same with `--at temp=85`, on commit 129da70 with the centred ripple bench (table above).
+- After: the CI run on a clean clone of commit a890fc2. ripple_one_token gives 0 at tt, slow and fast and ripple_one_token_hot 0 at ss and 85 C. supply_ripple gives 35.8, 27.7 and 37.2 dB at tt, slow and fast, so it still misses at slow and stays pending; `signoff sim` of the same circuit gives 36.6 dB at ss and 85 C.
+- The probes and attempts: scratch decks through `tclsh scripts/blocksim.tcl`, not committed.
