@@ -163,7 +163,7 @@ The plan was reviewed before any circuit was drawn. Each finding below keeps its
      - No checker is built. The datasheet asks for pd while the LO is retuned or interrupted.
      - None, because no checker is built.
    * - H1
-     - Ripple centred on 1.08 V at ss: a falling supply edge lengthens clk_ring's high phase, the 24u pull-down leaves a shallow low phase, and both rings lose their tokens.
+     - Ripple centred on 1.08 V at ss: a falling edge lengthens clk_ring's high phase, the 24u pull-down leaves a shallow low phase, the rings lose their tokens.
      - fatal
-     - Ring-gate pull-down 36u, bias resistor 1.3 kohm.
-     - Rows ripple_one_token and ripple_one_token_hot.
+     - Pull-down 36u, bias resistor 1.3 kohm.
+     - ripple_one_token rows; planted fault ring_gate_weak_pulldown.

@@ -96,3 +96,5 @@ signoff dispatches the runs in the order of the specification's rows, so the wak
 ## With the ring gate's 36u pull-down
 
 The CI run on a clean clone of commit a890fc2, on 8 cores, exited 0 after 2475 s (41.3 min) of wall time: 2232 s in the macro's spec check and 182 s in its faults. `time` gave 238.6 minutes of user CPU for the whole of `.ci/run`. The ripple bench now also runs at ss, 1.08 V and 85 C for the row ripple_one_token_hot. For most of its time, three `signoff sim` runs of the ripple bench (`make ripple-data`, each with its 85 C run) and ten block runs of the clock path ran beside it, so the wall time is high by some minutes. The per-bench CPU was not summed for this run.
+
+The CI run on a clean clone of commit 38d65bc, which adds the planted fault on ripple_one_token, ran with nothing beside it: exit 0 after 2334 s (38.9 min), 1710 s in the macro's spec check and 568 s in its three faults, whose ripple runs of the new fault take most of that. `time` gave 229.4 minutes of user CPU.

@@ -2,7 +2,7 @@
 
 The macro is signed off by `signoff run` on two configurations. signoff/hamlet_fold.toml holds every row of the specification and the project's own rows, and signoff/hf_core.toml holds the drawn core alone. In the macro's configuration every bench simulates the extracted core (capacitance only) with every other block from its schematic, so signoff labels the figures "schematic" because most leaf cells have no layout. The model rows come from the real-number model (doc/model.md) with parameters from block runs of that same view, and the sequencer rows from the RTL in Icarus and the kit's stock flow.
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table, the drawn core, the faults and the conversion table below come from the CI run on a clean clone of commit a890fc2 (2475 s, exit 0; hamlet_fold SIGNOFF OPEN with supply_ripple and model_agreement pending, hf_core SIGNOFF PASS). That run has the shared sampling edges, in which a divide-by-3 ring and one edge driver time both phases of a pair and the core's NOR last stage is the only device of a phase's own on its sampling edge, and the ring gate whose first stage is self-biased and whose driver pulls down with 36u. The other sections name their runs; those that name commit 8187e5f come from the CI run on a clean clone of that commit, with the ring gate's 24u pull-down.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, 85 C, low R and C). The README's results table and the conversion table below come from the CI run on a clean clone of commit a890fc2 (2475 s, exit 0; hamlet_fold SIGNOFF OPEN with supply_ripple and model_agreement pending, hf_core SIGNOFF PASS). The CI run on a clean clone of commit 38d65bc, which adds the planted fault on the one-token rows and otherwise changes only documents, gave the same figures for every row (2334 s, exit 0, the same verdicts), and the drawn core and the faults below come from it. That run has the shared sampling edges, in which a divide-by-3 ring and one edge driver time both phases of a pair and the core's NOR last stage is the only device of a phase's own on its sampling edge, and the ring gate whose first stage is self-biased and whose driver pulls down with 36u. The other sections name their runs; those that name commit 8187e5f come from the CI run on a clean clone of that commit, with the ring gate's 24u pull-down.
 
 ## Drawn core and planted faults
 
@@ -13,6 +13,7 @@ The drawn core alone (`signoff run signoff/hf_core.toml`, the same CI run) ends 
 | one prescaler stage without its power-down reset | powerdown_current |
 | a shortened capacitor strap in the layout script | LVS of the drawn core |
 | bias_en decoded from armed alone | sequencer_bench |
+| the ring gate's driver pull-down (24u) and bias resistor (2.6 kohm) from before the ripple fix | ripple_one_token: 59 periods without one token at slow, 0 at tt and fast |
 | one fall NMOS half of path 1's last stage at half width | judged with --release only, see below |
 
 The last fault runs only with `signoff run --release`. signoff gives each fault of the macro's configuration two cores, and the fault's 36 mismatch runs would add about 54 minutes to CI. On a copy of commit 2315ec0 with the patch applied, `signoff sim signoff/hamlet_fold.toml model_mismatch --samples 12` gave 26.4 to 29.8 dB at tt, with path 1's pair contrast at -1.3 to -1.9 ps, and 24.5 to 29.7 dB at slow, with -2.2 to -3.1 ps. The row therefore catches the fault at slow, in one sample and by 0.5 dB. Fast was not run with it.
